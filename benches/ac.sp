@@ -1,0 +1,39 @@
+celxo ac: impedance across the crystal pins, motional arms removed
+.include cells/celxo_analog.spice
+.include cells/celxo_wires.spice
+.include benches/crystal.spice
+
+vdd vdd 0 {vdd}
+
+* enable from a kit buffer
+ven en_src 0 {vdd}
+xen_buf en en_src vdd 0 sg13g2_buf_1
+
+xdut vdd vdd 0 en xin xout clk_raw amp_ok celxo_analog
+
+* crystal shunt capacitance and board pads
+xcrystal xin xout crystal_static
+cpad_xin xin 0 1p
+cpad_xout xout 0 1p
+
+* ready logic inputs as loads
+xclk_load clk_load_q clk_raw vdd vdd 0 sg13g2_lgcp_1
+xamp_load amp_load_q amp_load_qn clk_raw amp_ok vdd vdd 0 sg13g2_dfrbp_1
+
+* test current into xout, out of xin
+iac xin xout dc 0 ac 1
+
+.control
+save xin xout vdd#branch
+op
+let idd_ma = -1000*vdd#branch
+echo "idd_ma = $&idd_ma"
+
+ac lin 721 20e6 200e6
+let zr = real(v(xout) - v(xin))
+meas ac zot find zr at=155.52e6
+meas ac zfund min zr from=40e6 to=62e6
+echo "re_z_ot_ohm = $&zot"
+echo "re_z_fund_min_ohm = $&zfund"
+.endc
+.end

@@ -1,0 +1,41 @@
+bias loop gain at the operating point
+.include cells/celxo_analog.spice
+.include cells/celxo_wires.spice
+.include benches/crystal.spice
+
+vdd vdd 0 {vdd}
+ven en_src 0 {vdd}
+xen_buf en en_src vdd 0 sg13g2_buf_1
+
+xdut vdd vdd 0 en xin xout clk_raw amp_ok celxo_analog
+
+* crystal shunt capacitance, pads and ready logic as loads
+xcrystal xin xout crystal_static
+cpad_xin xin 0 1p
+cpad_xout xout 0 1p
+xclk_load clk_load_q clk_raw vdd vdd 0 sg13g2_lgcp_1
+xamp_load amp_load_q amp_load_qn clk_raw amp_ok vdd vdd 0 sg13g2_dfrbp_1
+
+* driving-point admittance at the nmos mirror gate ng, with the pmos reference gate pg
+* free (loop closed) and then held by a large capacitor (loop dead): t = 1 - y_closed / y_dead
+vtest test 0 dc 0 ac 1
+cforce test xdut.xbias.ng 1
+chold xdut.xbias.pg 0 1e-18
+
+.control
+set num_threads=1
+op
+let vbn_op = v(xdut.vbn)
+ac dec 20 1k 10g
+let y_closed = -i(vtest)
+alter chold 1
+ac dec 20 1k 10g
+let y_dead = -i(vtest)
+let loop_gain = 1 - ac1.y_closed / y_dead
+let gain = mag(loop_gain)
+meas ac gain_max max gain
+let value = gain_max
+echo "gain_peak = $&value"
+echo "vbn_op = $&op1.vbn_op"
+.endc
+.end

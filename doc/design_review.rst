@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They
+worked concrete cases by hand and with small numeric models, and reported only faults
+they could show. A second reading of the plan added C1 and C2. The table keeps each
+finding with the fix taken and the test or run that covers it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a 2.0 pF crystal shunt capacitance no sizing gives both -75 ohm at the
+       overtone at the fast cold corner and a positive real part up to 62 MHz at the
+       slow hot corner, once the output conductance is counted.
+     - binding rows
+     - The macro is specified for crystals with C0 of 1.5 pF or less. Each row is
+       sized at its own worst corner with the pin loads, the gate-drain coupling and
+       the output conductance included.
+     - ``ac`` at five corners
+   * - R2
+     - The mean core current rises well above its quiescent value while the core
+       oscillates, because the NMOS gate follows the full swing, and the logic was
+       left out of the supply budget.
+     - binding row
+     - The NMOS gate is driven through a capacitive divider (``ccn``, ``cgn``), so
+       its swing stays under 0.1 V. The budget counts the running mean and the logic.
+     - ``clock`` supply current at tt, and the running core current printed by
+       ``running``
+   * - R3
+     - Once the overtone runs, the large-signal gm falls and the fundamental band can
+       turn negative, although the small-signal sweep at rest is positive.
+     - binding requirement
+     - No amplitude control acts on the NMOS bias. A bench probes 40 to 62 MHz while
+       the core is driven at the overtone amplitude where it presents -25 ohm.
+     - ``running`` at five corners
+   * - R4
+     - The core's bias nodes settle through ``rbn`` and ``rbp`` in microseconds, far
+       beyond the 100 ns wake-up limit, if only the bias block is timed.
+     - binding row
+     - The row times the core's supply current. A wake pulse from the bias block
+       shorts ``rbn`` and ``rbp`` for about 40 ns.
+     - ``wakeup`` at five corners
+   * - R5
+     - With ``en`` low the squarer could float or drive ``clk_raw`` high, leaving the
+       clock gate's latch unknown or open during power-down.
+     - logic reset
+     - The squarer opens its first stage's ground leg and pulls its output high, so
+       ``clk_raw`` parks low and the latch closes. ``ready`` falls with the
+       synchronised ``amp_ok``.
+     - RTL test with ``clk_raw`` unknown then parked; ``powerdown``
+   * - R6
+     - A preset crystal decays only about 2% in the 2.5 us clock transient, so a dead
+       core would still produce a clock in the frequency window.
+     - main function
+     - The bench prints the frequency only when the motional current has grown. A
+       planted fault ties the NMOS gate to ``vss``.
+     - fault against ``clock_typical``
+   * - R7
+     - After a short disable the hold node keeps the last peak, so ``amp_ok`` can
+       read high on re-enable while the crystal rings down.
+     - ready meaning
+     - The hold node is clamped to the reference while ``en`` is low.
+     - ``amp`` (``stale_ok``) at five corners
+   * - R8
+     - The model's compression taken from a DC curve with ``xout`` held never reaches
+       -25 ohm, because the real limiting is at ``xout``.
+     - model row
+     - The compression is to come from the DC surface along the ratio of ``xout`` to
+       ``xin`` set by the network, checked against the sine-driven core.
+     - pending with the model
+   * - R9
+     - Power-down leaves gates floating in the squarer's second stage and the
+       comparator's output stage.
+     - stretch row
+     - Every stage has a defined level while ``en`` is low.
+     - ``powerdown`` at ff_hot
+   * - C1
+     - ``en`` falling early in a high phase of ``clk_raw`` parks the squarer at once
+       while the gate's latch is still open, so ``clk_out`` gives a runt of a few
+       hundred picoseconds.
+     - glitch-free gate
+     - The analog blocks run on ``run``, which the logic holds high until the gate's
+       latch has closed in the next low phase, so the last pulse completes.
+     - ``clock`` disables 0.2 ns after a rising edge of ``clk_out`` and prints
+       ``last_high_ns`` (project row); RTL test
+   * - C2
+     - The gm budget counted all of the NMOS gm, but the divider at ``gn`` passes
+       only a fraction k of the swing, so the effective gm is gm_p + k gm_n.
+     - binding rows
+     - Every sizing equation uses gm_p + k gm_n with k set by the allowed rise of the
+       mean current. The capacitors and ``rs`` were solved for that value.
+     - ``ac`` and ``running`` at five corners; core design notes

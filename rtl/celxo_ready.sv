@@ -1,0 +1,42 @@
+module celxo_ready (
+  input  logic clk_raw,
+  input  logic amp_ok,
+  input  logic en,
+  output logic clk_out,
+  output logic ready,
+  output logic run
+);
+
+  logic [1:0] amp_sync;
+  logic [6:0] count;
+  logic       gate;
+
+  // amplitude-good synchroniser
+  always_ff @(posedge clk_raw or negedge en)
+    if (!en) amp_sync <= '0;
+    else     amp_sync <= {amp_sync[0], amp_ok};
+
+  // 128 edges of good amplitude before ready
+  always_ff @(posedge clk_raw or negedge en)
+    if (!en) begin
+      count <= '0;
+      ready <= 1'b0;
+    end else if (!amp_sync[1]) begin
+      count <= '0;
+      ready <= 1'b0;
+    end else if (!ready) begin
+      count <= count + 1'b1;
+      if (&count) ready <= 1'b1;
+    end
+
+  // glitch-free gate
+  always_latch
+    if (!clk_raw) gate = ready;
+
+  assign clk_out = clk_raw & gate;
+
+  // The analog blocks stay on while the gate is open, so a disable during a
+  // high phase of clk_raw lets that pulse finish before the squarer parks low.
+  assign run = en | gate;
+
+endmodule
