@@ -1,4 +1,4 @@
-CELLS := celxo_core celxo_bias celxo_squarer celxo_peak celxo_comparator
+CELLS := celxo_enable celxo_core celxo_bias celxo_squarer celxo_peak celxo_comparator
 BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 COSIM := $(BUILD)/cosim/celxo_ready_cosim.so

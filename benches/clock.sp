@@ -7,7 +7,7 @@ celxo clock: whole circuit with the ready logic, crystal preset near its amplitu
 * The crystal starts with 2 mA of overtone motional current, below its steady
 * value, so a working core makes the envelope grow. A preset crystal decays only
 * 2% in 2 us, so the frequency is printed only when the envelope has grown.
-.param ipreset=2m toff=2.35u
+.param ipreset=2m toff=2.15u
 .csparam supply={vdd}
 .csparam toff={toff}
 
@@ -42,21 +42,21 @@ cpad_xout xout 0 1p
 cload clk_out 0 2p
 
 .control
-save xin xout clk_out ready en vdd#branch l.xcrystal.lot#branch xdut.clk_raw xdut.run
-tran 20p 2.5u uic
+save xin xout clk_out ready en vdd#branch l.xcrystal.lot#branch xdut.clk_raw
+tran 20p 2.3u uic
 
 * envelope of the motional current, early and late
 let imot = l.xcrystal.lot#branch
-meas tran ienv_early max imot from=0.5u to=0.7u
-meas tran ienv_late max imot from=2.1u to=2.3u
+meas tran ienv_early max imot from=0.4u to=0.6u
+meas tran ienv_late max imot from=1.9u to=2.1u
 let envelope_gain = ienv_late/ienv_early
 echo "envelope_gain = $&envelope_gain"
 
-* frequency over 200 cycles of the gated clock
+* frequency over 100 cycles of the gated clock
 meas tran tclk1 when v(clk_out)=0.5*supply rise=5
-meas tran tclk2 when v(clk_out)=0.5*supply rise=205
+meas tran tclk2 when v(clk_out)=0.5*supply rise=105
 if envelope_gain > 1
-  let freq_mhz = 200/(tclk2 - tclk1)/1e6
+  let freq_mhz = 100/(tclk2 - tclk1)/1e6
   echo "freq_mhz = $&freq_mhz"
 end
 

@@ -1,5 +1,5 @@
 * celxo squarer duty cycle into 2 pF
-.param amp=0.35 freq=155.52e6 rsrc=50 csrc=8p
+.param amp=0.30 freq=155.52e6 rsrc=50 csrc=8p
 .param ampsrc={amp*sqrt(1+(6.2832*freq*rsrc*csrc)**2)}
 .csparam half={vdd/2}
 

@@ -2,19 +2,18 @@
 * in Verilator through d_cosim, and the kit buffer on clk_out
 
 .subckt celxo vdd vss en xin xout clk_out ready
-xanalog vdd vdd vss run xin xout clk_raw amp_ok celxo_analog
+xanalog vdd vdd vss en xin xout clk_raw amp_ok celxo_analog
 
 * ready logic
-aclk [clk_raw amp_ok en] [clk_raw_d amp_ok_d en_d] logic_in
-acosim [clk_raw_d amp_ok_d en_d] [clk_gated_d ready_d run_d] ready_logic
-aout [clk_gated_d ready_d run_d] [clk_gated ready_a run_a] logic_out
+alogic_in [clk_raw amp_ok en] [clk_raw_d amp_ok_d en_d] logic_in
+acosim [clk_raw_d amp_ok_d en_d] [clk_gated_d ready_d] ready_logic
+alogic_out [clk_gated_d ready_d] [clk_gated ready_a] logic_out
 
 * gate-level loads the logic puts on clk_raw and amp_ok
 xclk_load clk_load_q clk_raw vdd vdd vss sg13g2_lgcp_1
 xamp_load amp_load_q amp_load_qn clk_raw amp_ok vdd vdd vss sg13g2_dfrbp_1
 
 * output drivers
-xrun_buf run run_a vdd vss sg13g2_buf_2
 xready_buf ready ready_a vdd vss sg13g2_buf_1
 xclk_buf clk_out clk_gated vdd vss sg13g2_buf_8
 .ends celxo

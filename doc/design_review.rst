@@ -3,8 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases by hand and with small numeric models, and reported only faults
-they could show. A second reading of the plan added C1 and C2. The table keeps each
-finding with the fix taken and the test or run that covers it. No limit was eased.
+they could show. A second reading of the plan added C1 and C2. Three changes made
+during the first design (a cascode on the core's NMOS, a PMOS-referenced bias loop
+and the way the analog blocks stay on after a disable) were reviewed in the same way
+by a reviewer who had no part in them, with schematic simulations of single blocks,
+and gave D1 to D5. The table keeps each finding with the fix taken and the test or
+run that covers it. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -86,8 +90,9 @@ finding with the fix taken and the test or run that covers it. No limit was ease
        while the gate's latch is still open, so ``clk_out`` gives a runt of a few
        hundred picoseconds.
      - glitch-free gate
-     - The analog blocks run on ``run``, which the logic holds high until the gate's
-       latch has closed in the next low phase, so the last pulse completes.
+     - The analog blocks run on ``run``, which follows ``en`` up at once and down
+       14 to 24 ns later (an RC in ``celxo_enable``), so the gate's latch closes in
+       a low phase before the squarer parks and the last pulse completes.
      - ``clock`` disables 0.2 ns after a rising edge of ``clk_out`` and prints
        ``last_high_ns`` (project row); RTL test
    * - C2
@@ -97,3 +102,40 @@ finding with the fix taken and the test or run that covers it. No limit was ease
      - Every sizing equation uses gm_p + k gm_n with k set by the allowed rise of the
        mean current. The capacitors and ``rs`` were solved for that value.
      - ``ac`` and ``running`` at five corners; core design notes
+   * - D1
+     - The first fix for C1 held ``run`` high from the gate's latch. With ``en``
+       enabled and no signal the squarer rests with ``clk_raw`` high, so a latch
+       that powers up set keeps ``run`` and the whole macro on (1 to 3 mA) until a
+       crystal starts, and for ever without one.
+     - power-down, reset
+     - ``run`` is made from ``en`` alone by the enable extender, with no state, and
+       the latch stays inside the gate.
+     - RTL test (no clock while the squarer rests high, disable in both phases);
+       ``powerdown``; ``clock``
+   * - D2
+     - The cascode does not hold the mirror's drain at the diode's voltage (0.25 V
+       against 0.46 V at ss_cold), so the mirror ratio still moves 9% from 1.08 to
+       1.32 V. Its benefit is the output conductance (0.63 to 0.05 mA/V).
+     - design note
+     - The reason was corrected. A cascoded replica in the ``vbn`` branch is the
+       fix if the supply spread must shrink.
+     - open, no row fails; ``ac`` at five corners
+   * - D3
+     - The PMOS-referenced loop's current rises 15% from 1.08 to 1.32 V, because
+       the degenerated and copy devices see other drain voltages than the
+       reference. gm times R of ``mp`` spreads from 0.84 to 1.16.
+     - design note
+     - Cascodes in the loop are the fix; not done in the first cut.
+     - open, no row fails; ``ac`` and ``running`` at five corners
+   * - D4
+     - The ``duty`` bench drove the squarer at 0.35 V, above the least steady
+       amplitude of 0.30 V that ``running`` reports.
+     - coverage
+     - ``duty`` drives 0.30 V.
+     - ``duty`` at five corners with ten samples
+   * - D5
+     - Taking ``run`` from the latch kept synthesis from mapping the gate to the
+       kit's clock-gate cell.
+     - glitch-free gate
+     - Gone with D1.
+     - flow (pending)

@@ -45,3 +45,94 @@ The first ``running`` deck printed empty figures: ``linearize`` opens a new plot
 and vectors made before it (the probe minimum, the core current from ``meas``) were
 no longer in scope. The deck now reads every value from the one linearized plot and
 carries scalars between passes in shell variables.
+
+Core overtone impedance at the fast cold corner
+-----------------------------------------------
+
+With an NMOS-referenced constant-gm bias the ``ac`` bench gave -73.3 ohm at ff_cold
+against the -75 ohm limit, while ss_cold and ss_hot had only +27 and +30 ohm of
+margin at the fundamental. Scaling ``cin``, ``cout`` or ``rs`` moved the two rows
+against each other (2 pF more ``cout`` gained 10 ohm at ff_cold and cost 59 ohm at
+ss_cold). Cause: the gm of ``mp`` spread from 0.79 to 1.23 of typical, because a
+PMOS in moderate inversion does not follow an NMOS constant-gm reference, and the
+output conductance of ``mn`` (0.72 mA/V) cost overtone impedance at every corner.
+The bias was rebuilt around a PMOS replica of ``mp`` (spread 0.88 to 1.16), which on
+its own left ff_cold at -70.9 ohm because the mirror error grows at 1.32 V. The fix
+that held is a cascode on ``mn`` with its gate at 0.8 vdd: it halves the output
+conductance and holds the mirror's drain near the diode's voltage. With ``rs``
+lowered from 2.2 to 1.6 kohm the ``ac`` bench gives -81.8 to -94.1 ohm at the
+overtone and at least +52 ohm at the fundamental over the five corners.
+
+Power-down leakage of the cascoded mirror
+-----------------------------------------
+
+The first cascode bias switched its divider at the bottom, so the cascode's gate
+went to ``vdd`` while disabled and the 256 um mirror leaked 11.9 uA at ff_hot
+(``powerdown``). The switch moved to the top of the divider, so the cascode turns
+off with the mirror, and the macro's power-down current fell to 2.4 uA.
+
+Bias loop and wake-up
+---------------------
+
+The first bias loop overshot after the start-up kick and recovered in about 50 ns,
+because 1 um PMOS mirrors put about 2 pF on the gate line. Mirrors of 0.5 um and a
+kick device limited to 0.5 by 0.5 um fixed it. The boost that speeds ``vbn`` during
+``wake`` first ended together with ``wake``, and the step coupled into the loop and
+dipped the reference by 22%; the boost now ends about 20 ns earlier from its own RC.
+An NMOS-only wake switch on ``rbn`` left ``gn`` 4 mV low by charge injection and the
+core current then crept back through ``rbn`` for 81 to 89 ns at ff_cold; the core
+now uses transmission gates on ``rbn`` and ``rbp``. A minimum-length start-up sensor
+could not overcome its hold device at ss_cold (the loop stuck at 46.7 uA with
+11.9 uA in the start-up branch); a scaled replica of the reference device fixed it.
+
+Bias leakage
+------------
+
+In this kit a 0.5 um NMOS leaks about 46 nA/um at ff_hot against 7 nA/um at
+0.13 um, so the degenerated device of the loop alone leaked 1.5 uA while disabled.
+Series switches under the degenerated and start-up devices brought the bias to
+0.3 uA. In the PMOS-referenced loop a PMOS switch in the NMOS mirror's drain could
+not conduct at ss_cold, where the gate line sits near 0.43 V, and the loop
+collapsed to 3.7 uA; matched NMOS switches in the mirror sources replaced it.
+
+Squarer duty cycle
+------------------
+
+Two inverters gave 41.6 to 47.0% at ``clk_out``: the kit's 8x buffer rises more
+slowly than it falls (up to 3.6% of duty at 1.08 V) and the clock gate and second
+stage add to it at ss_cold. A sixteenth-size copy of the buffer's output stage
+with a matching load now delays the falling edge of ``clk_raw`` by the same amount
+at every corner, and the first stage's PMOS was sized to centre the result. A
+100 kohm feedback resistor let the first stage's bias drift for more than 20 cycles
+at ss_cold; 40 kohm settles in about 12.
+
+Amplitude detector
+------------------
+
+The follower gates at first sat only 0.35 V up, so the sinks were in triode and
+``amp_ok`` was high at rest; a 26 kohm drop lifts them by 0.26 V. A resistor
+between the reference follower and its sink gave the threshold offset the wrong
+sign; the drop now sits on the signal follower's gate. Signal leaking through that
+resistor was rectified by the reference follower and moved ``ref`` as the
+amplitude grew; a capacitor on the bias node removed it. With ``xin`` still
+ringing after a disable the cells drew 3.8 uA at ff_hot; a supply switch on the
+followers, a stacked sink and an output NAND with ``en`` brought it to 41 nA.
+
+Bench wiring of the kit buffer
+------------------------------
+
+Two benches first connected ``sg13g2_buf_1`` as ``A X`` instead of the kit's
+``X A`` order, so the buffer fought its source and ``en`` sat near 0.5 V. Every
+figure of those runs was discarded and the benches were run again.
+
+Analog enable held by the clock gate's latch
+--------------------------------------------
+
+The first fix for a disable early in a high phase held the analog blocks on with
+``run = en | gate``, taken from the clock gate's latch. A review of the change found
+that the squarer rests with ``clk_raw`` high when it is enabled and has no signal,
+so a latch that powers up set would keep the macro on until a crystal starts, and
+for ever without one. ``run`` now comes from ``en`` alone: ``celxo_enable`` passes
+the rising edge at once and holds the falling edge for 14 to 24 ns (scratch runs of
+the cell over the five corners and two crossings), which is more than 1.5 clock
+periods, so the latch closes in a low phase before the squarer parks.

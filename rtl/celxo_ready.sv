@@ -3,8 +3,7 @@ module celxo_ready (
   input  logic amp_ok,
   input  logic en,
   output logic clk_out,
-  output logic ready,
-  output logic run
+  output logic ready
 );
 
   logic [1:0] amp_sync;
@@ -33,10 +32,8 @@ module celxo_ready (
   always_latch
     if (!clk_raw) gate = ready;
 
+  // The analog blocks keep running for about 15 ns after en falls, so the
+  // latch closes in a low phase before the squarer parks clk_raw.
   assign clk_out = clk_raw & gate;
-
-  // The analog blocks stay on while the gate is open, so a disable during a
-  // high phase of clk_raw lets that pulse finish before the squarer parks low.
-  assign run = en | gate;
 
 endmodule

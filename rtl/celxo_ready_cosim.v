@@ -1,16 +1,15 @@
 // vlnggen reorders ports, so the co-simulation sees one vector each way
 module celxo_ready_cosim (
   input  [2:0] din,
-  output [2:0] dout
+  output [1:0] dout
 );
 
   celxo_ready ready_logic (
     .clk_raw (din[2]),
     .amp_ok  (din[1]),
     .en      (din[0]),
-    .clk_out (dout[2]),
-    .ready   (dout[1]),
-    .run     (dout[0])
+    .clk_out (dout[1]),
+    .ready   (dout[0])
   );
 
 endmodule

@@ -8,7 +8,8 @@ T {inverter pair} -20 -160 0 0 0.3 0.3 {}
 T {wide pmos, moderate inversion: most of the overtone gm at the core current} -40 60 0 0 0.2 0.2 {}
 T {32 units of the bias diode (same l, same finger): quiescent current 32 x iref} 160 90 0 0 0.2 0.2 {}
 T {cascode: cuts the output conductance by half and holds the mirror's drain near the diode's} 160 -260 0 0 0.2 0.2 {}
-T {gate at 0.8 vdd, so both devices stay saturated from 1.08 to 1.32 v; 6k/24k settles in a few ns} 360 -260 0 0 0.2 0.2 {}
+T {gate at 0.8 vdd, so both devices stay saturated from 1.08 to 1.32 v; 6k/24k settles in a few ns.
+the switch is at the top so the cascode turns off with mn: 256 um of mn alone leaks about 12 ua at ff_hot} 360 -280 0 0 0.2 0.2 {}
 T {divider k = ccn / (ccn + cgn + cgg of mn) near 0.18,
 so the mn gate swings under 0.1 v and its mean current stays within 20%} 360 -120 0 0 0.2 0.2 {}
 T {rbn, rbp: rhigh, about 180 kohm, corner far below 40 mhz} 580 60 0 0 0.2 0.2 {}
@@ -103,16 +104,16 @@ C {lab_pin.sym} 180 -200 0 0 {name=l62 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 220 -170 0 1 {name=l63 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 220 -200 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=RCT w=1e-6 l=22.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -230 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 -230 0 1 {name=l65 sig_type=std_logic lab=rct}
 C {lab_pin.sym} 400 -170 0 1 {name=l66 sig_type=std_logic lab=vcasc}
 C {sg13g2_pr/rppd.sym} 500 -200 0 0 {name=RCB w=1e-6 l=92.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -230 0 1 {name=l67 sig_type=std_logic lab=vcasc}
-C {lab_pin.sym} 500 -170 0 1 {name=l68 sig_type=std_logic lab=rcb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=MCS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -230 0 1 {name=l69 sig_type=std_logic lab=rcb}
-C {lab_pin.sym} 580 -200 0 0 {name=l70 sig_type=std_logic lab=en}
-C {lab_pin.sym} 620 -170 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 -200 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 -170 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MCS l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -230 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 -200 0 0 {name=l70 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 620 -170 0 1 {name=l71 sig_type=std_logic lab=rct}
+C {lab_pin.sym} 620 -200 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=CC model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -230 0 1 {name=l73 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 700 -170 0 1 {name=l74 sig_type=std_logic lab=vss}

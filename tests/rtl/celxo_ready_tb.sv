@@ -5,7 +5,7 @@ module celxo_ready_tb;
   localparam int HALF = 3215;
 
   logic clk_raw, amp_ok, en;
-  logic clk_out, ready, run;
+  logic clk_out, ready;
   int   failures = 0;
   int   checks = 0;
 
@@ -40,12 +40,14 @@ module celxo_ready_tb;
     clk_raw = 1'b0;
     amp_ok = 1'b0;
     #1000;
-    check(clk_out === 1'b0 && ready === 1'b0 && run === 1'b0, "outputs known and low once clk_raw parks");
+    check(clk_out === 1'b0 && ready === 1'b0, "outputs known and low once clk_raw parks");
 
-    // enable: run follows at once
+    // enable with no signal yet: the squarer rests high, the gate stays shut
     en = 1'b1;
-    #100;
-    check(run === 1'b1, "run follows en");
+    #100 clk_raw = 1'b1;
+    #5000;
+    check(clk_out === 1'b0, "no clock while the squarer rests high");
+    clk_raw = 1'b0;
 
     // amplitude good: ready after two synchroniser stages and 128 edges
     amp_ok = 1'b1;
@@ -63,24 +65,24 @@ module celxo_ready_tb;
     amp_ok = 1'b0;
     repeat (4) cycle();
     check(ready === 1'b0, "ready falls with the synchronised amp_ok");
-    check(run === 1'b1, "run stays high while en is high");
     amp_ok = 1'b1;
     repeat (140) cycle();
     check(ready === 1'b1, "ready again after the amplitude returns");
 
-    // disable 0.2 ns into a high phase: the pulse must finish, then run falls
+    // Disable 0.2 ns into a high phase. The enable extender keeps clk_raw
+    // running for 15 ns, then the squarer parks it low.
     shortest_high = 1e9;
     #HALF clk_raw = 1'b1;
     #200 en = 1'b0;
     #100;
     check(ready === 1'b0, "ready falls with en");
-    check(clk_out === 1'b1 && run === 1'b1, "gate and run hold through the high phase");
+    check(clk_out === 1'b1, "the pulse in progress is not cut");
     #(HALF - 300) clk_raw = 1'b0;
-    #10;
-    check(clk_out === 1'b0 && run === 1'b0, "run falls once clk_raw is low");
+    #HALF clk_raw = 1'b1;
+    #HALF clk_raw = 1'b0;
+    #(15000 - 3 * HALF);
+    check(clk_out === 1'b0, "gate shut after the next low phase");
     check(shortest_high > 0.99 * HALF, "no runt pulse at the disable");
-    cycle();
-    check(clk_out === 1'b0, "gate stays closed after the disable");
 
     // disable in a low phase
     en = 1'b1;
@@ -89,7 +91,10 @@ module celxo_ready_tb;
     check(ready === 1'b1, "ready after re-enable");
     #(HALF / 2) en = 1'b0;
     #10;
-    check(clk_out === 1'b0 && run === 1'b0 && ready === 1'b0, "disable in a low phase stops at once");
+    check(clk_out === 1'b0 && ready === 1'b0, "disable in a low phase stops at once");
+    shortest_high = 1e9;
+    cycle();
+    check(clk_out === 1'b0 && shortest_high > 1e8, "no pulse after a disable in a low phase");
 
     $display("%0d passed, %0d failed", checks - failures, failures);
     $finish;

@@ -4,31 +4,30 @@ celxo is a 155.52 MHz third-overtone crystal oscillator macro for IHP SG13G2, bu
 from `sg13_lv` devices for a 1.08 to 1.32 V supply and -40 to 125 C. A complementary
 inverter drives the crystal as a Pierce oscillator. A resistor `rs` in series with
 `co` feeds the output back to the input and turns the real part of the impedance
-across the pins positive below about 85 MHz, so the crystal's fundamental near
+across the pins positive at low frequency, so the crystal's fundamental near
 52 MHz sees a positive resistance while its third overtone sees a negative one of
 more than 75 ohm. A constant-gm beta-multiplier sets the core current through the
 NMOS gate, a two-inverter squarer makes the CMOS clock, a peak detector and a
 comparator assert amplitude-good, and synthesisable logic releases the clock
-through a glitch-free gate after 128 good edges.
+through a glitch-free gate after 128 good edges. Every analog block runs on `run`,
+which follows `en` up at once and down about 15 ns later, so a disable never cuts
+a clock pulse short.
 
 ```
-            en ───────────────────────────────────────────┐
-                                                          v
-                 run  ┌─────────┐   clk_raw      ┌───────────────┐
-        ┌────────────>│ squarer ├───────────────>│  ready logic  ├──> clk_out
-        │             └────^────┘   amp_ok       │  (celxo_ready)├──> ready
-        │   ┌──────┐       │      ┌──────┐  ┌───>│               │
-        ├──>│ bias ├─ibias─┼─────>│ peak ├─>│comp│               ├─┐
-        │   └─┬──┬─┘       │      └──^───┘  └────┴───────────────┘ │ run
-        │  vbn│  │wake     │         │                             │
-        │   ┌─v──v──────┐  │         │                             │
-        └──>│   core    │  │         │                             │
-            │ MP MN rs co├──┴─────────┘                             │
-            └─┬───────┬─┘ xin                                        │
-          xin │       │ xout          <──────────────────────────────┘
-            ┌─┴─┐   ┌─┴─┐
-            │   XTAL    │   (off chip, C0 <= 1.5 pF)
-            └───────────┘
+   en ──┬──────────────────────────────────────────────────┐
+        v                                                  v
+   ┌────────┐ run   ┌──────┐ ibias ┌─────────┐ clk_raw ┌─────────────┐
+   │ enable ├──┬───>│ bias ├──────>│ squarer ├────────>│ ready logic ├──> clk_out
+   └────────┘  │    └┬──┬──┘   │   └────^────┘         │ celxo_ready ├──> ready
+               │  vbn│  │wake  │        │              │             │
+               │    ┌v──v─┐    │   ┌────┴─┐   ┌────┐   │             │
+               └───>│core │    └──>│ peak ├──>│comp├──>│             │
+                    └┬───┬┘        └──^───┘   └────┘   └─────────────┘
+                 xin │   │ xout       │        amp_ok
+                     ├───┼────────────┘
+                   ┌─┴───┴─┐
+                   │crystal│  off chip, C0 of 1.5 pF or less
+                   └───────┘
 ```
 
 ## Results
@@ -57,7 +56,7 @@ and the macro is not released while any row stands there.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: `celxo_core`, `celxo_bias`, `celxo_squarer`, `celxo_peak`, `celxo_comparator` |
+| `xschem/` | leaf cells: `celxo_enable`, `celxo_core`, `celxo_bias`, `celxo_squarer`, `celxo_peak`, `celxo_comparator` |
 | `cells/` | hand-written top (`celxo_analog`, `celxo`) and the estimated wire loads |
 | `rtl/` | `celxo_ready` and its `d_cosim` wrapper |
 | `benches/` | ngspice decks, one for each bench, and the crystal model |
