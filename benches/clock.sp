@@ -10,6 +10,7 @@ celxo clock: whole circuit with the ready logic, crystal preset near its amplitu
 .param ipreset=2m toff=2.15u
 .csparam supply={vdd}
 .csparam toff={toff}
+.csparam tau={xtal_tau}
 
 vdd vdd 0 {vdd}
 
@@ -50,29 +51,47 @@ let imot = l.xcrystal.lot#branch
 meas tran ienv_early max imot from=0.4u to=0.6u
 meas tran ienv_late max imot from=1.9u to=2.1u
 let envelope_gain = ienv_late/ienv_early
+let growth_per_tau = ln(envelope_gain)/1.5u*tau
+let tau_us = tau*1e6
 echo "envelope_gain = $&envelope_gain"
+echo "growth_per_tau = $&growth_per_tau"
+echo "tau_us = $&tau_us"
+
+* Edges of the outputs may be missing with a dead core, so their measures start
+* from zero and keep it when they fail.
+let tclk1 = 0
+let tclk2 = 0
+let tready = 0
+let tlast_rise = 0
+let tlast_fall = 0
 
 * frequency over 100 cycles of the gated clock
 meas tran tclk1 when v(clk_out)=0.5*supply rise=5
 meas tran tclk2 when v(clk_out)=0.5*supply rise=105
 if envelope_gain > 1
-  let freq_mhz = 100/(tclk2 - tclk1)/1e6
-  echo "freq_mhz = $&freq_mhz"
+  if tclk2 > tclk1
+    let freq_mhz = 100/(tclk2 - tclk1)/1e6
+    echo "freq_mhz = $&freq_mhz"
+  end
 end
 
-* supply over the same whole cycles, logic included
-meas tran idd avg vdd#branch from=tclk1 to=tclk2
+* supply over 100 whole clock cycles after ready, logic included
+meas tran idd avg vdd#branch from=1.2u to=1.843u
 let supply_ma = -1000*idd
 echo "supply_ma = $&supply_ma"
 
-meas tran tready when v(ready)=0.5*supply rise=1
+* uic starts every node at zero, so the outputs settle in the first nanoseconds
+meas tran tready when v(ready)=0.5*supply rise=1 td=20n
 let ready_us = tready*1e6
 echo "ready_us = $&ready_us"
 
 * last pulse after the disable
 meas tran tlast_rise when v(clk_out)=0.5*supply rise=last
 meas tran tlast_fall when v(clk_out)=0.5*supply fall=last
-let last_high_ns = (tlast_fall - tlast_rise)*1e9
+let last_high_ns = 0
+if tlast_fall > tlast_rise
+  let last_high_ns = (tlast_fall - tlast_rise)*1e9
+end
 echo "last_high_ns = $&last_high_ns"
 .endc
 .end

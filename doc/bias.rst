@@ -35,7 +35,7 @@ corners.
 Wake-up
 -------
 
-The one-shot that makes ``wake`` is an rppd of 110 um by 0.5 um and a 1 pF
+The one-shot that makes ``wake`` is an rppd of 110 um by 0.5 um and a 1.3 pF
 cap_cmim, driven from the buffered enable and sensed by an inverter. A NAND
 of the enable and the inverted delay gives ``wake``, so ``wake`` is low
 whenever ``en`` is low. rppd was chosen over rhigh for its small temperature
@@ -46,7 +46,7 @@ A boost is therefore added inside the bias. For the first part of the wake
 pulse, MPBST (twice MPVBN) adds current to ``vbn`` while two more unit diodes
 (MNBST) are switched in parallel with MNVBN. The current density in the
 diodes does not change, so ``vbn`` is aimed at its final value during the
-boost. A second RC (the same resistor with a third of the capacitance) ends
+boost. A second RC (the same resistor with 0.34 pF) ends
 the boost about 20 ns after ``en`` rises. Any step in ``vbn`` from the boost
 switches then settles before ``wake`` falls.
 
@@ -97,24 +97,17 @@ Subcircuit port order: ``vdd vss en vbn wake ibias_sq ibias_pk ibias_cmp``.
 Figures
 -------
 
-Iref, the ``vbn`` diode current, gm x R of MPREF, the gm of the core's MP and
-the two real parts of the impedance come from the operating point of the ac
-testbench (``signoff sim signoff/celxo.toml ac``) on the schematic macro. R
-is the voltage across RSRC divided by its current. The target for MP is
-22.4 mS at tt, scaled by R at tt over R at the corner. The loop gain comes
-from ``benches/loop.sp`` (``signoff sim signoff/celxo.toml loop``), which
-loads the bias with the whole analog macro. The loop is measured by the
+Iref, the ``vbn`` diode current and gm x R of MPREF come from the operating
+point of the ac testbench (``signoff sim signoff/celxo.toml ac``) on the
+schematic macro, with the core before its cascode was added. R is the voltage
+across RSRC divided by its current. The settling time is the ``wakeup``
+testbench's ``settle_ns`` (``signoff sim signoff/celxo.toml wakeup``) with the
+present schematics: the last time the core's supply current leaves a band of 5%
+around its final value, from ``en`` crossing ``vdd`` / 2. The loop gain comes
+from ``benches/loop.sp`` (``signoff sim signoff/celxo.toml loop``), which loads
+the bias with the whole analog macro. The loop is measured by the
 driving-point admittance at ``ng`` with ``pg`` free and then held by a large
 capacitor, T = 1 - Y(closed) / Y(dead).
-
-The wake width, the settling times and the start-up current come from the
-wakeup testbench of the macro with device currents added. Settling is the
-last time a current leaves a band of 5% around its value at 1.4 to 1.6 us,
-measured from ``en`` crossing ``vdd`` / 2. For ``vbn`` the current is that
-of MNVBN, and for the core it is the core's supply current. The start-up
-current is the current through MPSTH and MNKICK at the end of the run. The
-power-down current is the block's supply current with ``en`` held low, from a
-transient of the bias alone with its loads.
 
 .. list-table::
    :header-rows: 1
@@ -123,101 +116,56 @@ transient of the bias alone with its loads.
      - Iref (uA)
      - MNVBN (uA)
      - gm x R
-     - MP gm (mS)
-     - MP target (mS)
-     - Re(Z) 155.52 MHz (ohm)
-     - least Re(Z) 40 to 62 MHz (ohm)
-     - wake (ns)
-     - vbn settles (ns)
      - core settles (ns)
-     - start-up (nA)
      - loop gain peak
    * - tt
      - 19.2
      - 50.6
      - 1.095
-     - 22.5
-     - 22.4
-     - -87.2
-     - 161
-     - 44.4
-     - 45.2
-     - 45.0
-     - 0.08
+     - 57.8
      - 0.502
    * - ss_cold
      - 11.9
      - 30.4
      - 1.022
-     - 18.1
-     - 20.6
-     - -84.6
-     - 33
-     - 54.5
-     - 55.8
-     - 55.4
-     - 0.0001
+     - 70.6
      - 0.518
    * - ss_hot
      - 18.7
      - 48.0
      - 1.009
-     - 17.6
-     - 20.0
-     - -83.3
-     - 13
-     - 55.8
-     - 56.9
-     - 56.7
-     - 0.97
+     - 72.7
      - 0.502
    * - ff_cold
      - 21.2
      - 57.9
      - 1.196
-     - 29.0
-     - 25.0
-     - -70.9
-     - 287
-     - 35.5
-     - 36.1
-     - 35.9
-     - 0.014
+     - 46.1
      - 0.497
    * - ff_hot
      - 28.6
      - 77.0
      - 1.109
-     - 25.6
-     - 24.4
-     - -78.6
-     - 255
-     - 37.1
-     - 37.7
-     - 37.5
-     - 22
+     - 48.3
      - 0.490
 
-``vbn`` settles at every corner before ``wake`` falls. The later time in the
-table is the short dip of ``vbn`` caused by the falling edge of ``wake``
-through the wake switch. With ``en`` held low, the block draws 315 nA
-at ff_hot and 1.6 nA at tt.
+``vbn`` settles at every corner before ``wake`` falls. With ``en`` held low,
+the block draws 315 nA at ff_hot and 1.6 nA at tt (a transient of the bias
+alone with its loads).
 
-At the crossings (ss with wcs passives at 1.32 V and -40 C, ff with bcs
-passives at 1.08 V and 125 C, ff with wcs passives at 1.32 V and 125 C) the
-core current settles within 56 ns. At ss with bcs passives, 1.08 V and -40 C,
-it does not. The wake pulse is then 37.5 ns, ``vbn`` is still rising when
-``wake`` falls and ``gn`` is left 5 mV low, so the core current reaches its
-5% band only through Rbn, 230 ns after ``en``.
+With the first delay capacitor of 1 pF, slow transistors with fast passives
+(ss with bcs passives, 1.08 V, -40 C) gave a 37.5 ns wake pulse that ended
+while ``vbn`` was still rising, and the core current crept into its 5% band
+through Rbn only after 249 ns. CDLY is now 1.3 pF, and the same crossing
+settles in 51 ns (a scratch copy of the ``wakeup`` deck with bcs passives).
 
-The gm of MP follows the target within -12% (ss) and +16% (ff_cold). Three
-effects add at the higher supply: the NMOS mirror error in the loop, the
-channel-length modulation of MPVBN, and the higher drain voltage of the
-core's MN against MNVBN. At ff_cold the excess gm leaves Re(Z) at 155.52 MHz
-at -70.9 ohm.
+The gm of the core's MP follows 1/R within -16% (ss_cold) and +16%
+(ff_cold). The channel-length modulation of MPDEG and MPVBN against MPREF
+makes the reference current rise about 15% from 1.08 to 1.32 V. Cascodes in
+the loop would remove most of it; the core's impedance rows are met without
+them.
 
 The block draws about 117 uA at tt while running (37 uA in the loop, 51 uA
 in the ``vbn`` leg and three outputs of 10 uA, from the ac operating point).
-The
-capacitor bottom plates of CDLY (1 pF) and CBST (0.34 pF) are on ``vss`` and
-are not in the cap_cmim model.
+The capacitor bottom plates of CDLY and CBST are on ``vss`` and are not in the
+cap_cmim model.

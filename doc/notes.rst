@@ -136,3 +136,13 @@ for ever without one. ``run`` now comes from ``en`` alone: ``celxo_enable`` pass
 the rising edge at once and holds the falling edge for 14 to 24 ns (scratch runs of
 the cell over the five corners and two crossings), which is more than 1.5 clock
 periods, so the latch closes in a low phase before the squarer parks.
+
+Wake pulse shorter than the bias settling at a crossing
+-------------------------------------------------------
+
+With slow transistors and fast passives (ss with bcs passives, 1.08 V, -40 C) the
+wake one-shot, an RC of passives, gave 37.5 ns while ``vbn`` needed 38.8 ns to
+settle with slow transistors. ``wake`` released ``gn`` 5 mV low and the core current
+reached its 5% band only through ``rbn``, after 249 ns against the 100 ns limit
+(scratch copy of the ``wakeup`` deck). The delay capacitor went from 1 to 1.3 pF:
+the crossing now settles in 51 ns and the five corners in 46 to 73 ns.

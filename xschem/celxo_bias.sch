@@ -210,10 +210,10 @@ C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RDLY w=0.5e-6 l=110e-6 model=rppd body=v
 C {lab_pin.sym} 0 1770 0 0 {name=l119 sig_type=std_logic lab=en_i}
 C {lab_pin.sym} 0 1830 0 0 {name=l120 sig_type=std_logic lab=dly}
 T {rppd for its small tempco} -40 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 1800 0 0 {name=CDLY model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 1800 0 0 {name=CDLY model=cap_cmim w=29.6e-6 l=29.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 1770 0 0 {name=l121 sig_type=std_logic lab=dly}
 C {lab_pin.sym} 320 1830 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {about 1 pF, rc near 58 ns} 280 1850 0 0 0.2 0.2 {}
+T {about 1.3 pf, rc near 75 ns: the wake outlasts vbn settling with slow transistors and fast passives} 280 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1800 0 0 {name=MPDLY l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1830 0 1 {name=l123 sig_type=std_logic lab=dly_b}
 C {lab_pin.sym} 620 1800 0 0 {name=l124 sig_type=std_logic lab=dly}

@@ -1,0 +1,51 @@
+Crossings
+=========
+
+Each block's shortest bench was run once outside CI at the crossings of the
+specification's ranges, on the schematics, with scratch copies of the project's
+decks and the kit's corner libraries. These runs are not part of CI and are not
+repeated on every change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Block, bench
+     - Crossings run
+     - Result
+   * - core, ``ac``
+     - sf and fs at -40 and 125 C at 1.08 and 1.32 V, ff at 1.08 V and -40 and
+       125 C, ss with bcs passives, ff with wcs passives, ss at 1.32 V
+     - Re Z at 155.52 MHz from -81.7 to -104.2 ohm, least Re Z from 40 to
+       62 MHz at least +52 ohm
+   * - core, ``running``
+     - ss_cold and ss_hot, the corners of least gm
+     - least Re Z from 40 to 62 MHz +114 and +111 ohm
+   * - bias, ``wakeup``
+     - ss with wcs passives at 1.32 V and -40 C, ff with bcs passives at 1.08 V
+       and 125 C, ff with wcs passives at 1.32 V and 125 C, ss with bcs passives
+       at 1.08 V and -40 C
+     - settles in 38 to 56 ns; the last crossing failed at 249 ns with a 1 pF
+       delay capacitor and settles in 51 ns with 1.3 pF
+   * - bias, ``loop``
+     - sf and fs at both temperatures, ff with bcs passives at 1.08 V and 125 C,
+       ss with bcs passives at 1.08 V and -40 C, ff and ss with wcs passives
+     - loop gain peak 0.48 to 0.54 (first bias loop)
+   * - squarer, ``duty``
+     - sf and fs at 1.08 V and -40 and 125 C, ff with bcs passives at 1.08 V and
+       125 C, ss with bcs passives at 1.08 V and both temperatures, ff with wcs
+       passives at 1.32 V and 125 C, no mismatch
+     - 48.6 to 50.5% at 0.35 V of drive
+   * - detector, ``amp``
+     - ff at 125 C and 1.08 V with bcs passives, ss at -40 C and 1.08 V with bcs
+       passives, ff at -40 C and 1.32 V with wcs passives, ff at 125 C and 1.32 V
+       with wcs passives
+     - threshold 120 to 182 mV, no stale ``amp_ok``
+   * - enable extender
+     - the five corners, ss with bcs passives at 1.08 V and -40 C, ff with wcs
+       passives at 1.32 V and 125 C
+     - ``run`` falls 14.3 to 23.8 ns after ``en``
+
+Not run yet: the loop bench on the PMOS-referenced loop at the crossings, sf and
+fs for the detector, and the whole-circuit run with ``en`` toggled for 60 us while
+the crystal rings down. These stand in ``signoff/pending``.
