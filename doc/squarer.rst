@@ -45,7 +45,7 @@ Port     Direction Use
 vdd      inout     supply, 1.08 to 1.32 V
 vss      inout     ground
 en       input     enable from a standard cell, low for power-down
-xin      input     crystal input pin, 0.35 to 0.6 V peak around 0.5 to 0.7 V
+xin      input     crystal input pin, 0.3 to 0.6 V peak around 0.5 to 0.7 V
 ibias    input     about 10 uA from the bias block, sunk in M11
 clk_raw  output    CMOS clock, low while ``en`` is low
 ======== ========= ===========================================================
@@ -79,8 +79,10 @@ Figures
 -------
 
 Duty cycle and current come from the ``duty`` testbench on the schematic, with
-10 mismatch samples at each corner (row squarer_duty, 45 to 55%). The sine is
-0.35 V peak at ``xin`` behind 50 Ohm and 8 pF. ``clk_raw`` drives an
+10 mismatch samples at each corner (row squarer_duty, 45 to 55%), from
+``signoff sim signoff/celxo.toml duty --samples 10`` at the five corners. The
+sine is 0.30 V peak at ``xin``, the least steady amplitude that the ``running``
+bench reports, behind 50 Ohm and 8 pF. ``clk_raw`` drives an
 ``sg13g2_lgcp_1`` and the clock pins of two flip-flops, and an ``sg13g2_buf_8``
 drives 2 pF at ``clk_out``. Duty is taken at half supply over 10 cycles once
 the input bias has settled. The current is that of the squarer and the
@@ -90,16 +92,16 @@ the input bias has settled. The current is that of the squarer and the
 Corner    Duty (%)       Current
                          (mA)
 ========= ============== ==========
-tt        48.7 to 50.6   0.43
-ss_cold   47.6 to 51.6   0.36
-ss_hot    46.9 to 50.6   0.37
-ff_cold   49.2 to 50.4   0.52
-ff_hot    48.6 to 50.0   0.55
+tt        48.7 to 50.6   0.44
+ss_cold   47.7 to 51.7   0.36
+ss_hot    47.0 to 50.7   0.37
+ff_cold   49.2 to 50.5   0.53
+ff_hot    48.6 to 50.1   0.56
 ========= ============== ==========
 
 The crossings (sf and fs at 1.08 V and both temperatures, ff at 1.08 V and
 125 C, ss with bcs passives, ff with wcs passives) gave 48.6 to 50.5% without
-mismatch.
+mismatch, with the earlier drive of 0.35 V.
 
 ================================= ============= ==================================
 Quantity                          Value         Run
