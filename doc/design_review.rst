@@ -60,7 +60,7 @@ run that covers it. No limit was eased.
        synchronised ``amp_ok``.
      - RTL test with ``clk_raw`` unknown then parked; ``powerdown``
    * - R6
-     - A preset crystal decays only about 2% in the 2.5 us clock transient, so a dead
+     - A preset crystal decays only about 2% in the 2.3 us clock transient, so a dead
        core would still produce a clock in the frequency window.
      - main function
      - The bench prints the frequency only when the motional current has grown. A

@@ -146,3 +146,15 @@ settle with slow transistors. ``wake`` released ``gn`` 5 mV low and the core cur
 reached its 5% band only through ``rbn``, after 249 ns against the 100 ns limit
 (scratch copy of the ``wakeup`` deck). The delay capacitor went from 1 to 1.3 pF:
 the crossing now settles in 51 ns and the five corners in 46 to 73 ns.
+
+Clock bench read the start-up blip as ready
+-------------------------------------------
+
+The ``clock`` deck starts from the zero state (``tran ... uic``), and the kit
+buffer on ``ready`` crosses half supply within the first picoseconds before it
+settles low. The first ``ready_us`` figures (1.3e-12 s at ss_cold) were that blip,
+not the real assertion at 0.91 us seen in a scratch rerun with saved waveforms. The
+measure now starts 20 ns into the run. The same deck also measured the supply
+between two ``clk_out`` edges, which a dead core never makes, so the planted fault
+would have voided the run instead of failing the row; the supply window is now
+fixed in time and the edge measures start from zero.
