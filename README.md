@@ -48,7 +48,7 @@ the five corners (and the mismatch samples where the row has them).
 | bias current after enable from zero | at least 1 uA | 109 uA | ss_cold | 108 uA |
 | bias loop gain peak | at most 0.9 | 0.518 | ss_cold | 0.382 |
 | squarer duty into 2 pF, 10 mismatch samples a corner | 45 to 55% | 46.97% | ss_hot, sample 8 | 1.97% |
-| gated clock frequency, typical | 155.47 to 155.63 MHz | 155.519 MHz | tt | 0.049 MHz |
+| gated clock frequency, typical | 155.47 to 155.63 MHz | 155.516 MHz | tt | 0.046 MHz |
 | gated clock frequency, every corner | 155.39 to 155.71 MHz | 155.512 MHz | ss_hot | 0.122 MHz |
 | supply current when enabled | at most 3 mA | 2.31 mA | tt | 0.69 mA |
 | supply current when disabled, stretch | at most 2 uA | 2.39 uA | ff_hot | missed by 0.39 uA (stretch) |
@@ -70,7 +70,7 @@ current). At tt the envelope of the motional current grew by 0.9% over 1.5 us
 (0.73 e-folds per tau, with tau = 2 L1 / R3 = 119.7 us), `ready` rose after
 0.92 us and the macro drew 2.31 mA with the logic's 50 uA allowance. The
 macro draws 3.52 mA at ff_hot, where no limit applies. The whole CI run took
-46 minutes on 8 cores, above the 30-minute aim; the `clock` and `running` benches take 12 to 15
+40 to 46 minutes on 8 cores, above the 30-minute aim; the `clock` and `running` benches take 12 to 15
 minutes a corner.
 
 ## Building and testing
