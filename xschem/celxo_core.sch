@@ -10,11 +10,11 @@ T {32 units of the bias diode (same l, same finger): quiescent current 32 x iref
 T {cascode: cuts the output conductance by half and holds the mirror's drain near the diode's} 160 -260 0 0 0.2 0.2 {}
 T {gate at 0.8 vdd, so both devices stay saturated from 1.08 to 1.32 v; 6k/24k settles in a few ns.
 the switch is at the top so the cascode turns off with mn: 256 um of mn alone leaks about 12 ua at ff_hot} 360 -280 0 0 0.2 0.2 {}
-T {divider k = ccn / (ccn + cgn + cgg of mn) near 0.18,
-so the mn gate swings under 0.1 v and its mean current stays within 20%} 360 -120 0 0 0.2 0.2 {}
+T {divider k = ccn / (ccn + cgn + cgg of mn) near 0.45: mn adds 0.45 gm_n to gm_p at no current,
+and the mean current rises about 20% at the steady amplitude. ccn, cgn, cc from one 13 um unit} 360 -120 0 0 0.2 0.2 {}
 T {rbn, rbp: rhigh, about 180 kohm, corner far below 40 mhz} 580 60 0 0 0.2 0.2 {}
-T {rs, co: high-pass feedback, rs the largest that keeps re z positive to 62 mhz at ss_hot} 780 60 0 0 0.2 0.2 {}
-T {cin, cout: pierce loads from the peak of re z against gm at the overtone} 980 60 0 0 0.2 0.2 {}
+T {rs, co: high-pass feedback, rs 1.65 kohm sets the crossover between the two corner conditions; co 25 um units} 780 60 0 0 0.2 0.2 {}
+T {cin (13 um units), cout (25 um units): pierce loads that put the fast and slow corners level at the overtone} 980 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP l=0.3u w=720u ng=360 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l2 sig_type=std_logic lab=vdd}
@@ -25,10 +25,10 @@ C {lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CCN model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CCN model=cap_cmim w=13e-6 l=13e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l9 sig_type=std_logic lab=xin}
 C {lab_pin.sym} 400 30 0 1 {name=l10 sig_type=std_logic lab=gn}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CGN model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CGN model=cap_cmim w=13e-6 l=13e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l11 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 500 30 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=RBN w=0.5e-6 l=60e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -37,16 +37,16 @@ C {lab_pin.sym} 600 30 0 1 {name=l14 sig_type=std_logic lab=gn}
 C {sg13g2_pr/rhigh.sym} 700 0 0 0 {name=RBP w=0.5e-6 l=60e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -30 0 1 {name=l15 sig_type=std_logic lab=xout}
 C {lab_pin.sym} 700 30 0 1 {name=l16 sig_type=std_logic lab=xin}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RS w=2e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RS w=2e-6 l=12.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l17 sig_type=std_logic lab=xout}
 C {lab_pin.sym} 800 30 0 1 {name=l18 sig_type=std_logic lab=fb}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CO model=cap_cmim w=57.7e-6 l=57.7e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CO model=cap_cmim w=25e-6 l=25e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l19 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 900 30 0 1 {name=l20 sig_type=std_logic lab=xin}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CIN model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CIN model=cap_cmim w=13e-6 l=13e-6 m=12 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l21 sig_type=std_logic lab=xin}
 C {lab_pin.sym} 1000 30 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=COUT model=cap_cmim w=54.7e-6 l=54.7e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=COUT model=cap_cmim w=25e-6 l=25e-6 m=10 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l23 sig_type=std_logic lab=xout}
 C {lab_pin.sym} 1100 30 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {wake switches} -20 200 0 0 0.3 0.3 {}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 620 -230 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -200 0 0 {name=l70 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 620 -170 0 1 {name=l71 sig_type=std_logic lab=rct}
 C {lab_pin.sym} 620 -200 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=CC model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=CC model=cap_cmim w=13e-6 l=13e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 700 -230 0 1 {name=l73 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 700 -170 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
