@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath $(BUILD)/home)
 
-.PHONY: all netlists cosim test check clean
+.PHONY: all netlists cosim test check clean crossings
 
 all: netlists cosim
 
@@ -43,3 +43,26 @@ check: all test
 
 clean:
 	rm -rf $(BUILD)
+
+# crossings of the ranges and the re-enable into a ringing crystal, outside CI;
+# runs of one bench share a folder, so each bench runs its corners in turn
+CROSSINGS := sf_cold_low sf_hot_low sf_cold_high sf_hot_high fs_cold_low fs_hot_low fs_cold_high fs_hot_high \
+  ff_cold_low ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot ss_cold_high ss_hot_high
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	for bench in ac loop; do \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || exit 1; \
+	  done; \
+	done
+	for corner in sf_cold_low sf_hot_low fs_cold_low fs_hot_low ss_bcs_cold ff_hot_low; do \
+	  signoff sim benches/crossings.toml wakeup --corner $$corner > $(BUILD)/crossings/wakeup.$$corner.log 2>&1 || exit 1; \
+	done
+	for corner in sf_cold_low sf_hot_high fs_cold_low fs_hot_high; do \
+	  signoff sim benches/crossings.toml amp --corner $$corner > $(BUILD)/crossings/amp.$$corner.log 2>&1 || exit 1; \
+	done
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim benches/crossings.toml reenable --corner $$corner > $(BUILD)/crossings/reenable.$$corner.log 2>&1 || exit 1; \
+	done
+	@grep -h '^[a-z]* [a-z_]*: ' $(BUILD)/crossings/*.log

@@ -61,39 +61,59 @@ falls under ``rs``.
 The values follow from the core current, the divider and the two corner
 conditions, in this order.
 
-1. Current. ``mn`` is 32 units of the bias diode, so the core draws 1.59 mA at tt
+1. Current. ``mn`` is 32 units of the bias diode, so the core draws 1.63 mA at tt
    from the bias block's 50 uA. ``mp`` at 720 um by 0.3 um runs in moderate
    inversion at that current, with gm_p = 20.5 mA/V and a gate capacitance of
    1.2 pF. Doubling its width adds only 28% of gm_p but also 0.4 pF of gate-drain
    coupling to C3, which costs more at the overtone than it gains.
-2. Divider. A 0.5 V amplitude at ``xin`` may move ``gn`` by at most about 0.1 V,
-   where the mean current of ``mn`` rises by 20%. That sets k = ccn / (ccn + cgn +
-   cgg,n) = 0.175 (``ccn`` 0.26 pF, ``cgn`` 0.49 pF, cgg,n 0.72 pF), so gm = 20.5 +
-   0.175 x 18.8 = 23.8 mA/V at tt.
+2. Divider. The gm that ``mn`` adds through the divider costs no current, while
+   every mA/V more from ``mp`` costs about 80 uA at gm/Id near 12.6 V^-1. The
+   divider is therefore four units of ``ccn`` over two of ``cgn`` (one 13 um
+   cap_cmim unit), so k = ccn / (ccn + cgn + cgg,n) is 0.39 at tt and 0.35 to
+   0.41 over the corners, read from the ratio of ``gn`` to ``xin`` in the ``ac``
+   sweep at 155.52 MHz. The effective gm = gm_p + k gm_n is 27.8 mA/V at tt, 21.6
+   at ss_hot and 35.6 at ff_cold. k falls at the fast corners, where the
+   capacitors are 10% small against a larger cgg,n, and this flattens gm where
+   the overtone row sits past its peak. The price is a larger gate swing: ``gn``
+   follows ``xin`` at about 0.4 of its amplitude, and the mean current of ``mn``
+   rises while the core runs (``running`` prints it).
 3. Output conductance. Without ``mc`` the mirror's 0.9 mA/V adds to the 0.37 mA/V
    of ``mp`` at ``xout``, and each mA/V there costs about 10 ohm at the overtone.
    The cascode brings the stack to about 0.08 mA/V (gds,n gds,c / gm,c), so
-   gds = 0.45 mA/V at tt. ``vcasc`` at 0.8 vdd keeps ``mn`` at 0.25 V of drain
-   voltage and ``mc`` saturated at ss_cold (0.85 V on its gate, ``xout`` at
-   0.56 V), and the switch at the top of the divider lets ``mc`` turn off with
+   gds = 0.45 mA/V at tt. It also keeps the mirror's drain off ``xout``, which
+   rises with the supply: with ``mn`` drained straight into ``xout`` the core
+   draws 2.29 mA at ff_cold and Re Z at the overtone falls to -59.7 ohm. ``vcasc``
+   at 0.8 vdd keeps ``mn`` at 0.25 V of drain voltage and ``mc`` saturated at
+   ss_cold, and the switch at the top of the divider lets ``mc`` turn off with
    ``mn`` while disabled.
 4. Across-pin capacitance. An impedance sweep of the first core fitted the nodal
    model only with C3 = 2.1 pF (1.5 pF of crystal, the rest gate-drain coupling and
    wiring) and 0.6 to 0.9 pF more on ``xout`` than the drawn capacitors.
-5. Overtone. Re Z at 155.52 MHz is worst at the fast corners, where gm is highest
-   against capacitors 10% below typical. With ``rs`` across the pins the real part
-   peaks against gm well below the lossless gm_opt, and a scratch run at ff_cold
-   with the mirror scaled from 24 to 36 units showed Re Z falling in magnitude as
-   gm rose (-84 to -67 ohm), so the fast corners sit past the peak. ``cin`` of 3 pF
-   and ``cout`` of 9 pF (C1 near 5.8 pF, C2 near 10.9 pF) raise the peak until the
-   fast corners keep their margin.
+5. Overtone. Re Z at 155.52 MHz has two worst corners of opposite kind. At the
+   slow corners (ss, wcs passives, 1.08 V) gm is least and the real part is still
+   rising with gm. At the fast corners (ff, bcs passives, 1.32 V) gm is highest
+   against capacitors 10% below typical and ``rs`` 10% low, so the real part has
+   passed its peak against gm and ``rs`` loads the pins more. C1 and C2 raise the
+   peak and move it to higher gm, which helps the fast corners and costs the slow
+   ones through a lower crossover. ``cin`` of 12 small units (3.1 pF) and ``cout``
+   of 10 units of 25 um (9.4 pF) put the two kinds of corner level, at -94.2 ohm
+   (ss_hot) and -94.0 ohm (ff_cold).
 6. Fundamental. Re Z from 40 to 62 MHz is worst where gm is lowest against ``rs``
-   and the capacitors (ss with wcs passives, gm near 18 mA/V). With the lower
-   output conductance the Pierce part is more negative there, so ``rs`` is
-   1.6 kohm, the value that keeps the real part positive to 62 MHz at ss_hot with
-   50 ohm to spare.
-7. ``co`` of 20 pF has 200 ohm of reactance at 40 MHz, well below ``rs``, so the
-   high-pass corner lies far below the fundamental.
+   and the capacitors (ss_hot). ``rs`` of 1.65 kohm (rppd, 2 um by 12.6 um) keeps
+   the crossover above 62 MHz there with 42 ohm to spare. The larger k raised gm
+   at the slow corners by 20%, which is what allowed ``rs`` to rise from 1.6 kohm
+   with more margin at the overtone.
+7. ``co`` of 16 units of 25 um (15.1 pF) has 260 ohm of reactance at 40 MHz, well
+   below ``rs``, so the high-pass corner lies far below the fundamental.
+
+The two corner conditions fix the ratio of ``rs`` to the load capacitors, and the
+unit counts were then checked with the ``ac`` bench at the five corners and the
+crossings. The spread that is left is the bias's: gm_p moves from 16.0 to 26.6 mA/V
+over the corners, of which about 18% comes from the supply (the reference current
+rises 15% from 1.08 to 1.32 V and the mirror ratio of ``mn`` 12% more, review D2
+and D3). Scratch ``ac`` runs with the unit count of ``mn`` scaled at each corner to
+hold the mirror ratio at its typical value gained about 1 ohm at the worst corner,
+so the replica cascode that D2 proposes was left out.
 
 Results
 -------

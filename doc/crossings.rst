@@ -16,8 +16,11 @@ repeated on every change.
    * - core, ``ac``
      - sf and fs at -40 and 125 C at 1.08 and 1.32 V, ff at 1.08 V and -40 and
        125 C, ss with bcs passives, ff with wcs passives, ss at 1.32 V
-     - Re Z at 155.52 MHz from -81.7 to -104.2 ohm, least Re Z from 40 to
-       62 MHz at least +52 ohm
+     - first core: Re Z at 155.52 MHz from -81.7 to -104.2 ohm, least Re Z
+       from 40 to 62 MHz at least +52 ohm. Core with the 4:2 divider (16
+       crossings, scratch copies of the ``ac`` deck): -94.5 ohm (ss with bcs
+       passives, 1.08 V, 125 C) to -117.6 ohm, least Re Z at the fundamental
+       +102 ohm (ss at 1.32 V and 125 C)
    * - core, ``running``
      - ss_cold and ss_hot, the corners of least gm
      - least Re Z from 40 to 62 MHz +114 and +111 ohm

@@ -139,3 +139,17 @@ run that covers it. No limit was eased.
      - glitch-free gate
      - Gone with D1.
      - flow (pending)
+   * - E6
+     - The NMOS supplied about 14% of the core's gm (k near 0.13 to 0.15 as
+       measured, 0.175 as designed) through a cascoded mirror, so the core acted
+       as a PMOS stage with a current-source load, and the slow corners were
+       gm-limited at -81.7 ohm.
+     - binding rows, margin
+     - The divider is four units of ``ccn`` over two of ``cgn``, so k is 0.35 to
+       0.41 and the effective gm rises 21% at tt and 20% at ss_hot at the same
+       quiescent current. ``cin``, ``cout`` and ``rs`` were set again for the two
+       corner conditions. The cascode stays: without it the mirror's drain on
+       ``xout`` gives -59.7 ohm at ff_cold. Worst Re Z at the overtone -94.0 ohm
+       (ff_cold), least at the fundamental +42 ohm at rest (ss_hot).
+     - ``ac`` at five corners and the crossings; ``running`` (mean core current);
+       ``clock`` supply current at tt

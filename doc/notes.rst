@@ -158,3 +158,18 @@ measure now starts 20 ns into the run. The same deck also measured the supply
 between two ``clk_out`` edges, which a dead core never makes, so the planted fault
 would have voided the run instead of failing the row; the supply window is now
 fixed in time and the edge measures start from zero.
+
+Overtone margin at the slow corners
+-----------------------------------
+
+The first whole circuit met the overtone row with -81.7 ohm at ss_hot and -82.1 ohm
+at ss_cold, too little for the capacitance that layout adds across the pins (about
+4 ohm for each 0.1 pF). The slow corners were gm-limited: the gate divider passed
+only 0.13 to 0.15 of the ``xin`` swing to ``mn`` (the design value 0.175 left out
+the wiring on ``gn``), so ``mn`` supplied about 14% of the gm. Raising the core
+current instead moved the fast corners further past the peak of Re Z against gm
+(scratch ``ac`` runs with 40 units of ``mn``: -89 ohm at ss_hot, -77 ohm at
+ff_cold, 2.0 mA at tt). The fix was the divider: four units of ``ccn`` over two
+of ``cgn`` give k of 0.35 to 0.41, which raises gm 20% at the same current.
+``cin``, ``cout`` and ``rs`` were then set again so that the slow and fast corners
+sit level, at -94.2 ohm (ss_hot) and -94.0 ohm (ff_cold) on the schematic.
