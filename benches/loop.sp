@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 xen_buf en en_src vdd 0 sg13g2_buf_1
 
-xdut vdd vdd 0 en xin xout clk_raw amp_ok celxo_analog
+xdut vdd vdd vdd 0 en xin xout clk_raw amp_ok celxo_analog
 
 * crystal shunt capacitance, pads and ready logic as loads
 xcrystal xin xout crystal_static

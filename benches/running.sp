@@ -18,7 +18,7 @@ vcore vdd vdd_core 0
 ven en_src 0 {vdd}
 xen_buf en en_src vdd 0 sg13g2_buf_1
 
-xdut vdd vdd_core 0 en xin xout clk_raw amp_ok celxo_analog
+xdut vdd vdd_core vdd 0 en xin xout clk_raw amp_ok celxo_analog
 
 * crystal shunt capacitance and board pads
 xcrystal xin xout crystal_static

@@ -2,7 +2,7 @@
 * in Verilator through d_cosim, and the kit buffer on clk_out
 
 .subckt celxo vdd vss en xin xout clk_out ready
-xanalog vdd vdd vss en xin xout clk_raw amp_ok celxo_analog
+xanalog vdd vdd vdd vss en xin xout clk_raw amp_ok celxo_analog
 
 * ready logic
 alogic_in [clk_raw amp_ok en] [clk_raw_d amp_ok_d en_d] logic_in

@@ -258,6 +258,12 @@ C {lab_pin.sym} 2860 1800 0 0 {name=l152 sig_type=std_logic lab=wake_b}
 C {lab_pin.sym} 2900 1830 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2900 1800 0 1 {name=l154 sig_type=std_logic lab=vss}
 T {drives 50 fF} 2840 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1800 0 0 {name=MNDLYRST l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1770 0 1 {name=l199 sig_type=std_logic lab=dly}
+C {lab_pin.sym} 3180 1800 0 0 {name=l200 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 3220 1830 0 1 {name=l201 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 1800 0 1 {name=l202 sig_type=std_logic lab=vss}
+T {re-arm: empties cdly while en is low, so a short disable still gives a full wake} 3160 1850 0 0 0.2 0.2 {}
 T {boost pulse} 0 1970 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 2100 0 0 {name=RBST w=0.5e-6 l=110e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2070 0 0 {name=l155 sig_type=std_logic lab=en_i}
@@ -310,3 +316,9 @@ C {lab_pin.sym} 2900 2070 0 1 {name=l187 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 2860 2100 0 0 {name=l188 sig_type=std_logic lab=boost_b}
 C {lab_pin.sym} 2900 2130 0 1 {name=l189 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2900 2100 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 2100 0 0 {name=MNBDLYRST l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 2070 0 1 {name=l203 sig_type=std_logic lab=bdly}
+C {lab_pin.sym} 3180 2100 0 0 {name=l204 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 3220 2130 0 1 {name=l205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 2100 0 1 {name=l206 sig_type=std_logic lab=vss}
+T {re-arm of cbst} 3160 2150 0 0 0.2 0.2 {}
