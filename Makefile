@@ -7,9 +7,9 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath $(BUILD)/home)
 
-.PHONY: all netlists cosim test check clean
+.PHONY: all netlists cosim layout test check clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +28,18 @@ $(COSIM): rtl/celxo_ready_cosim.v rtl/celxo_ready.sv
 	cp $^ $(@D)/
 	cd $(@D) && ngspice vlnggen celxo_ready_cosim.v celxo_ready.sv > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	@test -s $@
+
+layout: $(BUILD)/layout/celxo_bias.gds
+
+# magic writes its cells into the working folder; rppd needs EXTBlock added after
+$(BUILD)/layout/celxo_bias.gds: layout/celxo_bias.tcl scripts/extblock.py
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  $(abspath layout/celxo_bias.tcl) > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	$(PYTHON_EXE) scripts/extblock.py $@
+
+doc/celxo_bias.png: $(BUILD)/layout/celxo_bias.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 test: $(COSIM)
 	@mkdir -p $(BUILD)/tests
