@@ -47,7 +47,8 @@ proc make_fet {type w l nf} {
     dict set p nf $nf
     dict set p guard 0
     dict set p topc 0
-    dict set p conn_gates 1
+    dict set p conn_gates 0
+    if {$w < 0.6} { dict set p viagate 0 }
     set name [magic::gencell_makecell sg13g2::$type {*}$p]
     read_cell $name
     return $name
@@ -79,6 +80,15 @@ proc fet_pins {name nf} {
         lappend stubs [list [expr {-[lindex $stubs 0 0]}] $kind]
     }
     set gate_bottom 1e9
+    set gate_x 1e9
+    set gates {}
+    foreach lab $labels {
+        lassign $lab text x y
+        if {[regexp {^G} $text]} {
+            lappend gates $x
+            if {abs($x) < abs($gate_x)} { set gate_x $x }
+        }
+    }
     set pins {}
     foreach stub $stubs {
         lassign $stub x kind
@@ -94,7 +104,23 @@ proc fet_pins {name nf} {
         lassign $r layer a b c d
         if {$layer eq "metal2" || $layer eq "via1"} { set gate_bottom [expr {min($gate_bottom,$b)}] }
     }
-    return [list $pins $gate_bottom]
+    set gate_m1 1e9
+    foreach r $rects {
+        lassign $r layer a b c d
+        if {$layer eq "metal1" || $layer eq "polycont"} { set gate_m1 [expr {min($gate_m1,$b)}] }
+    }
+    set pad_top -1e9
+    foreach r $rects {
+        lassign $r layer a b c d
+        if {$layer ne "metal1" && $layer ne "polycont"} continue
+        if {$b > $gate_m1 + 0.6} continue
+        foreach gx $gates {
+            if {$a <= $gx - 0.05 && $c >= $gx + 0.05} { set pad_top [expr {max($pad_top,$d)}] }
+        }
+    }
+    set pads [list $gate_m1 $pad_top]
+    if {$gate_m1 < $gate_bottom} { set gate_bottom [expr {$gate_m1 - 0.25}] }
+    return [list $pins $gates $gate_x $gate_bottom $pads]
 }
 
 # risers: metal3 from a device pin to the net's track in a channel
@@ -105,24 +131,42 @@ proc riser {channel net x y} {
     lappend risers [list $channel $net $x $y]
 }
 
-proc place_fet {name x y nf d g s row} {
+proc place_fet {name x y nf w d g s row} {
     box values 0 0 0 0
     getcell $name child 0 0 parent [snap $x] [snap $y]
-    lassign [fet_pins $name $nf] pins gate_bottom
+    lassign [fet_pins $name $nf] pins gates gate_x gate_bottom pads
     set up [expr {$row eq "p" ? "pdrain" : "ndrain"}]
     set down [expr {$row eq "p" ? "pgate" : "ngate"}]
     foreach pin $pins {
         lassign $pin px top kind
         set px [expr {$x + $px}]
         set top [expr {$y + $top}]
-        rect metal2 [expr {$px-0.1}] [expr {$top-0.05}] [expr {$px+0.1}] [expr {$top+0.35}]
+        rect metal2 [expr {$px-0.1}] [expr {$top-0.05}] [expr {$px+0.1}] [expr {$top+0.5}]
+        if {$w < 0.6} {
+            rect metal1 [expr {$px-0.1}] [expr {$top-0.1}] [expr {$px+0.1}] [expr {$top+0.45}]
+        }
         rect via2 [expr {$px-0.1}] [expr {$top+0.1}] [expr {$px+0.1}] [expr {$top+0.3}]
         riser $up [expr {$kind eq "D" ? $d : $s}] $px [expr {$top+0.05}]
     }
+
+    # the gate contacts of every finger are joined by a Metal2 bar under them, and
+    # their Metal1 pads are merged, which are too close to stand apart
+    if {$nf > 1} {
+        rect metal1 [expr {$x + [tcl::mathfunc::min {*}$gates]}] [expr {$y + [lindex $pads 0]}] \
+            [expr {$x + [tcl::mathfunc::max {*}$gates]}] [expr {$y + [lindex $pads 1]}]
+    }
     set gy [expr {$y + $gate_bottom}]
-    rect metal2 [expr {$x-0.1}] [expr {$gy-0.45}] [expr {$x+0.1}] [expr {$gy+0.05}]
-    rect via2 [expr {$x-0.1}] [expr {$gy-0.4}] [expr {$x+0.1}] [expr {$gy-0.2}]
-    riser $down $g $x [expr {$gy-0.15}]
+    set gx [expr {$x + $gate_x}]
+    if {$w < 0.6} {
+        # narrow devices have no gate via of their own: Metal1 down to a via1 under the contact
+        rect metal1 [expr {$gx-0.15}] [expr {$gy-0.25}] [expr {$gx+0.15}] [expr {$gy+0.3}]
+        rect via1 [expr {$gx-0.1}] [expr {$gy-0.2}] [expr {$gx+0.1}] [expr {$gy}]
+    }
+    set x1 [expr {min($x + [tcl::mathfunc::min {*}$gates] - 0.1, $gx - 0.25)}]
+    set x2 [expr {max($x + [tcl::mathfunc::max {*}$gates] + 0.1, $gx + 0.25)}]
+    rect metal2 $x1 [expr {$gy-0.3}] $x2 [expr {$gy+0.05}]
+    rect via2 [expr {$gx-0.1}] [expr {$gy-0.25}] [expr {$gx+0.1}] [expr {$gy-0.05}]
+    riser $down $g $gx $gy
 }
 
 # rows: each entry is name type w l nf drain gate source, w per finger
@@ -134,7 +178,7 @@ proc place_row {devices y gap row} {
         set cell [make_fet $type $w $l $nf]
         lassign [extent $cell] x1 y1 x2 y2
         set cx [expr {$x - $x1}]
-        place_fet $cell $cx $y $nf $d $g $s $row
+        place_fet $cell $cx $y $nf $w $d $g $s $row
         set x [expr {$cx + $x2 + $gap}]
     }
     return [expr {$x - $gap}]
@@ -253,18 +297,23 @@ set width_n [place_row $nmos $y_n 0.8 n]
 set width [expr {max($width_p, $width_n)}]
 
 # guard rings: ntap ring in one nwell around the pmos row, ptap ring around the nmos row
-proc ring {layer x1 y1 x2 y2} {
-    rect $layer $x1 [expr {$y2-0.5}] $x2 $y2
-    rect $layer $x1 $y1 $x2 [expr {$y1+0.5}]
-    rect $layer $x1 $y1 [expr {$x1+0.5}] $y2
-    rect $layer [expr {$x2-0.5}] $y1 $x2 $y2
+proc ring_band {layer x1 y1 x2 y2 width} {
+    rect $layer $x1 [expr {$y2-$width}] $x2 $y2
+    rect $layer $x1 $y1 $x2 [expr {$y1+$width}]
+    rect $layer $x1 $y1 [expr {$x1+$width}] $y2
+    rect $layer [expr {$x2-$width}] $y1 $x2 $y2
+}
+proc ring {kind x1 y1 x2 y2} {
+    ring_band ${kind}diff [expr {$x1-0.2}] [expr {$y1-0.2}] [expr {$x2+0.2}] [expr {$y2+0.2}] 0.9
+    ring_band ${kind}diffcont [expr {$x1+0.08}] [expr {$y1+0.08}] [expr {$x2-0.08}] [expr {$y2-0.08}] 0.34
+    ring_band metal1 $x1 $y1 $x2 $y2 0.5
 }
 set ring_p [list -1.5 [expr {$y_p-4.5}] [expr {$width_p+1.5}] [expr {$y_p+4.5}]]
 set ring_n [list -1.5 [expr {$y_n-4.5}] [expr {$width_n+1.5}] [expr {$y_n+4.5}]]
 lassign $ring_p x1 y1 x2 y2
-rect nwell [expr {$x1-0.5}] [expr {$y1-0.5}] [expr {$x2+0.5}] [expr {$y2+0.5}]
-ring nsubdiffcont {*}$ring_p
-ring psubdiffcont {*}$ring_n
+rect nwell [expr {$x1-0.7}] [expr {$y1-0.7}] [expr {$x2+0.7}] [expr {$y2+0.7}]
+ring nsub {*}$ring_p
+ring psub {*}$ring_n
 
 # supply taps at both ends of each ring, via1 and via2 side by side on a metal2 jog
 proc ring_tap {channel net x y} {
@@ -302,6 +351,7 @@ proc place_res {name x y net1 net2} {
     box values 0 0 0 0
     getcell $name 90 child 0 0 parent [snap [expr {$x + $half}]] [snap $y]
     foreach end [list $x [expr {$x + 2 * $half}]] net [list $net1 $net2] {
+        rect metal2 [expr {$end-0.2}] [expr {$y-0.25}] [expr {$end+0.2}] [expr {$y+0.25}]
         rect via2 [expr {$end-0.1}] [expr {$y-0.1}] [expr {$end+0.1}] [expr {$y+0.1}]
         rect metal3 [expr {$end-0.1}] [expr {$y-0.15}] [expr {$end+0.1}] [expr {$y+0.15}]
         riser passive $net $end [expr {$y-0.15}]
