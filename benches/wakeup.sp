@@ -11,8 +11,8 @@ vcore vdd vdd_core 0
 vbias vdd vdd_bias 0
 
 * en from a kit buffer: up at 50 ns from power-down, then down for 30, 60 and 150 ns
-ven en_src 0 pwl(0 0 50n 0 50.1n {vdd} 300n {vdd} 300.1n 0 330n 0 330.1n {vdd}
-+ 580n {vdd} 580.1n 0 640n 0 640.1n {vdd} 890n {vdd} 890.1n 0 1040n 0 1040.1n {vdd})
+ven en_src 0 pwl(0 0 50n 0 50.1n {vdd} 250n {vdd} 250.1n 0 280n 0 280.1n {vdd}
++ 480n {vdd} 480.1n 0 540n 0 540.1n {vdd} 740n {vdd} 740.1n 0 890n 0 890.1n {vdd})
 xen_buf en en_src vdd 0 sg13g2_buf_1
 
 xdut vdd vdd_core vdd_bias 0 en xin xout clk_raw amp_ok celxo_analog
@@ -28,19 +28,19 @@ xamp_load amp_load_q amp_load_qn clk_raw amp_ok vdd vdd 0 sg13g2_dfrbp_1
 
 .control
 save en vcore#branch vbias#branch xdut.vbn xdut.wake
-tran 0.1n 1.29u
+tran 0.25n 1.09u
 let icore = vcore#branch
 let ibias = vbias#branch
 
-* each case runs 250 ns from its rising en; its final value is the mean of the last 30 ns
-compose starts values 40n 320n 630n 1030n
-compose ends values 300n 580n 890n 1290n
+* each case runs 200 ns from its rising en; its final value is the mean of the last 30 ns
+compose starts values 40n 270n 530n 880n
+compose ends values 250n 480n 740n 1090n
 
 * the core mirrors the bias reference, so the ratio of the two rail currents lies
-* between 8 and 24 at every corner; outside that band the core is not biased
-* from the loop, and the case never counts as settled
-let ratio_low = 8
-let ratio_high = 24
+* between 11.6 and 15.0 at the five corners; outside 9 to 19 the core is not
+* biased from the loop, and the case never counts as settled
+let ratio_low = 9
+let ratio_high = 19
 
 let settle_worst = 0
 let bias_least = 1
