@@ -28,13 +28,16 @@ xamp_load amp_load_q amp_load_qn clk_raw amp_ok vdd vdd 0 sg13g2_dfrbp_1
 
 .control
 save en vcore#branch vbias#branch xdut.vbn xdut.wake
-tran 0.25n 1.09u
+tran 0.25n 1.24u
 let icore = vcore#branch
 let ibias = vbias#branch
 
-* each case runs 200 ns from its rising en; its final value is the mean of the last 30 ns
+* each case runs 200 ns from its rising en, the last 350 ns, and its final values are
+* the means of its last 30 ns. The bias rail also charges the wake one-shot's rc, so
+* only the last case is long enough for bias_final_ua; a loop left in its low state
+* shows there once that current has died away.
 compose starts values 40n 270n 530n 880n
-compose ends values 250n 480n 740n 1090n
+compose ends values 250n 480n 740n 1240n
 
 * the core mirrors the bias reference, so the ratio of the two rail currents lies
 * between 11.6 and 15.0 at the five corners; outside 9 to 19 the core is not
@@ -43,7 +46,6 @@ let ratio_low = 9
 let ratio_high = 19
 
 let settle_worst = 0
-let bias_least = 1
 set unit = _ns
 let k = 0
 foreach case down 30 60 150
@@ -68,13 +70,10 @@ foreach case down 30 60 150
   if settle > settle_worst
     let settle_worst = settle
   end
-  if ibias_final < bias_least
-    let bias_least = ibias_final
-  end
   let k = k + 1
 end
 
-let bias_final_ua = bias_least*1e6
+let bias_final_ua = ibias_final*1e6
 let core_final_ma = icore_final*1e3
 echo "settle_ns = $&settle_worst"
 echo "bias_final_ua = $&bias_final_ua"
