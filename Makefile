@@ -49,6 +49,7 @@ test: $(COSIM)
 
 # what CI runs: the build, the project's own tests, then the whole sign-off
 check: all test
+	signoff run signoff/bias.toml
 	signoff run signoff/celxo.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

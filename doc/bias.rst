@@ -50,6 +50,12 @@ boost. A second RC (the same resistor with 0.34 pF) ends
 the boost about 20 ns after ``en`` rises. Any step in ``vbn`` from the boost
 switches then settles before ``wake`` falls.
 
+While ``en`` is low, MNDLYRST and MNBDLYRST (gates on ``en_b``) discharge CDLY
+and CBST. The shortest disable that the enable extender lets through (``run``
+low for 6.5 ns at ss_cold) therefore still empties both capacitors, and the
+next rising ``en`` gives a full wake pulse and boost. Through RDLY and RBST
+alone the capacitors would need several times their 75 ns RC to discharge.
+
 Start-up and power-down
 -----------------------
 
@@ -66,6 +72,53 @@ the drain of MPREF. MNDIOSW and MNMIRSW, a matched pair, are in series with the
 sources of the NMOS mirror. They are placed in the sources because ``pg`` is
 too low at ss_cold for a PMOS switch in the drain of MNMIR to conduct. MNSTSW
 does the same for MNSTS.
+
+Layout
+------
+
+The layout is drawn by ``layout/celxo_bias.tcl`` (``make layout``) from the
+kit's Magic device generators and is written to ``build/layout/celxo_bias.gds``.
+Magic leaves EXTBlock off its rppd, so ``scripts/extblock.py`` copies each
+resistor's pSD to EXTBlock in the GDS.
+
+.. image:: celxo_bias.png
+
+The PMOS devices sit in one row inside a single n-well with an ntap ring, and
+the NMOS devices in a second row with a ptap ring. The three rppd resistors lie
+along x below the rows, staggered so that the connections from their ends pass
+clear of each other, and CDLY and CBST are placed under them. Every source and
+drain is brought up, and every gate down, on a Metal3 riser to a Metal4 track
+of its net. Each channel between the rows has one track for each net that it
+serves, and a net that reaches more than one channel is joined by a Metal3
+strap to the right of the rows. The ports are labelled on their Metal4 tracks.
+The rings are tied to ``vdd`` and ``vss`` at both ends.
+
+The matched devices are drawn in units with dummies at both ends of each group.
+Dummies have gate, source and drain on their row's supply, and LVS drops them as
+shorted devices, so the schematic does not list them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Unit
+     - Order (common centroid)
+   * - MPREF (A), MPDEG (B), MPVBN (C)
+     - two 2 um fingers, l = 0.3 um
+     - B C B C B A B C B A B C B C B
+   * - MNDIO (A), MNMIR (B)
+     - two 2 um fingers, l = 2 um
+     - A B B A
+   * - MNVBN (A), MNBST (B)
+     - two 2 um fingers, l = 0.5 um
+     - B A B B A B
+
+The block measures 18,184 um\ :sup:`2` with 793 fF of extracted wiring
+capacitance (``celxo_bias.area_um2`` and ``celxo_bias.wiring_fF`` of
+``signoff run signoff/bias.toml``). Of that wiring, 99 fF is on ``pg``, 112 fF
+on ``vbn`` and 74 fF on ``src``, because their tracks run along most of a row.
+The same run finds no error in the kit's DRC deck and matches the layout to the
+schematic.
 
 Ports
 -----
@@ -100,10 +153,7 @@ Figures
 Iref, the ``vbn`` diode current and gm x R of MPREF come from the operating
 point of the ac testbench (``signoff sim signoff/celxo.toml ac``) on the
 schematic macro, with the core before its cascode was added. R is the voltage
-across RSRC divided by its current. The settling time is the ``wakeup``
-testbench's ``settle_ns`` (``signoff sim signoff/celxo.toml wakeup``) with the
-present schematics: the last time the core's supply current leaves a band of 5%
-around its final value, from ``en`` crossing ``vdd`` / 2. The loop gain comes
+across RSRC divided by its current. The loop gain comes
 from ``benches/loop.sp`` (``signoff sim signoff/celxo.toml loop``), which loads
 the bias with the whole analog macro. The loop is measured by the
 driving-point admittance at ``ng`` with ``pg`` free and then held by a large
@@ -116,38 +166,80 @@ capacitor, T = 1 - Y(closed) / Y(dead).
      - Iref (uA)
      - MNVBN (uA)
      - gm x R
-     - core settles (ns)
      - loop gain peak
    * - tt
      - 19.2
      - 50.6
      - 1.095
-     - 57.8
      - 0.502
    * - ss_cold
      - 11.9
      - 30.4
      - 1.022
-     - 70.6
      - 0.518
    * - ss_hot
      - 18.7
      - 48.0
      - 1.009
-     - 72.7
      - 0.502
    * - ff_cold
      - 21.2
      - 57.9
      - 1.196
-     - 46.1
      - 0.497
    * - ff_hot
      - 28.6
      - 77.0
      - 1.109
-     - 48.3
      - 0.490
+
+The wake-up figures below come from the extracted layout of the bias, with the
+other blocks as schematics. The first three columns are from ``signoff sim
+signoff/celxo.toml wakeup --corner CORNER``. The ``wakeup`` testbench enables the
+macro from power-down and again after 30, 60 and 150 ns with ``en`` low, and
+its ``settle_ns`` is the worst case: the last time the core's supply current
+leaves a band of 5% around its final value, from ``en`` crossing ``vdd`` / 2.
+The four cases lie within 0.2 ns of each other at every corner. The bias rail
+current and the core to bias ratio are from the last case, 350 ns after enable.
+The last column is ``settle_ns`` of the bias alone (``benches/bias_wakeup.sp`` in
+``signoff run signoff/bias.toml``, verdict SIGNOFF PASS), loaded by the core,
+squarer, detector and comparator: enable to the ``vbn`` branch current within 5%,
+read through a unit replica of MNVBN on ``vbn``. The bias rail itself takes 84 to
+94 ns in that run, because it also charges the one-shot's RC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - core settles (ns)
+     - bias rail (uA)
+     - core / bias rail
+     - ``vbn`` branch settles, bias alone (ns)
+   * - tt
+     - 64.6
+     - 117.6
+     - 13.86
+     - 28.4
+   * - ss_cold
+     - 87.1
+     - 72.2
+     - 12.01
+     - 87.2
+   * - ss_hot
+     - 83.0
+     - 113.6
+     - 12.94
+     - 27.8
+   * - ff_cold
+     - 50.9
+     - 132.0
+     - 15.01
+     - 50.9
+   * - ff_hot
+     - 53.0
+     - 177.3
+     - 15.02
+     - 28.8
 
 ``vbn`` settles at every corner before ``wake`` falls. With ``en`` held low,
 the block draws 315 nA at ff_hot and 1.6 nA at tt (a transient of the bias

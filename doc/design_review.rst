@@ -7,7 +7,8 @@ they could show. A second reading of the plan added C1 and C2. Three changes mad
 during the first design (a cascode on the core's NMOS, a PMOS-referenced bias loop
 and the way the analog blocks stay on after a disable) were reviewed in the same way
 by a reviewer who had no part in them, with schematic simulations of single blocks,
-and gave D1 to D5. The table keeps each finding with the fix taken and the test or
+and gave D1 to D5. E1 and E2 came from wake-up simulations of the bias after short
+disables and with its start-up kick removed. The table keeps each finding with the fix taken and the test or
 run that covers it. No limit was eased.
 
 .. list-table::
@@ -139,3 +140,26 @@ run that covers it. No limit was eased.
      - glitch-free gate
      - Gone with D1.
      - flow (pending)
+   * - E1
+     - After a disable of 30 or 60 ns (``run`` low for only 6.5 or 36.5 ns) the
+       wake one-shot's ``dly`` and ``bdly`` have not discharged through their rppd,
+       so no wake pulse follows the re-enable and the core current settles through
+       ``rbn`` in 2.39 and 2.43 us at ss_cold (1.58 us at tt after 60 ns). A 150 ns
+       disable gives a 43.7 ns wake and settles in 195 ns at ss_cold.
+     - binding row
+     - NMOS switches on ``en_b`` (MNDLYRST, MNBDLYRST) empty ``cdly`` and ``cbst``
+       while ``en`` is low, so every re-enable starts a full wake pulse.
+     - ``wakeup`` re-enables after 30, 60 and 150 ns off and from power-down at
+       five corners, ``settle_ns`` being the worst case
+   * - E2
+     - With the start-up kick removed the loop stays in its low state at ss_cold
+       (``vbn`` 47 mV, core 0.033 mA against 0.86 mA), yet ``wakeup`` reported a
+       bias current of 24.9 uA and a settling time of 70.8 ns. The bias figure was
+       the current of every block but the core, which the self-biased squarer
+       holds above 1 uA, and a dead core settles to its own near-zero current.
+     - binding rows
+     - The bias block has its own rail (``vdd_bias``) and ``wakeup`` meters it as
+       ``bias_final_ua``. A case counts as settled only when the core draws 9 to
+       19 times the bias rail current (11.6 to 15.0 at the five corners).
+     - planted fault ``bias_no_kick`` against ``bias_startup``; ``wakeup`` at five
+       corners

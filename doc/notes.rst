@@ -158,3 +158,67 @@ measure now starts 20 ns into the run. The same deck also measured the supply
 between two ``clk_out`` edges, which a dead core never makes, so the planted fault
 would have voided the run instead of failing the row; the supply window is now
 fixed in time and the edge measures start from zero.
+
+No wake pulse after a short disable
+-----------------------------------
+
+The wake one-shot's ``dly`` and ``bdly`` discharged only through their own rppd,
+whose RC is near 75 ns. After ``en`` was low for 30 or 60 ns (``run`` low for
+only 6.5 or 36.5 ns, behind the enable extender) no wake pulse followed the
+re-enable, and the core current settled through ``rbn`` in 2.39 and 2.43 us at
+ss_cold. NMOS switches on ``en_b`` now empty CDLY and CBST while ``en`` is low.
+With the schematic bias the ``wakeup`` bench, which re-enables after 30, 60 and
+150 ns as well as from power-down, then gave 58.1 ns at tt, 71.0 ns at ss_cold,
+73.1 ns at ss_hot and 46.4 ns at ff_cold for the worst case, the four cases
+lying within 0.1 ns of each other.
+
+Dead bias loop read as started
+------------------------------
+
+With the start-up kick removed the loop stays in a low state at ss_cold, yet
+``bias_final_ua`` read 24.9 uA and ``settle_ns`` 70.8 ns. The bias figure was
+the current of every block but the core, and the self-biased squarer alone draws
+24 uA. The bias block now has its own rail, and a case counts as settled only
+when the core draws 9 to 19 times the bias rail current. The bias rail also
+charges the one-shot's RC, about 19 uA at first (``vdd`` over RDLY) with a 75 ns
+time constant, and
+200 ns after enable that current still made a stuck loop read 1.5 to 2.6 uA, on
+a core to bias ratio near the normal one. The last case of ``wakeup`` therefore
+runs 350 ns, and ``bias_final_ua`` is taken there. With the planted fault
+``bias_no_kick`` the bench gives 0.52 uA at ss_cold and 0.15 uA at ff_cold, and
+no corner counts as settled. From a long power-down the loop still leaks its
+way up at some corners (in 191 ns at tt), but after a short disable it stays low.
+
+Bias rail against the vbn branch
+--------------------------------
+
+The bias-only row times the ``vbn`` branch. The first bias testbench timed the
+bias rail, which settled in 101.6 ns at ss_cold with the schematic because of the
+one-shot's charging current, while ``vbn`` itself had settled. The testbench now
+reads the branch through a unit replica of MNVBN on ``vbn`` and prints the rail
+figure beside it.
+
+Generated transistors in the kit's DRC
+--------------------------------------
+
+The first drawn bias failed the kit's DRC in four ways, and every one came from
+how the Magic generators were used. Guard rings painted as bare contact strips
+had no diffusion or implant around their contacts. With joined gates the
+generator's Metal2 gate bar ends 0.15 um from the bottom of a drain stub, and with
+one gate contact per finger the Metal1 pads of a 0.5 um gate stand 0.08 um apart.
+Narrow devices (0.3 and 0.5 um) put their own Metal2 gate pad within 0.11 um of the
+source and drain stubs, and the stubs alone fall under the Metal1 and Metal2
+area rules. The rings now have diffusion around a contact strip, each finger has
+its own gate contact and the pads of a device are merged, narrow devices take
+their gate through Metal1 down to a via of the layout's own, and the short stubs
+are lengthened above the device.
+
+Extracted bias slower at ss_cold
+--------------------------------
+
+With the extracted bias in place of the schematic, ``wakeup`` settles in 87.1 ns
+at ss_cold against 71.0 ns, and the bias-only ``vbn`` branch in 87.2 ns against
+71.1 ns. The extraction adds 99 fF on ``pg``, 112 fF on ``vbn`` and 74 fF on
+``src``, whose Metal4 tracks run along most of a row. The cause was not traced
+further. Shorter tracks on ``pg`` and ``src`` are the first thing to try if the
+13 ns of margin must grow.
