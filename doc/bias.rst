@@ -241,9 +241,14 @@ read through a unit replica of MNVBN on ``vbn``. The bias rail itself takes 84 t
      - 15.02
      - 28.8
 
-``vbn`` settles at every corner before ``wake`` falls. With ``en`` held low,
-the block draws 315 nA at ff_hot and 1.6 nA at tt (a transient of the bias
-alone with its loads).
+At ss_cold the ``vbn`` branch of the bias-alone run leaves its 5% band for the
+last time when ``wake`` falls. There the extracted bias gives an 84 ns wake
+pulse against 70 ns with the schematic (reruns of the bias-alone deck), and that
+difference is most of the slower settling of the extracted layout (see the
+design notes).
+
+With ``en`` held low, the schematic block draws 315 nA at ff_hot and 1.6 nA at
+tt (a transient of the bias alone with its loads).
 
 With the first delay capacitor of 1 pF, slow transistors with fast passives
 (ss with bcs passives, 1.08 V, -40 C) gave a 37.5 ns wake pulse that ended

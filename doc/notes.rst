@@ -218,7 +218,12 @@ Extracted bias slower at ss_cold
 
 With the extracted bias in place of the schematic, ``wakeup`` settles in 87.1 ns
 at ss_cold against 71.0 ns, and the bias-only ``vbn`` branch in 87.2 ns against
-71.1 ns. The extraction adds 99 fF on ``pg``, 112 fF on ``vbn`` and 74 fF on
-``src``, whose Metal4 tracks run along most of a row. The cause was not traced
-further. Shorter tracks on ``pg`` and ``src`` are the first thing to try if the
-13 ns of margin must grow.
+71.1 ns. In the bias-alone run the last step out of the band comes when ``wake``
+falls, and the wake pulse is 84 ns long in the extracted bias against 70 ns in the schematic
+(reruns of the bias-alone deck at ss_cold). ``dly`` crosses half supply only 3 ns
+later, from its 55 fF of wiring, but ``wake`` then falls 19.5 ns after that
+crossing against 6.2 ns in the schematic. The one-shot's minimum-size inverter
+and NAND turn the slow ramp on ``dly`` into edges on ``dly_b`` and ``wake_b``,
+which now carry 42 and 44 fF of tracks and straps that span the block. The margin
+is 13 ns. Shorter routes for those nets, or a sense inverter sized for the wiring,
+are the fix if it must grow.
