@@ -1,7 +1,6 @@
 cellname create celxo_bias
 
 set pitch 0.8
-set track_w 0.3
 
 proc snap {v} { return [expr {round($v / 0.005) * 0.005}] }
 
