@@ -6,6 +6,7 @@ COSIM := $(BUILD)/cosim/celxo_ready_cosim.so
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath $(BUILD)/home)
+PYTHON_EXE ?= python3
 
 .PHONY: all netlists cosim layout test check clean
 
