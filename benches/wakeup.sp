@@ -33,11 +33,14 @@ let icore = vcore#branch
 let ibias = vbias#branch
 
 * each case runs 200 ns from its rising en, the last 350 ns, and its final values are
-* the means of its last 30 ns. The bias rail also charges the wake one-shot's rc, so
-* only the last case is long enough for bias_final_ua; a loop left in its low state
-* shows there once that current has died away.
+* the means of its last 30 ns. Every case settles to the core current of the case
+* from power-down, and a case whose own final value misses that by more than 1% was
+* still creeping. The bias rail also charges the wake one-shot's rc, so only the
+* last case is long enough for bias_final_ua; a loop left in its low state shows
+* there once that current has died away.
 compose starts values 40n 270n 530n 880n
 compose ends values 250n 480n 740n 1240n
+meas tran icore_ref avg icore from=220n to=250n
 
 * the core mirrors the bias reference, so the ratio of the two rail currents lies
 * between 11.6 and 15.0 at the five corners; outside 9 to 19 the core is not
@@ -45,6 +48,7 @@ compose ends values 250n 480n 740n 1240n
 let ratio_low = 9
 let ratio_high = 19
 
+* a core that never enters its band leaves tsettle at 1 s
 let settle_worst = 0
 set unit = _ns
 let k = 0
@@ -55,10 +59,14 @@ foreach case down 30 60 150
   meas tran ten when v(en)=0.5*supply rise=1 from=$&t_from
   meas tran icore_final avg icore from=$&t_avg to=$&t_to
   meas tran ibias_final avg ibias from=$&t_avg to=$&t_to
-  let err = abs(icore - icore_final) - 0.05*icore_final
+  let err = abs(icore - icore_ref) - 0.05*icore_ref
+  let tsettle = 1
   meas tran tsettle when err=0 cross=last from=$&t_from to=$&t_to
   let settle = (tsettle - ten)*1e9
   let ratio = icore_final/ibias_final
+  if abs(icore_final - icore_ref) > 0.01*icore_ref
+    let settle = 1e6
+  end
   if ratio < ratio_low
     let settle = 1e6
   end
