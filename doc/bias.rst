@@ -198,7 +198,10 @@ other blocks as schematics. The first three columns are from ``signoff sim
 signoff/celxo.toml wakeup --corner CORNER``. The ``wakeup`` testbench enables the
 macro from power-down and again after 30, 60 and 150 ns with ``en`` low, and
 its ``settle_ns`` is the worst case: the last time the core's supply current
-leaves a band of 5% around its final value, from ``en`` crossing ``vdd`` / 2.
+leaves a band of 5% around the final value of the case from power-down, from
+``en`` crossing ``vdd`` / 2. A case counts as unsettled when its own final value
+differs from that by more than 1%, or when the core draws less than 9 or more
+than 19 times the bias rail current.
 The four cases lie within 0.2 ns of each other at every corner. The bias rail
 current and the core to bias ratio are from the last case, 350 ns after enable.
 The last column is ``settle_ns`` of the bias alone (``benches/bias_wakeup.sp`` in

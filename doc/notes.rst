@@ -170,7 +170,12 @@ ss_cold. NMOS switches on ``en_b`` now empty CDLY and CBST while ``en`` is low.
 With the schematic bias the ``wakeup`` bench, which re-enables after 30, 60 and
 150 ns as well as from power-down, then gave 58.1 ns at tt, 71.0 ns at ss_cold,
 73.1 ns at ss_hot and 46.4 ns at ff_cold for the worst case, the four cases
-lying within 0.1 ns of each other.
+lying within 0.1 ns of each other. Every case now settles to the core current of the
+case from power-down, and a case whose own final value differs from it by more
+than 1% counts as unsettled, so a core still creeping through ``rbn`` cannot pass
+on a final value of its own. A scratch copy without the re-arm switches gives
+70.6 ns from power-down and no settled value after 30, 60 or 150 ns off at
+ss_cold.
 
 Dead bias loop read as started
 ------------------------------
