@@ -6,10 +6,11 @@ COSIM := $(BUILD)/cosim/celxo_ready_cosim.so
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath $(BUILD)/home)
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists cosim test check clean crossings
+.PHONY: all netlists cosim layout test check clean crossings
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -29,6 +30,18 @@ $(COSIM): rtl/celxo_ready_cosim.v rtl/celxo_ready.sv
 	cd $(@D) && ngspice vlnggen celxo_ready_cosim.v celxo_ready.sv > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	@test -s $@
 
+layout: $(BUILD)/layout/celxo_bias.gds
+
+# magic writes its cells into the working folder; rppd needs EXTBlock added after
+$(BUILD)/layout/celxo_bias.gds: layout/celxo_bias.tcl scripts/extblock.py
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  $(abspath layout/celxo_bias.tcl) > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	$(PYTHON_EXE) scripts/extblock.py $@
+
+doc/celxo_bias.png: $(BUILD)/layout/celxo_bias.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
 test: $(COSIM)
 	@mkdir -p $(BUILD)/tests
 	iverilog -g2012 -o $(BUILD)/tests/celxo_ready_tb tests/rtl/celxo_ready_tb.sv rtl/celxo_ready.sv
@@ -37,6 +50,7 @@ test: $(COSIM)
 
 # what CI runs: the build, the project's own tests, then the whole sign-off
 check: all test
+	signoff run signoff/bias.toml
 	signoff run signoff/celxo.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

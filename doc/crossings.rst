@@ -33,7 +33,9 @@ repeated on every change.
    * - bias, ``loop``
      - sf and fs at both temperatures, ff with bcs passives at 1.08 V and 125 C,
        ss with bcs passives at 1.08 V and -40 C, ff and ss with wcs passives
-     - loop gain peak 0.48 to 0.54 (first bias loop)
+     - loop gain peak 0.48 to 0.54 (first bias loop). PMOS-referenced loop,
+       the 16 crossings of ``make crossings``: 0.474 (ff with wcs passives,
+       1.32 V, 125 C) to 0.527 (ss with bcs passives, 1.08 V, -40 C)
    * - squarer, ``duty``
      - sf and fs at 1.08 V and -40 and 125 C, ff with bcs passives at 1.08 V and
        125 C, ss with bcs passives at 1.08 V and both temperatures, ff with wcs
