@@ -45,12 +45,18 @@ repeated on every change.
      - ff at 125 C and 1.08 V with bcs passives, ss at -40 C and 1.08 V with bcs
        passives, ff at -40 C and 1.32 V with wcs passives, ff at 125 C and 1.32 V
        with wcs passives
-     - threshold 120 to 182 mV, no stale ``amp_ok``
+     - threshold 120 to 182 mV, no stale ``amp_ok``. sf and fs at -40 C and
+       1.08 V and at 125 C and 1.32 V (``make crossings``): 143.4 to 153.2 mV,
+       no stale ``amp_ok``
    * - enable extender
      - the five corners, ss with bcs passives at 1.08 V and -40 C, ff with wcs
        passives at 1.32 V and 125 C
      - ``run`` falls 14.3 to 23.8 ns after ``en``
 
-Not run yet: the loop bench on the PMOS-referenced loop at the crossings, sf and
-fs for the detector, and the whole-circuit run with ``en`` toggled for 60 us while
-the crystal rings down. These stand in ``signoff/pending``.
+The re-enable into a ringing crystal is the ``reenable`` bench of ``make
+crossings``. It presets the crystal at the motional current left after 60 us of
+ringing from 3.5 mA (exp(-0.5) of it, 2.1 mA) and holds the macro off for 300 ns
+before ``en`` rises, because a 60 us transient at the 20 ps step would take hours.
+On the schematics at tt the envelope grew by 1.1% after the enable, ``amp_ok`` rose 100 ns and
+``ready`` 932 ns after it, the first ``clk_out`` pulse was 3.19 ns high and the
+clock ran at 155.52 MHz.
