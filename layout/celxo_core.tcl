@@ -1,0 +1,447 @@
+# celxo_core layout, drawn from the kit's device generators
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/celxo_core.tcl
+
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+cd $out
+
+# start from nothing: a saved view of an earlier run would be loaded under the new cells
+file delete -force celxo_core.mag
+load celxo_core
+box values 0 0 0 0
+
+# drawing helpers, all in microns
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.6}} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# via stack from metal $from up to metal $to, centred on x y
+proc stack {x y from to} {
+    for {set m $from} {$m < $to} {incr m} {
+        set upper [expr {$m + 1}]
+        if {$m == 5} {
+            set cut 0.5; set lower 0.7; set top 1.0
+        } else {
+            set cut 0.2; set lower 0.3; set top 0.3
+        }
+        rect m$m [expr {$x - $lower}] [expr {$y - $lower}] [expr {$x + $lower}] [expr {$y + $lower}]
+        rect m$upper [expr {$x - $top}] [expr {$y - $top}] [expr {$x + $top}] [expr {$y + $top}]
+        rect via$m [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+    }
+}
+
+# place a generated device with its centre at x y; returns its half width and height
+proc device {generator name x y parameters {rotate 0}} {
+    set p [sg13g2::${generator}_defaults]
+    foreach {key value} $parameters {dict set p $key $value}
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}$p
+    select cell $name
+    if {$rotate} {
+        rotate 90
+        select cell $name
+    }
+    lassign [select bbox] x1 y1 x2 y2
+    set hw [expr {($x2 - $x1) / 2.0}]
+    set hh [expr {($y2 - $y1) / 2.0}]
+    box values $x1 $y1 $x2 $y2
+    move to [expr {$x - $hw}] [expr {$y - $hh}]
+    select clear
+    return [list $hw $hh]
+}
+
+# channel below the devices: one metal3 track a net, reached by metal4 drops
+set track_y [dict create \
+    vdd -14.0 en -15.4 en_b -16.8 wake -18.2 wake_b -19.6 vbn -21.0 gn -22.4 \
+    xin -23.8 vss -25.2 xout -26.6 fb -28.0 rct -29.4 vcasc -30.8]
+set track_x [dict create]
+set drops {}
+
+proc drop {net x y} {
+    global track_y track_x drops
+    set t [dict get $track_y $net]
+    vwire m4 $x $y $t
+    stack $x $t 3 4
+    lappend drops [list $net $x [expr {min($y, $t)}] [expr {max($y, $t)}]]
+    if {[dict exists $track_x $net]} {
+        lassign [dict get $track_x $net] x1 x2
+        dict set track_x $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        dict set track_x $net [list $x $x]
+    }
+}
+
+# metal1 of the guard ring, measured in from the edge of the placed cell
+set ring_offset 0.40
+
+# multi-finger transistor, 2 um fingers or wider: even source-drain strips strapped
+# in metal3 below the centre line, odd ones above, gates joined in metal2 rows
+proc mos {generator name x y w l nf} {
+    set p [list w $w l $l nf $nf guard 1 conn_gates [expr {$nf > 1}] full_metal 1]
+    lassign [device $generator $name $x $y $p] hw hh
+    set pitch [expr {$l + 0.38}]
+    set even {}
+    set odd {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        if {$k % 2} {lappend odd $xs} else {lappend even $xs}
+    }
+    set gate_y [expr {$w / 2.0 + 0.22}]
+    return [dict create x $x y $y hw $hw hh $hh even $even odd $odd \
+        gate_top [expr {$y + $gate_y}] gate_bottom [expr {$y - $gate_y}] \
+        ring $::ring_offset]
+}
+
+proc strap {device side x_end} {
+    set y [dict get $device y]
+    if {$side eq "odd"} {set yc [expr {$y + 0.4}]} else {set yc [expr {$y - 0.4}]}
+    set strips [dict get $device $side]
+    set x1 [expr {min([lindex $strips 0], $x_end) - 0.1}]
+    set x2 [expr {max([lindex $strips end], $x_end) + 0.1}]
+    hwire m3 $yc $x1 $x2 0.6
+    foreach xs $strips {
+        rect via2 [expr {$xs - 0.1}] [expr {$yc - 0.25}] [expr {$xs + 0.1}] [expr {$yc + 0.25}]
+    }
+    return $yc
+}
+
+# gate rows in metal2 out to x_end, where a stack lifts them to metal4
+proc gates {device x_end} {
+    set x [dict get $device x]
+    foreach row {gate_top gate_bottom} {
+        set gy [dict get $device $row]
+        hwire m2 $gy $x $x_end 0.2
+        set outer [expr {$x_end > $x ? $x + [dict get $device hw] : $x - [dict get $device hw]}]
+        hwire m2 $gy $outer $x_end 0.3
+        stack $x_end $gy 2 4
+    }
+}
+
+# guard ring tied out sideways in metal1 at height y to a stack at x_end
+proc ring_tie {device x_end y {to 4}} {
+    set x [dict get $device x]
+    set edge [expr {[dict get $device hw] - [dict get $device ring] - 0.02}]
+    set inner [expr {$x_end > $x ? $x + $edge : $x - $edge}]
+    hwire m1 $y $inner $x_end 0.3
+    stack $x_end $y 1 $to
+}
+
+# small switch with one finger: source stub left (tied to the guard ring), drain
+# stub right, gate up, each lifted to metal4 and dropped to its channel track
+proc switch1 {generator name x y w l source drain gate} {
+    set p [list w $w l $l nf 1 guard 1 full_metal 1]
+    lassign [device $generator $name $x $y $p] hw hh
+    set half [expr {($l + 0.38) / 2.0}]
+    set xs [expr {$x - $hw - 0.8}]
+    set xd [expr {$x + $hw + 0.8}]
+    hwire m2 $y [expr {$x - $half - 0.1}] $xs 0.2
+    hwire m2 $y [expr {$x + $half + 0.1}] $xd 0.2
+    set edge [expr {$hw - $::ring_offset - 0.02}]
+    hwire m1 $y [expr {$x - $edge}] $xs 0.3
+    stack $xs $y 1 4
+    stack $xd $y 2 4
+    set gy [expr {$y + $w / 2.0 + 0.22}]
+    set top [expr {$y + $hh + 0.6}]
+    vwire m2 $x $gy $top 0.2
+    stack $x $top 2 4
+    drop $source $xs $y
+    drop $drain $xd $y
+    drop $gate $x $top
+}
+
+# multi-finger switch: even strips left, odd strips right, gate up, ring down
+proc switchn {generator name x y w l nf even odd gate bulk} {
+    set d [mos $generator $name $x $y $w $l $nf]
+    set hw [dict get $d hw]
+    set hh [dict get $d hh]
+    set xe [expr {$x - $hw - 0.8}]
+    set xo [expr {$x + $hw + 0.8}]
+    set ye [strap $d even $xe]
+    set yo [strap $d odd $xo]
+    stack $xe $ye 3 4
+    stack $xo $yo 3 4
+    drop $even $xe $ye
+    drop $odd $xo $yo
+    set top [expr {$y + $hh + 0.6}]
+    vwire m2 $x [dict get $d gate_top] $top 0.2
+    stack $x $top 2 4
+    drop $gate $x $top
+    set xb [expr {$x + 1.0}]
+    set yb [expr {$y - $hh - 0.6}]
+    set ring_y [expr {$y - $hh + [dict get $d ring] + 0.02}]
+    vwire m1 $xb $ring_y $yb 0.3
+    stack $xb $yb 1 4
+    drop $bulk $xb $yb
+}
+
+# straight resistor laid horizontally, a terminal at each end dropped upward
+proc resistor {generator name x y w l left right} {
+    set p [list w $w l $l bar 0 guard 0]
+    device $generator $name $x $y $p 1
+    set reach [expr {$l / 2.0 + 0.24}]
+    set xl [expr {$x - $reach}]
+    set xr [expr {$x + $reach}]
+    stack $xl $y 2 4
+    stack $xr $y 2 4
+    drop $left $xl $y
+    drop $right $xr $y
+}
+
+# mim unit with its centre at x y
+proc mim {name x y size} {
+    device cap_cmim $name $x $y [list w $size l $size nx 1 ny 1]
+}
+
+# columns and buses
+set xin_x 27.6
+set vdd_x 37.5
+set xout_x 88.0
+set nd_x 130.0
+set vssn_x 133.0
+set gn_x 136.0
+set vcasc_x 139.0
+set fb_x 110.8
+set shield_x 114.0
+set vssr_x 143.6
+set gn_left_x -4.5
+
+# inverter pmos: six equal slices of 60 fingers in one column
+for {set i 0} {$i < 6} {incr i} {
+    set y [expr {3.0 + 6.0 * $i}]
+    set d [mos sg13_lv_pmos mp$i 62.0 $y 2 0.3 60]
+    set ys [strap $d even $vdd_x]
+    strap $d odd $xout_x
+    gates $d $xin_x
+    ring_tie $d $vdd_x $ys
+    stack $xout_x [expr {$y + 0.4}] 3 4
+}
+
+# nmos mirror and cascode: four slices each, in the order n c c n n c c n
+set order {mn mc mc mn mn mc mc mn}
+for {set j 0} {$j < 8} {incr j} {
+    set y [expr {3.0 + 5.0 * $j}]
+    set kind [lindex $order $j]
+    if {$kind eq "mn"} {
+        set d [mos sg13_lv_nmos mn$j 112.0 $y 2 0.5 32]
+        strap $d odd $nd_x
+        stack $nd_x [expr {$y + 0.4}] 3 4
+        set ys [strap $d even $vssn_x]
+        gates $d $gn_x
+    } else {
+        set d [mos sg13_lv_nmos mc$j 112.0 $y 2 0.13 32]
+        strap $d odd $xout_x
+        stack $xout_x [expr {$y + 0.4}] 3 4
+        strap $d even $nd_x
+        stack $nd_x [expr {$y - 0.4}] 3 4
+        set ys [expr {$y - 0.4}]
+        gates $d $vcasc_x
+    }
+    ring_tie $d $vssn_x $ys
+}
+
+vwire m4 $nd_x 0.5 40.5 1.0
+foreach {x net top} [list $xin_x xin 156.0 $vdd_x vdd 36.0 $xout_x xout 44.0 \
+        $vssn_x vss 40.5 $gn_x gn 40.5 $vcasc_x vcasc 40.5] {
+    vwire m4 $x 0.0 $top 1.0
+    drop $net $x 0.0
+}
+
+# small switches in one row under the columns
+set row_y -8.0
+switch1 sg13_lv_pmos menp 3.0 $row_y 1 0.13 vdd en_b en
+switch1 sg13_lv_nmos menn 8.0 $row_y 0.5 0.13 vss en_b en
+switch1 sg13_lv_pmos mwip 13.0 $row_y 2 0.13 vdd wake_b wake
+switch1 sg13_lv_nmos mwin 18.0 $row_y 1 0.13 vss wake_b wake
+switch1 sg13_lv_nmos moff 23.0 $row_y 2 0.13 vss gn en_b
+switchn sg13_lv_nmos mwn 33.0 $row_y 2 0.13 2 gn vbn wake vss
+switchn sg13_lv_pmos mwp 45.0 $row_y 2 0.13 4 vbn gn wake_b vdd
+switchn sg13_lv_nmos mwxn 60.0 $row_y 2.5 0.13 4 xin xout wake vss
+switchn sg13_lv_pmos mwxp 72.0 $row_y 2.5 0.13 8 xin xout wake_b vdd
+switchn sg13_lv_pmos mcs 100.0 $row_y 2 0.13 2 vdd rct en_b vdd
+
+# resistors in rows under the channel
+resistor rhigh rbn 29.0 -35.0 0.5 60 vbn gn
+resistor rhigh rbp 101.0 -35.0 0.5 60 xin xout
+resistor rppd rcb 60.0 -40.0 1 92.1 vss vcasc
+resistor rppd rct 127.0 -40.0 1 22.8 rct vcasc
+resistor rppd rs 30.0 -45.0 2 12.6 xout fb
+
+# mim arrays: units on a grid 2.2 um wider than the plate, bottom plates joined
+# in metal5 across the gaps, top plates joined by 4 um topmetal1 bridges
+proc mim_array {prefix size units} {
+    set pitch [expr {$size + 2.2}]
+    set half [expr {$size / 2.0}]
+    set plate [expr {$half + 0.6}]
+    set top [expr {$half - 0.4}]
+    foreach {x y} $units {
+        mim ${prefix}_[string map {. p - m} ${x}_$y] $x $y $size
+        rect m5 [expr {$x - $plate}] [expr {$y - $plate}] [expr {$x + $plate}] [expr {$y + $plate}]
+    }
+    return [list $pitch $plate $top]
+}
+
+proc join_bottom {x1 y1 x2 y2 plate} {
+    rect m5 [expr {min($x1, $x2) - $plate}] [expr {min($y1, $y2) - $plate}] \
+        [expr {max($x1, $x2) + $plate}] [expr {max($y1, $y2) + $plate}]
+}
+
+proc join_top {x1 y1 x2 y2} {
+    rect m6 [expr {min($x1, $x2) - 2.0}] [expr {min($y1, $y2) - 2.0}] \
+        [expr {max($x1, $x2) + 2.0}] [expr {max($y1, $y2) + 2.0}]
+}
+
+# co: 4 x 4 units of 25 um, top plate fb, bottom plate xin
+set co_x {14.0 41.2 68.4 95.6}
+set co_y {59.6 86.8 114.0 141.2}
+set units {}
+foreach x $co_x {foreach y $co_y {lappend units $x $y}}
+lassign [mim_array co 25 $units] pitch plate top
+join_bottom 14.0 59.6 95.6 141.2 $plate
+foreach y $co_y {join_top 14.0 $y 95.6 $y}
+foreach x $co_x {join_top $x 59.6 $x 141.2}
+
+# xin into the bottom plate of co through the gap between its first two columns
+rect via4 [expr {$xin_x - 0.2}] 60.0 [expr {$xin_x + 0.2}] 154.0
+rect m5 [expr {$xin_x - 0.5}] 46.5 [expr {$xin_x + 0.5}] 156.7
+
+# fb up the gap between co and cout, onto the top plates of co
+vwire m4 $fb_x [dict get $track_y fb] 100.0 1.0
+drop fb $fb_x 0.0
+stack $fb_x 100.0 4 6
+rect m6 95.6 98.0 [expr {$fb_x + 1.0}] 102.0
+
+# cout: 2 x 5 units of 25 um, top plate xout, bottom plate vss
+set cout_x {130.0 157.2}
+set cout_y {59.6 86.8 114.0 141.2 168.4}
+set units {}
+foreach x $cout_x {foreach y $cout_y {lappend units $x $y}}
+mim_array cout 25 $units
+join_bottom 130.0 59.6 157.2 168.4 $plate
+foreach y $cout_y {join_top 130.0 $y 157.2 $y}
+foreach x $cout_x {join_top $x 59.6 $x 168.4}
+
+# xout from its bus along the top of the nmos column to cout
+hwire m3 43.5 [expr {$xout_x - 0.5}] 126.0 1.0
+stack $xout_x 43.5 3 4
+stack 126.0 43.5 3 6
+rect m6 124.0 42.5 128.0 50.0
+
+# grounded shield between the two pin domains, and the vss line under cout
+vwire m4 $shield_x [dict get $track_y vss] 181.0 1.0
+vwire m5 $shield_x 46.0 181.0 1.0
+rect via4 [expr {$shield_x - 0.2}] 47.0 [expr {$shield_x + 0.2}] 180.0
+drop vss $shield_x 0.0
+vwire m4 $vssr_x [dict get $track_y vss] 181.0 1.0
+rect via4 [expr {$vssr_x - 0.2}] 47.0 [expr {$vssr_x + 0.2}] 180.0
+drop vss $vssr_x 0.0
+
+# cc: 2 units of 13 um beside the nmos column, top plate vcasc, bottom plate vss
+set units {160.0 9.6 160.0 24.8}
+lassign [mim_array cc 13 $units] pitch13 plate13 top13
+join_bottom 160.0 9.6 160.0 24.8 $plate13
+join_top 160.0 9.6 160.0 24.8
+rect via4 159.0 17.0 161.0 17.4
+hwire m4 17.2 $vssr_x 161.5 1.0
+stack 150.0 25.0 3 6
+rect m6 149.0 23.0 155.0 27.0
+hwire m3 25.0 $vcasc_x 150.0 0.6
+stack $vcasc_x 25.0 3 4
+
+# cin, ccn, cgn: 6 x 3 units of 13 um above co
+# ccn takes column 0 and the foot of column 1, cgn the rest of column 1
+set small_x {4.8 20.0 35.2 50.4 65.6 80.8}
+set small_y {167.1 182.3 197.5}
+set units {}
+foreach x $small_x {foreach y $small_y {lappend units $x $y}}
+mim_array cin 13 $units
+
+# bottom plates: ccn on gn, cgn and cin on vss
+join_bottom 4.8 167.1 4.8 197.5 $plate13
+join_bottom 4.8 167.1 20.0 167.1 $plate13
+join_bottom 20.0 182.3 80.8 197.5 $plate13
+join_bottom 35.2 167.1 80.8 197.5 $plate13
+
+# top plates: ccn and cin on xin, cgn on gn
+foreach y $small_y {join_top 35.2 $y 80.8 $y}
+foreach x {35.2 50.4 65.6 80.8} {join_top $x 167.1 $x 197.5}
+join_top 4.8 167.1 4.8 197.5
+join_top 4.8 167.1 35.2 167.1
+join_top 20.0 182.3 20.0 197.5
+
+# xin from the top edge of co up to the cin top plates
+rect m5 0.9 154.0 108.7 156.7
+foreach x {35.2 50.4 65.6 80.8} {
+    stack $x 156.0 5 6
+    rect m6 [expr {$x - 2.0}] 155.0 [expr {$x + 2.0}] 162.0
+}
+
+# cin and cgn bottom plates to the shield
+foreach x {42.8 58.0 73.2} {rect via4 [expr {$x - 0.2}] 168.0 [expr {$x + 0.2}] 196.0}
+hwire m4 174.7 35.0 $shield_x 1.0
+hwire m4 189.9 35.0 $shield_x 1.0
+rect m4 42.3 168.0 43.3 196.0
+rect m4 57.5 168.0 58.5 196.0
+rect m4 72.7 168.0 73.7 196.0
+vwire m4 $shield_x 174.0 190.5 1.0
+
+# gn: cgn top plate to the ccn bottom plate above the array, then down the left edge
+rect m5 -5.5 205.5 22.0 208.5
+rect m5 -2.3 197.5 7.0 208.5
+stack 20.0 207.0 5 6
+rect m6 18.0 203.0 22.0 208.0
+stack $gn_left_x 207.0 4 5
+vwire m4 $gn_left_x [dict get $track_y gn] 207.0 1.0
+drop gn $gn_left_x 0.0
+
+# channel tracks
+dict for {net span} $track_x {
+    lassign $span x1 x2
+    hwire m3 [dict get $track_y $net] [expr {$x1 - 0.6}] [expr {$x2 + 0.6}] 0.6
+}
+
+# metal4 drops of different nets must not meet
+foreach a $drops {
+    foreach b $drops {
+        lassign $a na xa ya1 ya2
+        lassign $b nb xb yb1 yb2
+        if {$na ne $nb && abs($xa - $xb) < 0.85 && $ya1 < $yb2 && $yb1 < $ya2} {
+            puts "CONFLICT: $a / $b"
+        }
+    }
+}
+
+# ports, labelled on metal in the top cell
+proc port_label {name layer x y} {
+    box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+foreach {name layer x y} [list \
+        vdd m4 $vdd_x 20.0 vss m4 $vssn_x 20.0 xin m4 $xin_x 20.0 xout m4 $xout_x 20.0 \
+        vbn m3 [lindex [dict get $track_x vbn] 0] [dict get $track_y vbn] \
+        en m3 [lindex [dict get $track_x en] 0] [dict get $track_y en] \
+        wake m3 [lindex [dict get $track_x wake] 0] [dict get $track_y wake]] {
+    port_label $name $layer $x $y
+}
+
+select top cell
+drc catchup
+puts "magic drc: [drc list count total]"
+save celxo_core
+gds write celxo_core.gds
+quit -noprompt
