@@ -88,9 +88,12 @@ proc drop {net x y} {
 set ring_offset 0.40
 
 # multi-finger transistor, 2 um fingers or wider: even source-drain strips strapped
-# in metal3 below the centre line, odd ones above, gates joined in metal2 rows
+# in metal3 below the centre line, odd ones above, gates joined in rows top and bottom
+# the generator's metal2 gate row sits too close to the strips once l reaches 0.5 um,
+# so long gates keep separate pads and are joined in metal3 instead
 proc mos {generator name x y w l nf} {
-    set p [list w $w l $l nf $nf guard 1 conn_gates [expr {$nf > 1}] full_metal 1]
+    set joined [expr {$nf > 1 && $l < 0.42}]
+    set p [list w $w l $l nf $nf guard 1 conn_gates $joined full_metal 1]
     lassign [device $generator $name $x $y $p] hw hh
     set pitch [expr {$l + 0.38}]
     set even {}
@@ -99,19 +102,23 @@ proc mos {generator name x y w l nf} {
         set xs [expr {$x + ($k - $nf / 2.0) * $pitch}]
         if {$k % 2} {lappend odd $xs} else {lappend even $xs}
     }
+    set pads {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend pads [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}]
+    }
     set gate_y [expr {$w / 2.0 + 0.22}]
-    return [dict create x $x y $y hw $hw hh $hh even $even odd $odd \
+    return [dict create x $x y $y hw $hw hh $hh even $even odd $odd pads $pads joined $joined \
         gate_top [expr {$y + $gate_y}] gate_bottom [expr {$y - $gate_y}] \
         ring $::ring_offset]
 }
 
 proc strap {device side x_end} {
     set y [dict get $device y]
-    if {$side eq "odd"} {set yc [expr {$y + 0.4}]} else {set yc [expr {$y - 0.4}]}
+    if {$side eq "odd"} {set yc [expr {$y + 0.42}]} else {set yc [expr {$y - 0.42}]}
     set strips [dict get $device $side]
     set x1 [expr {min([lindex $strips 0], $x_end) - 0.1}]
     set x2 [expr {max([lindex $strips end], $x_end) + 0.1}]
-    hwire m3 $yc $x1 $x2 0.6
+    hwire m3 $yc $x1 $x2 0.56
     foreach xs $strips {
         rect via2 [expr {$xs - 0.1}] [expr {$yc - 0.25}] [expr {$xs + 0.1}] [expr {$yc + 0.25}]
     }
@@ -121,12 +128,24 @@ proc strap {device side x_end} {
 # gate rows in metal2 out to x_end, where a stack lifts them to metal4
 proc gates {device x_end} {
     set x [dict get $device x]
+    set outer [expr {$x_end > $x ? $x + [dict get $device hw] : $x - [dict get $device hw]}]
     foreach row {gate_top gate_bottom} {
         set gy [dict get $device $row]
-        hwire m2 $gy $x $x_end 0.2
-        set outer [expr {$x_end > $x ? $x + [dict get $device hw] : $x - [dict get $device hw]}]
-        hwire m2 $gy $outer $x_end 0.3
-        stack $x_end $gy 2 4
+        if {[dict get $device joined]} {
+            hwire m2 $gy $x $x_end 0.2
+            hwire m2 $gy $outer $x_end 0.3
+            stack $x_end $gy 2 4
+        } else {
+            # pads grown outward to the least metal2 area
+            set grow [expr {$gy > [dict get $device y] ? 0.45 : -0.45}]
+            foreach xp [dict get $device pads] {
+                rect m2 [expr {$xp - 0.14}] [expr {$gy - 0.145 * ($grow > 0 ? 1 : -1)}] [expr {$xp + 0.14}] [expr {$gy + $grow}]
+                rect via2 [expr {$xp - 0.1}] [expr {$gy - 0.1}] [expr {$xp + 0.1}] [expr {$gy + 0.1}]
+            }
+            hwire m3 $gy [expr {[lindex [dict get $device pads] 0] - 0.2}] $x_end 0.3
+            hwire m3 $gy [expr {[lindex [dict get $device pads] end] + 0.2}] $x_end 0.3
+            stack $x_end $gy 3 4
+        }
     }
 }
 
@@ -141,21 +160,33 @@ proc ring_tie {device x_end y {to 4}} {
 
 # small switch with one finger: source stub left (tied to the guard ring), drain
 # stub right, gate up, each lifted to metal4 and dropped to its channel track
+# the generator's own vias put metal2 too near the gate pads at w = 0.5 um,
+# so these devices take single vias drawn here
 proc switch1 {generator name x y w l source drain gate} {
-    set p [list w $w l $l nf 1 guard 1 full_metal 1]
+    set p [list w $w l $l nf 1 guard 1 full_metal 1 viasrc 0 viadrn 0 viagate 0]
     lassign [device $generator $name $x $y $p] hw hh
     set half [expr {($l + 0.38) / 2.0}]
     set xs [expr {$x - $hw - 0.8}]
     set xd [expr {$x + $hw + 0.8}]
-    hwire m2 $y [expr {$x - $half - 0.1}] $xs 0.2
-    hwire m2 $y [expr {$x + $half + 0.1}] $xd 0.2
+    foreach side {-1 1} {
+        set xc [expr {$x + $side * $half}]
+        rect via1 [expr {$xc - 0.1}] [expr {$y - 0.1}] [expr {$xc + 0.1}] [expr {$y + 0.1}]
+    }
+    hwire m2 $y [expr {$x - $half + 0.145}] $xs 0.2
+    hwire m2 $y [expr {$x + $half - 0.145}] $xd 0.2
     set edge [expr {$hw - $::ring_offset - 0.02}]
     hwire m1 $y [expr {$x - $edge}] $xs 0.3
     stack $xs $y 1 4
     stack $xd $y 2 4
     set gy [expr {$y + $w / 2.0 + 0.22}]
     set top [expr {$y + $hh + 0.6}]
-    vwire m2 $x $gy $top 0.2
+
+    # both gate pads widened to the least metal1 area
+    foreach yp [list $gy [expr {$y - $w / 2.0 - 0.22}]] {
+        rect m1 [expr {$x - 0.215}] [expr {$yp - 0.105}] [expr {$x + 0.215}] [expr {$yp + 0.105}]
+    }
+    rect via1 [expr {$x - 0.1}] [expr {$gy - 0.1}] [expr {$x + 0.1}] [expr {$gy + 0.1}]
+    vwire m2 $x [expr {$gy - 0.145}] $top 0.2
     stack $x $top 2 4
     drop $source $xs $y
     drop $drain $xd $y
@@ -176,10 +207,11 @@ proc switchn {generator name x y w l nf even odd gate bulk} {
     drop $even $xe $ye
     drop $odd $xo $yo
     set top [expr {$y + $hh + 0.6}]
-    vwire m2 $x [dict get $d gate_top] $top 0.2
-    stack $x $top 2 4
-    drop $gate $x $top
-    set xb [expr {$x + 1.0}]
+    set xg [lindex [dict get $d pads] [expr {$nf / 2}]]
+    vwire m2 $xg [dict get $d gate_top] $top 0.2
+    stack $xg $top 2 4
+    drop $gate $xg $top
+    set xb [expr {$x - 1.0}]
     set yb [expr {$y - $hh - 0.6}]
     set ring_y [expr {$y - $hh + [dict get $d ring] + 0.02}]
     vwire m1 $xb $ring_y $yb 0.3
@@ -273,7 +305,7 @@ switchn sg13_lv_pmos mwxp 72.0 $row_y 2.5 0.13 8 xin xout wake_b vdd
 switchn sg13_lv_pmos mcs 100.0 $row_y 2 0.13 2 vdd rct en_b vdd
 
 # resistors in rows under the channel
-resistor rhigh rbn 29.0 -35.0 0.5 60 vbn gn
+resistor rhigh rbn 31.0 -35.0 0.5 60 vbn gn
 resistor rhigh rbp 101.0 -35.0 0.5 60 xin xout
 resistor rppd rcb 60.0 -40.0 1 92.1 vss vcasc
 resistor rppd rct 127.0 -40.0 1 22.8 rct vcasc
@@ -382,10 +414,10 @@ join_top 4.8 167.1 35.2 167.1
 join_top 20.0 182.3 20.0 197.5
 
 # xin from the top edge of co up to the cin top plates
-rect m5 0.9 154.0 108.7 156.7
+rect m5 0.9 154.0 108.7 157.3
 foreach x {35.2 50.4 65.6 80.8} {
-    stack $x 156.0 5 6
-    rect m6 [expr {$x - 2.0}] 155.0 [expr {$x + 2.0}] 162.0
+    stack $x 156.5 5 6
+    rect m6 [expr {$x - 2.0}] 155.5 [expr {$x + 2.0}] 162.0
 }
 
 # cin and cgn bottom plates to the shield
