@@ -2,12 +2,9 @@
 
 .subckt celxo_wires vdd vss xin xout vbn wake clk_raw amp_ok
 
-* crystal pins: routing to the pads, plus the bottom plate of co on xin
-cxin xin vss 0.2p
+* crystal pins: routing from the drawn core to the pads
+cxin xin vss 0.15p
 cxout xout vss 0.15p
-
-* coupling between the pin routes, kept apart and shielded
-cxx xin xout 0.05p
 
 * bias and control nets
 cvbn vbn vss 0.05p
