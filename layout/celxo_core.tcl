@@ -66,7 +66,7 @@ proc device {generator name x y parameters {rotate 0}} {
 # channel below the devices: one metal3 track a net, reached by metal4 drops
 set track_y [dict create \
     vdd -14.0 en -15.4 en_b -16.8 wake -18.2 wake_b -19.6 vbn -21.0 gn -22.4 \
-    xin -23.8 vss -25.2 xout -26.6 fb -28.0 rct -29.4 vcasc -30.8]
+    xin -23.8 vss -25.2 xout -26.6 rct -29.4 vcasc -30.8]
 set track_x [dict create]
 set drops {}
 
@@ -88,12 +88,15 @@ proc drop {net x y} {
 set ring_offset 0.40
 
 # multi-finger transistor, 2 um fingers or wider: even source-drain strips strapped
-# in metal3 below the centre line, odd ones above, gates joined in rows top and bottom
+# in metal3 below the centre line, odd ones above, gates joined in rows
 # the generator's metal2 gate row sits too close to the strips once l reaches 0.5 um,
 # so long gates keep separate pads and are joined in metal3 instead
-proc mos {generator name x y w l nf} {
+# a lean device has no ring metal along its gate rows: that metal, 0.2 um from the
+# gate pads, nearly tripled the gate capacitance to the well and cost fundamental margin
+proc mos {generator name x y w l nf {lean 0}} {
     set joined [expr {$nf > 1 && $l < 0.42}]
     set p [list w $w l $l nf $nf guard 1 conn_gates $joined full_metal 1]
+    if {$lean} {lappend p gtc 0 gbc 0 full_metal 0}
     lassign [device $generator $name $x $y $p] hw hh
     set pitch [expr {$l + 0.38}]
     set even {}
@@ -107,9 +110,9 @@ proc mos {generator name x y w l nf} {
         lappend pads [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}]
     }
     set gate_y [expr {$w / 2.0 + 0.22}]
+    set rows [list [expr {$y + $gate_y}] [expr {$y - $gate_y}]]
     return [dict create x $x y $y hw $hw hh $hh even $even odd $odd pads $pads joined $joined \
-        gate_top [expr {$y + $gate_y}] gate_bottom [expr {$y - $gate_y}] \
-        ring $::ring_offset]
+        gate_top [expr {$y + $gate_y}] rows $rows ring $::ring_offset]
 }
 
 proc strap {device side x_end} {
@@ -129,8 +132,7 @@ proc strap {device side x_end} {
 proc gates {device x_end} {
     set x [dict get $device x]
     set outer [expr {$x_end > $x ? $x + [dict get $device hw] : $x - [dict get $device hw]}]
-    foreach row {gate_top gate_bottom} {
-        set gy [dict get $device $row]
+    foreach gy [dict get $device rows] {
         if {[dict get $device joined]} {
             hwire m2 $gy $x $x_end 0.2
             hwire m2 $gy $outer $x_end 0.3
@@ -245,40 +247,34 @@ set nd_x 130.0
 set vssn_x 133.0
 set gn_x 136.0
 set vcasc_x 139.0
-set fb_x 110.8
+set rs_x 111.0
 set shield_x 114.0
 set vssr_x 143.6
 set gn_left_x -4.5
 
 # inverter pmos: six equal slices of 60 fingers in one column
 for {set i 0} {$i < 6} {incr i} {
-    set y [expr {3.0 + 6.0 * $i}]
-    set d [mos sg13_lv_pmos mp$i 62.0 $y 2 0.3 60]
+    set d [mos sg13_lv_pmos mp$i 62.0 [expr {3.0 + 6.0 * $i}] 2 0.3 60 1]
     set ys [strap $d even $vdd_x]
-    strap $d odd $xout_x
+    stack $xout_x [strap $d odd $xout_x] 3 4
     gates $d $xin_x
     ring_tie $d $vdd_x $ys
-    stack $xout_x [expr {$y + 0.4}] 3 4
 }
 
 # nmos mirror and cascode: four slices each, in the order n c c n n c c n
 set order {mn mc mc mn mn mc mc mn}
 for {set j 0} {$j < 8} {incr j} {
     set y [expr {3.0 + 5.0 * $j}]
-    set kind [lindex $order $j]
-    if {$kind eq "mn"} {
-        set d [mos sg13_lv_nmos mn$j 112.0 $y 2 0.5 32]
-        strap $d odd $nd_x
-        stack $nd_x [expr {$y + 0.4}] 3 4
+    if {[lindex $order $j] eq "mn"} {
+        set d [mos sg13_lv_nmos mn$j 112.0 $y 2 0.5 32 1]
+        stack $nd_x [strap $d odd $nd_x] 3 4
         set ys [strap $d even $vssn_x]
         gates $d $gn_x
     } else {
-        set d [mos sg13_lv_nmos mc$j 112.0 $y 2 0.13 32]
-        strap $d odd $xout_x
-        stack $xout_x [expr {$y + 0.4}] 3 4
-        strap $d even $nd_x
-        stack $nd_x [expr {$y - 0.4}] 3 4
-        set ys [expr {$y - 0.4}]
+        set d [mos sg13_lv_nmos mc$j 112.0 $y 2 0.13 32 1]
+        stack $xout_x [strap $d odd $xout_x] 3 4
+        set ys [strap $d even $nd_x]
+        stack $nd_x $ys 3 4
         gates $d $vcasc_x
     }
     ring_tie $d $vssn_x $ys
@@ -309,7 +305,6 @@ resistor rhigh rbn 31.0 -35.0 0.5 60 vbn gn
 resistor rhigh rbp 101.0 -35.0 0.5 60 xin xout
 resistor rppd rcb 60.0 -40.0 1 92.1 vss vcasc
 resistor rppd rct 127.0 -40.0 1 22.8 rct vcasc
-resistor rppd rs 30.0 -45.0 2 12.6 xout fb
 
 # mim arrays: units on a grid 2.2 um wider than the plate, bottom plates joined
 # in metal5 across the gaps, top plates joined by 4 um topmetal1 bridges
@@ -349,11 +344,13 @@ foreach x $co_x {join_top $x 59.6 $x 141.2}
 rect via4 [expr {$xin_x - 0.2}] 60.0 [expr {$xin_x + 0.2}] 154.0
 rect m5 [expr {$xin_x - 0.5}] 46.5 [expr {$xin_x + 0.5}] 156.7
 
-# fb up the gap between co and cout, onto the top plates of co
-vwire m4 $fb_x [dict get $track_y fb] 100.0 1.0
-drop fb $fb_x 0.0
-stack $fb_x 100.0 4 6
-rect m6 95.6 98.0 [expr {$fb_x + 1.0}] 102.0
+# rs stands in the gap between co and cout, so fb stays a short strap onto co
+device rppd rs $rs_x 55.5 {w 2 l 12.6 bar 0 guard 0}
+stack $rs_x 62.04 2 6
+rect m6 95.6 60.0 [expr {$rs_x + 1.0}] 64.0
+stack $rs_x 48.96 2 4
+vwire m4 $rs_x 43.5 48.96 0.6
+stack $rs_x 43.5 3 4
 
 # cout: 2 x 5 units of 25 um, top plate xout, bottom plate vss
 set cout_x {130.0 157.2}
