@@ -92,11 +92,13 @@ set ring_offset 0.40
 # the generator's metal2 gate row sits too close to the strips once l reaches 0.5 um,
 # so long gates keep separate pads and are joined in metal3 instead
 # a lean device has no ring metal along its gate rows: that metal, 0.2 um from the
-# gate pads, nearly tripled the gate capacitance to the well and cost fundamental margin
+# gate pads, nearly tripled the gate capacitance to the well and cost fundamental margin.
+# its metal2 strips cover only the half under their own strap (the generator's drains
+# are the even strips), which takes a third off the drain to source coupling
 proc mos {generator name x y w l nf {lean 0}} {
     set joined [expr {$nf > 1 && $l < 0.42}]
     set p [list w $w l $l nf $nf guard 1 conn_gates $joined full_metal 1]
-    if {$lean} {lappend p gtc 0 gbc 0 full_metal 0}
+    if {$lean} {lappend p gtc 0 gbc 0 full_metal 0 viadrn +50 viasrc -50}
     lassign [device $generator $name $x $y $p] hw hh
     set pitch [expr {$l + 0.38}]
     set even {}
