@@ -3,9 +3,11 @@ celxo core ac: impedance across the crystal pins, core alone with its bias from 
 
 vdd vdd 0 {vdd}
 
-* reference diode of the bias block, fed 50 uA at 27 C; the current rises with
-* absolute temperature to the power 1.5, as the constant-gm reference does
-bref vdd vbn i = 50u * pow((temper + 273.15) / 300.15, 1.5)
+* reference diode of the bias block, fed the current that the bias block gives
+* at each corner (schematic macro, ac bench: the core current over 32)
+.param iref_cold = {vdd < 1.1 ? 25.9u : (vdd > 1.3 ? 60.5u : 49.7u)}
+.param iref_hot = {vdd < 1.1 ? 44.9u : (vdd > 1.3 ? 81.6u : 49.7u)}
+bref vdd vbn i = temper < 50 ? {iref_cold} : {iref_hot}
 xref vbn vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
 
 * enable high and wake low, each from a kit buffer
@@ -41,10 +43,12 @@ bpk vdd pk_bias i = 10u
 iac xin xout dc 0 ac 1
 
 .control
-save xin xout vdd#branch
+save xin xout vdd#branch vbn
 op
 let idd_ma = -1000*vdd#branch
+let vbn_v = v(vbn)
 echo "idd_ma = $&idd_ma"
+echo "vbn_v = $&vbn_v"
 
 ac lin 721 20e6 200e6
 let zr = real(v(xout) - v(xin))
