@@ -95,42 +95,147 @@ conditions, in this order.
 7. ``co`` of 20 pF has 200 ohm of reactance at 40 MHz, well below ``rs``, so the
    high-pass corner lies far below the fundamental.
 
+Layout
+------
+
+.. image:: celxo_core.png
+
+The core is drawn by ``layout/celxo_core.tcl``, a Magic script that places the
+kit's device generators and wires them (``make layout``, which writes
+``build/layout/celxo_core.gds``). The cell is 175.8 um by 249.2 um.
+
+The transistors sit in two columns along the bottom. ``mp`` is six equal slices of
+60 fingers stacked in one column, with ``xin`` and ``vdd`` on metal4 buses to its
+left and ``xout`` to its right. ``mn`` and ``mc`` are four slices of 32 fingers
+each, stacked in the order n c c n n c c n so that both devices share one centroid.
+Every slice has its own guard ring (p-tap for the NMOS, n-tap in the well for the
+PMOS), tied beside its source bus. Each slice straps its even source-drain strips
+in metal3 below its centre line and its odd strips above it. The gates of ``mn``
+(0.5 um) are joined in metal3 because the generator's metal2 gate row is too close
+to the strips at that length.
+
+Below the columns, the switches stand in one row over a channel of metal3 tracks,
+one a net, reached by metal4 drops. The vss track runs between the ``xin`` and
+``xout`` tracks. ``rbn``, ``rbp``, ``rct`` and ``rcb`` lie in rows under the
+channel. ``rs`` stands in the gap between ``co`` and ``cout``, so ``fb`` is a
+short strap onto the top plates of ``co``.
+
+The capacitors are arrays of unit MIM cells on a grid 2.2 um wider than the plate.
+Bottom plates are joined in metal5 across the gaps, and top plates by 4 um
+topmetal1 bridges. ``co`` (4 x 4 units of 25 um) sits above the ``xin`` side
+with its bottom plate on ``xin``, fed by a row of via4 down the gap between its
+first two columns. ``cin``, ``ccn`` and ``cgn`` (6 x 3 units of 13 um) sit
+above ``co``. ``cout`` (2 x 5 units of 25 um) sits on the ``xout`` side, and
+``cc`` beside the NMOS column. A grounded metal4 and metal5 shield runs between
+``co`` and ``cout``, next to the grounded bottom plate of ``cout``. Every port is
+labelled on metal in the top cell.
+
+The extraction (``signoff extract signoff/core.toml``) gives these capacitances
+on the pins and on the divider node. The routes outside the cell, from the pins to
+the pads, stay estimated at 0.15 pF each in ``cells/celxo_wires.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cell area (``celxo_core.area_um2``)
+     - 43809 um2
+   * - extracted wiring capacitance (``celxo_core.wiring_fF``)
+     - 1068 fF
+   * - ``xin`` to ``xout``
+     - 57 fF
+   * - ``xin`` to ``vss``, to ``vdd``
+     - 177 fF, 108 fF
+   * - ``xout`` to ``vdd``, to ``vss``
+     - 117 fF, 75 fF
+   * - ``gn`` to ``vss``
+     - 111 fF
+
+About 85 fF of the capacitance from ``xin`` to ``vss`` is the bottom plate of
+``co``. The layout keeps no ring metal along the gate rows of the column
+transistors and gives their metal2 strips only the half under their own strap.
+Both measures are described in the design notes (extracted core).
+
 Results
 -------
 
-The ``ac`` bench on the schematic macro with estimated wire loads (``signoff sim
-signoff/celxo.toml ac`` at each corner) gives:
+The ``ac`` bench of the macro (``signoff sim signoff/celxo.toml ac --corner X``)
+was run at each corner with the schematic core (``--schematic``) and with the
+extracted core, both with the estimated pin routes above. The core current is
+that of ``mn`` in the schematic run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - gm_p (mA/V)
      - core current (mA)
-     - Re Z at 155.52 MHz (ohm)
-     - least Re Z, 40 to 62 MHz (ohm)
+     - Re Z at 155.52 MHz, schematic (ohm)
+     - Re Z at 155.52 MHz, extracted (ohm)
+     - least Re Z 40 to 62 MHz, schematic (ohm)
+     - least Re Z 40 to 62 MHz, extracted (ohm)
    * - tt
-     - 20.5
      - 1.59
-     - -94.1
-     - 258.7
+     - -110.3
+     - -105.7
+     - 271.7
+     - 234.6
    * - ss_cold
-     - 15.8
      - 0.83
-     - -82.1
-     - 58.0
+     - -98.1
+     - -92.8
+     - 60.1
+     - 30.5
    * - ss_hot
-     - 16.0
      - 1.44
-     - -81.8
-     - 52.0
+     - -96.5
+     - -91.2
+     - 47.3
+     - 20.0
    * - ff_cold
-     - 26.6
      - 1.94
-     - -84.6
-     - 417.1
+     - -96.8
+     - -95.9
+     - 427.5
+     - 396.2
    * - ff_hot
-     - 24.0
      - 2.61
-     - -85.6
-     - 380.8
+     - -99.1
+     - -96.9
+     - 386.3
+     - 353.0
+
+The core's own configuration (``signoff run signoff/core.toml``, SIGNOFF PASS)
+judges the extracted core alone in ``benches/core_ac.sp``: the crystal's 1.5 pF,
+1 pF pads, the squarer's and detector's input stages on ``xin``, and the
+reference diode of the bias block fed with the current that the bias block gives
+at each corner (25.9 uA at ss_cold to 81.6 uA at ff_hot, 49.7 uA at tt). Its row
+(at most -75 ohm at 155.52 MHz) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Re Z at 155.52 MHz (ohm)
+     - least Re Z 40 to 62 MHz (ohm)
+   * - tt
+     - -105.5
+     - 246.1
+   * - ss_cold
+     - -87.1
+     - 7.9
+   * - ss_hot
+     - -90.0
+     - 20.1
+   * - ff_cold
+     - -92.3
+     - 411.0
+   * - ff_hot
+     - -94.7
+     - 372.6
+
+The bench has no pin-route estimate and simpler loads than the macro. At ss_cold
+its figures lie 6 ohm (overtone) and 23 ohm (fundamental) below those of the macro
+bench, and elsewhere the overtone figures agree within 4 ohm. The fundamental
+figure is printed for information only, because the macro's ``ac`` bench holds
+that row.

@@ -158,3 +158,24 @@ measure now starts 20 ns into the run. The same deck also measured the supply
 between two ``clk_out`` edges, which a dead core never makes, so the planted fault
 would have voided the run instead of failing the row; the supply window is now
 fixed in time and the edge measures start from zero.
+
+Fundamental margin of the extracted core
+----------------------------------------
+
+The first extracted core met every ``ac`` row, but the least Re Z from 40 to 62 MHz
+at ss_hot fell from +47.3 ohm (schematic core) to +8.8 ohm, and Re Z at 155.52 MHz
+rose from -96.5 to -90.2 ohm (``signoff sim signoff/celxo.toml ac --corner ss_hot``,
+extracted layout against ``--schematic``). Removing the extracted capacitors from
+the deck one pair at a time showed that the fundamental figure falls by about
+65 ohm per pF on ``xin``, and that the largest single load was 216 fF from ``xin``
+to ``vdd``, nearly all of it in ``mp``. Most of that came from the guard rings: the
+generator draws the ring's metal1 0.2 um from the gate pads, which put 0.45 fF a
+finger on the gate.
+
+The column transistors now have ring contacts and metal only on the sides away
+from their gate rows (``xin`` to ``vdd`` 216 to 114 fF). Their metal2 strips cover
+only the half under their own strap, which takes a third off the drain-source
+coupling (``xout`` to ``vdd`` 169 to 117 fF). ``rs`` moved beside ``co``, which
+shortened the ``fb`` route (``fb`` to ``vss`` 29 to 16 fF). The same run then gave
++20.0 ohm and -91.2 ohm. The rest of the loss is the bottom plate of ``co`` on
+``xin`` (about 85 fF) and the devices' own contact and strip capacitance.

@@ -76,12 +76,14 @@ minutes a corner.
 ## Building and testing
 
 The test command is `make check`. It netlists the xschem leaf cells, builds the ready
-logic's Verilator library for ngspice's `d_cosim`, runs the logic's Icarus test, then
-runs `signoff run signoff/celxo.toml` whole and prints `signoff/pending`.
+logic's Verilator library for ngspice's `d_cosim`, draws the core's layout with Magic
+(`make layout`), runs the logic's Icarus test, then runs `signoff run signoff/core.toml`
+and `signoff run signoff/celxo.toml` whole and prints `signoff/pending`.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), `ngspice`,
-`xschem`, `iverilog`, `verilator` and `make`, and the IHP SG13G2 kit under
-`$PDK_ROOT`. `.ci/run` installs the Debian packages it uses and calls `make check`.
+`xschem`, `magic`, `iverilog`, `verilator` and `make`, a Python with the `klayout`
+module (`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs
+the Debian packages it uses and calls `make check`.
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failing item is listed in `signoff/pending` with its reason,
@@ -93,8 +95,10 @@ and the macro is not released while any row stands there.
 |---|---|
 | `xschem/` | leaf cells: `celxo_enable`, `celxo_core`, `celxo_bias`, `celxo_squarer`, `celxo_peak`, `celxo_comparator` |
 | `cells/` | hand-written top (`celxo_analog`, `celxo`) and the estimated wire loads |
+| `layout/` | the Magic script that draws `celxo_core` |
+| `scripts/` | the resistor markers added to the core's GDS, and a PNG of a drawn cell |
 | `rtl/` | `celxo_ready` and its `d_cosim` wrapper |
 | `benches/` | ngspice decks, one for each bench, and the crystal model |
-| `signoff/` | the configuration, the locked limits (a copy, never edited) and the pending list |
+| `signoff/` | the configurations of the macro and of the drawn core, the locked limits (a copy, never edited) and the pending list |
 | `tests/` | the logic's Icarus test and the planted faults |
 | `doc/` | design notes, the design review and the failures met on the way |
