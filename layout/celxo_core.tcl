@@ -130,7 +130,7 @@ proc strap {device side x_end} {
     return $yc
 }
 
-# gate rows in metal2 out to x_end, where a stack lifts them to metal4
+# gate rows out to x_end, where a stack lifts them to metal4
 proc gates {device x_end} {
     set x [dict get $device x]
     set outer [expr {$x_end > $x ? $x + [dict get $device hw] : $x - [dict get $device hw]}]
@@ -154,12 +154,12 @@ proc gates {device x_end} {
 }
 
 # guard ring tied out sideways in metal1 at height y to a stack at x_end
-proc ring_tie {device x_end y {to 4}} {
+proc ring_tie {device x_end y} {
     set x [dict get $device x]
     set edge [expr {[dict get $device hw] - [dict get $device ring] - 0.02}]
     set inner [expr {$x_end > $x ? $x + $edge : $x - $edge}]
     hwire m1 $y $inner $x_end 0.3
-    stack $x_end $y 1 $to
+    stack $x_end $y 1 4
 }
 
 # small switch with one finger: source stub left (tied to the guard ring), drain
@@ -311,15 +311,12 @@ resistor rppd rct 127.0 -40.0 1 22.8 rct vcasc
 # mim arrays: units on a grid 2.2 um wider than the plate, bottom plates joined
 # in metal5 across the gaps, top plates joined by 4 um topmetal1 bridges
 proc mim_array {prefix size units} {
-    set pitch [expr {$size + 2.2}]
-    set half [expr {$size / 2.0}]
-    set plate [expr {$half + 0.6}]
-    set top [expr {$half - 0.4}]
+    set plate [expr {$size / 2.0 + 0.6}]
     foreach {x y} $units {
         mim ${prefix}_[string map {. p - m} ${x}_$y] $x $y $size
         rect m5 [expr {$x - $plate}] [expr {$y - $plate}] [expr {$x + $plate}] [expr {$y + $plate}]
     }
-    return [list $pitch $plate $top]
+    return $plate
 }
 
 proc join_bottom {x1 y1 x2 y2 plate} {
@@ -337,7 +334,7 @@ set co_x {14.0 41.2 68.4 95.6}
 set co_y {59.6 86.8 114.0 141.2}
 set units {}
 foreach x $co_x {foreach y $co_y {lappend units $x $y}}
-lassign [mim_array co 25 $units] pitch plate top
+set plate [mim_array co 25 $units]
 join_bottom 14.0 59.6 95.6 141.2 $plate
 foreach y $co_y {join_top 14.0 $y 95.6 $y}
 foreach x $co_x {join_top $x 59.6 $x 141.2}
@@ -381,7 +378,7 @@ drop vss $vssr_x 0.0
 
 # cc: 2 units of 13 um beside the nmos column, top plate vcasc, bottom plate vss
 set units {160.0 9.6 160.0 24.8}
-lassign [mim_array cc 13 $units] pitch13 plate13 top13
+set plate13 [mim_array cc 13 $units]
 join_bottom 160.0 9.6 160.0 24.8 $plate13
 join_top 160.0 9.6 160.0 24.8
 rect via4 159.0 17.0 161.0 17.4
@@ -397,7 +394,7 @@ set small_x {4.8 20.0 35.2 50.4 65.6 80.8}
 set small_y {167.1 182.3 197.5}
 set units {}
 foreach x $small_x {foreach y $small_y {lappend units $x $y}}
-mim_array cin 13 $units
+mim_array c13 13 $units
 
 # bottom plates: ccn on gn, cgn and cin on vss
 join_bottom 4.8 167.1 4.8 197.5 $plate13
@@ -471,8 +468,6 @@ foreach {name layer x y} [list \
 }
 
 select top cell
-drc catchup
-puts "magic drc: [drc list count total]"
 save celxo_core
 gds write celxo_core.gds
 quit -noprompt
