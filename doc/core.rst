@@ -155,7 +155,8 @@ the pads, stay estimated at 0.15 pF each in ``cells/celxo_wires.spice``.
 About 85 fF of the capacitance from ``xin`` to ``vss`` is the bottom plate of
 ``co``. The layout keeps no ring metal along the gate rows of the column
 transistors and gives their metal2 strips only the half under their own strap.
-Both measures are described in the design notes (extracted core).
+Both measures are described in the design notes (Fundamental margin of the
+extracted core).
 
 Results
 -------
