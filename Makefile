@@ -2,10 +2,12 @@ CELLS := celxo_enable celxo_core celxo_bias celxo_squarer celxo_peak celxo_compa
 BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 COSIM := $(BUILD)/cosim/celxo_ready_cosim.so
+LAYOUTS := $(BUILD)/layout/celxo_core.gds $(BUILD)/layout/celxo_bias.gds
 
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath $(BUILD)/home)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
 .PHONY: all netlists cosim layout test check clean crossings
@@ -15,6 +17,8 @@ all: netlists cosim layout
 netlists: $(NETLISTS)
 
 cosim: $(COSIM)
+
+layout: $(LAYOUTS)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 $(BUILD)/netlist/%.spice: xschem/%.sch
@@ -30,17 +34,24 @@ $(COSIM): rtl/celxo_ready_cosim.v rtl/celxo_ready.sv
 	cd $(@D) && ngspice vlnggen celxo_ready_cosim.v celxo_ready.sv > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	@test -s $@
 
-layout: $(BUILD)/layout/celxo_bias.gds
+# magic draws the core from the kit's generators; the resistor markers are added after
+$(BUILD)/layout/celxo_core.gds: layout/celxo_core.tcl scripts/resistor_marks.py
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/celxo_core.tcl < /dev/null > $(@D)/celxo_core.log 2>&1 \
+	  || { tail -20 $(@D)/celxo_core.log; exit 1; }
+	@! grep -q '^CONFLICT' $(@D)/celxo_core.log || { grep '^CONFLICT' $(@D)/celxo_core.log; exit 1; }
+	$(PYTHON_EXE) scripts/resistor_marks.py $@
 
-# magic writes its cells into the working folder; rppd needs EXTBlock added after
-$(BUILD)/layout/celxo_bias.gds: layout/celxo_bias.tcl scripts/extblock.py
-	@rm -rf $(@D) && mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	  $(abspath layout/celxo_bias.tcl) > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	$(PYTHON_EXE) scripts/extblock.py $@
+# the bias is drawn in a folder of its own, because magic leaves its generated cells there
+$(BUILD)/layout/celxo_bias.gds: layout/celxo_bias.tcl scripts/resistor_marks.py
+	@rm -rf $(BUILD)/layout/bias && mkdir -p $(BUILD)/layout/bias
+	cd $(BUILD)/layout/bias && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/celxo_bias.tcl) \
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	$(PYTHON_EXE) scripts/resistor_marks.py $(BUILD)/layout/bias/celxo_bias.gds
+	cp $(BUILD)/layout/bias/celxo_bias.gds $@
 
-doc/celxo_bias.png: $(BUILD)/layout/celxo_bias.gds scripts/layout_png.py
-	$(PYTHON_EXE) scripts/layout_png.py $< $@
+doc/celxo_%.png: $(BUILD)/layout/celxo_%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< celxo_$* $@
 
 test: $(COSIM)
 	@mkdir -p $(BUILD)/tests
@@ -50,6 +61,7 @@ test: $(COSIM)
 
 # what CI runs: the build, the project's own tests, then the whole sign-off
 check: all test
+	signoff run signoff/core.toml
 	signoff run signoff/bias.toml
 	signoff run signoff/celxo.toml
 	@echo "open items (signoff/pending):"

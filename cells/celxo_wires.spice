@@ -2,14 +2,10 @@
 
 .subckt celxo_wires vdd vss xin xout clk_raw amp_ok
 
-* crystal pins: routing to the pads, plus the bottom plate of co on xin
-cxin xin vss 0.2p
+* crystal pins: routing from the drawn core to the pads
+cxin xin vss 0.15p
 cxout xout vss 0.15p
 
-* coupling between the pin routes, kept apart and shielded
-cxx xin xout 0.05p
-
-* control nets
 cclk clk_raw vss 0.03p
 camp amp_ok vss 0.02p
 

@@ -99,6 +99,6 @@ and the macro is not released while any row stands there.
 | `scripts/` | GDS post-processing and layout pictures |
 | `rtl/` | `celxo_ready` and its `d_cosim` wrapper |
 | `benches/` | ngspice decks, one for each bench, and the crystal model |
-| `signoff/` | the configuration, the locked limits (a copy, never edited) and the pending list |
+| `signoff/` | the configurations of the macro and of the drawn core, the locked limits (a copy, never edited) and the pending list |
 | `tests/` | the logic's Icarus test and the planted faults |
 | `doc/` | design notes, the design review and the failures met on the way |
