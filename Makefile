@@ -18,7 +18,7 @@ netlists: $(NETLISTS)
 
 cosim: $(COSIM)
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(BUILD)/merged/celxo_core.spice
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 $(BUILD)/netlist/%.spice: xschem/%.sch
@@ -50,11 +50,18 @@ $(BUILD)/layout/celxo_bias.gds: layout/celxo_bias.tcl scripts/resistor_marks.py
 	$(PYTHON_EXE) scripts/resistor_marks.py $(BUILD)/layout/bias/celxo_bias.gds
 	cp $(BUILD)/layout/bias/celxo_bias.gds $@
 
+# the macro's transients simulate the drawn core with its fingers merged
+$(BUILD)/merged/celxo_core.spice: $(BUILD)/layout/celxo_core.gds $(BUILD)/netlist/celxo_core.spice scripts/merge_fingers.py
+	@mkdir -p $(@D)
+	signoff extract signoff/core.toml celxo_core
+	python3 scripts/merge_fingers.py $(BUILD)/extracted/celxo_core.spice $@
+
 doc/celxo_%.png: $(BUILD)/layout/celxo_%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< celxo_$* $@
 
 test: $(COSIM)
 	@mkdir -p $(BUILD)/tests
+	python3 tests/test_merge_fingers.py
 	iverilog -g2012 -o $(BUILD)/tests/celxo_ready_tb tests/rtl/celxo_ready_tb.sv rtl/celxo_ready.sv
 	vvp -n $(BUILD)/tests/celxo_ready_tb | tee $(BUILD)/tests/celxo_ready_tb.log
 	@grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/tests/celxo_ready_tb.log

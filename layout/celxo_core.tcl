@@ -293,13 +293,13 @@ foreach {x net top} [list $xin_x xin 156.0 $vdd_x vdd 36.0 $xout_x xout 44.0 \
 set row_y -8.0
 switch1 sg13_lv_pmos menp 3.0 $row_y 1 0.13 vdd en_b en
 switch1 sg13_lv_nmos menn 8.0 $row_y 0.5 0.13 vss en_b en
-switch1 sg13_lv_pmos mwip 13.0 $row_y 2 0.13 vdd wake_b wake
-switch1 sg13_lv_nmos mwin 18.0 $row_y 1 0.13 vss wake_b wake
+switch1 sg13_lv_pmos mwip 13.0 $row_y 4 0.13 vdd wake_b wake
+switch1 sg13_lv_nmos mwin 18.0 $row_y 2 0.13 vss wake_b wake
 switch1 sg13_lv_nmos moff 23.0 $row_y 2 0.13 vss gn en_b
-switchn sg13_lv_nmos mwn 33.0 $row_y 2 0.13 2 gn vbn wake vss
-switchn sg13_lv_pmos mwp 45.0 $row_y 2 0.13 4 vbn gn wake_b vdd
-switchn sg13_lv_nmos mwxn 60.0 $row_y 2.5 0.13 4 xin xout wake vss
-switchn sg13_lv_pmos mwxp 72.0 $row_y 2.5 0.13 8 xin xout wake_b vdd
+switchn sg13_lv_nmos mwn 33.0 $row_y 2 0.13 4 gn vbn wake vss
+switchn sg13_lv_pmos mwp 45.0 $row_y 2 0.13 8 vbn gn wake_b vdd
+switchn sg13_lv_nmos mwxn 60.0 $row_y 2.5 0.13 8 xin xout wake vss
+switchn sg13_lv_pmos mwxp 72.0 $row_y 2.5 0.13 16 xin xout wake_b vdd
 switchn sg13_lv_pmos mcs 100.0 $row_y 2 0.13 2 vdd rct en_b vdd
 
 # resistors in rows under the channel

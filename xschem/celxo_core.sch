@@ -51,29 +51,29 @@ C {lab_pin.sym} 1100 -30 0 1 {name=l23 sig_type=std_logic lab=xout}
 C {lab_pin.sym} 1100 30 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {wake switches} -20 200 0 0 0.3 0.3 {}
 T {transmission gate across rbn: gn reaches vbn within the wake pulse with little charge left behind} -40 360 0 0 0.2 0.2 {}
-T {transmission gate across rbp: xin and xout sit near mid-supply} 160 360 0 0 0.2 0.2 {}
+T {transmission gate across rbp: at ss_cold both halves have about 0.1 v of overdrive at mid-supply, so it is wide enough to pull xin to its operating point within the wake pulse} 160 360 0 0 0.2 0.2 {}
 T {pulls gn low at once while disabled} 960 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MWN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MWN l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l25 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=wake}
 C {lab_pin.sym} 20 330 0 1 {name=l27 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 20 300 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MWXN l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MWXN l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l29 sig_type=std_logic lab=xout}
 C {lab_pin.sym} 180 300 0 0 {name=l30 sig_type=std_logic lab=wake}
 C {lab_pin.sym} 220 330 0 1 {name=l31 sig_type=std_logic lab=xin}
 C {lab_pin.sym} 220 300 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MWXP l=0.13u w=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MWXP l=0.13u w=40u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l33 sig_type=std_logic lab=xout}
 C {lab_pin.sym} 380 300 0 0 {name=l34 sig_type=std_logic lab=wake_b}
 C {lab_pin.sym} 420 330 0 1 {name=l35 sig_type=std_logic lab=xin}
 C {lab_pin.sym} 420 300 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MWIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MWIP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 300 0 0 {name=l38 sig_type=std_logic lab=wake}
 C {lab_pin.sym} 620 330 0 1 {name=l39 sig_type=std_logic lab=wake_b}
 C {lab_pin.sym} 620 300 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MWIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MWIN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l41 sig_type=std_logic lab=wake_b}
 C {lab_pin.sym} 780 300 0 0 {name=l42 sig_type=std_logic lab=wake}
 C {lab_pin.sym} 820 330 0 1 {name=l43 sig_type=std_logic lab=vss}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1420 270 0 1 {name=l53 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 1380 300 0 0 {name=l54 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1420 330 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 300 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MWP l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MWP l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l57 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 500 0 0 {name=l58 sig_type=std_logic lab=wake_b}
 C {lab_pin.sym} 20 530 0 1 {name=l59 sig_type=std_logic lab=gn}
