@@ -266,3 +266,45 @@ coupling (``xout`` to ``vdd`` 169 to 117 fF). ``rs`` moved beside ``co``, which
 shortened the ``fb`` route (``fb`` to ``vss`` 29 to 16 fF). The same run then gave
 +20.0 ohm and -91.2 ohm. The rest of the loss is the bottom plate of ``co`` on
 ``xin`` (about 85 fF) and the devices' own contact and strip capacitance.
+
+Core current creeping after the wake pulse at ss_cold
+-----------------------------------------------------
+
+With the 4:2 gate divider the ``wakeup`` bench at ss_cold marked the re-enables after
+30, 60 and 150 ns as unsettled: each ended 4.6% above the core current of the case
+from power-down, which was still creeping 200 ns after the enable (0.818 mA, against
+0.857 mA at 2.5 us). A scratch rerun with the node voltages printed showed ``xin``
+40 mV above ``xout`` through the whole wake pulse and ``gn`` 3 mV below ``vbn`` when
+it ended. At 1.08 V and -40 C the wake transmission gates see about 0.1 V of
+overdrive at mid-supply, so they could not pull ``xin`` (about 6 pF with ``cin`` and
+``ccn``) to its operating point within the pulse, and what was left decayed through
+``rbp`` against the Miller-multiplied ``co`` for microseconds. The gates across
+``rbp`` and ``rbn`` and the inverter that drives ``wake_b`` are now twice as wide.
+The same rerun then held the core current within 0.6% of its final value from
+60 ns after the enable. Four times as wide overshot by 2% from charge injection.
+
+Extracted core too slow for the transients
+------------------------------------------
+
+Magic writes every finger of a drawn MOS as a device of its own, so the extracted
+core held 659 transistors against 24 in the schematic, and a ``wakeup`` run at
+ff_cold took more than 8 minutes instead of under one. The per-finger netlist is
+also not the drawn device: a lone one-finger PSP device carries its own edge
+capacitances, and 360 of them give 7% more gate capacitance and 10% more gate-drain
+capacitance on ``mp`` than the six 60-finger instances that are drawn (an ``ac`` run
+of the device alone at 155 MHz; 6 x 60 and 1 x 360 fingers agree within 0.1%).
+``scripts/merge_fingers.py`` merges parallel fingers into multi-finger devices, and
+the macro simulates that netlist (13 transistors). At ss_hot the merged core gives
+-96.7 ohm at the overtone and +32.9 ohm at the fundamental, the per-finger one
+-90.7 and +17.7 ohm. The core's own configuration keeps signoff's per-finger
+netlist, so its row is checked on the more pessimistic one.
+
+Operating point lost at ss_cold from power-down
+-----------------------------------------------
+
+With the extracted core the ``wakeup`` deck at ss_cold failed its first operating
+point (gmin and source stepping both failed, then "timestep too small"). The
+extraction leaves a few nets at the resistor heads with capacitors only, and with
+``en`` low most of the macro floats. ``rshunt=1e12`` in the simulator options gives
+every node a 1 Tohm path to ground, which the run needs and no figure feels (1 pA at
+1 V against nA leakage).
