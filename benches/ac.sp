@@ -4,12 +4,13 @@ celxo ac: impedance across the crystal pins, motional arms removed
 .include benches/crystal.spice
 
 vdd vdd 0 {vdd}
+vcore vdd vdd_core 0
 
 * enable from a kit buffer
 ven en_src 0 {vdd}
 xen_buf en en_src vdd 0 sg13g2_buf_1
 
-xdut vdd vdd 0 en xin xout clk_raw amp_ok celxo_analog
+xdut vdd vdd_core 0 en xin xout clk_raw amp_ok celxo_analog
 
 * crystal shunt capacitance and board pads
 xcrystal xin xout crystal_static
@@ -24,10 +25,12 @@ xamp_load amp_load_q amp_load_qn clk_raw amp_ok vdd vdd 0 sg13g2_dfrbp_1
 iac xin xout dc 0 ac 1
 
 .control
-save xin xout vdd#branch
+save xin xout vdd#branch vcore#branch
 op
 let idd_ma = -1000*vdd#branch
+let core_ma = 1000*vcore#branch
 echo "idd_ma = $&idd_ma"
+echo "core_ma = $&core_ma"
 
 ac lin 721 20e6 200e6
 let zr = real(v(xout) - v(xin))

@@ -2,15 +2,20 @@ celxo clock: whole circuit with the ready logic, crystal preset near its amplitu
 .include cells/celxo.spice
 .include cells/celxo_analog.spice
 .include cells/celxo_wires.spice
+.include cells/celxo_logic_load.spice
 .include benches/crystal.spice
 
 * The crystal starts with 2 mA of overtone motional current, below its steady
 * value, so a working core makes the envelope grow. A preset crystal decays only
-* 2% in 2 us, so the frequency is printed only when the envelope has grown.
-.param ipreset=2m toff=2.15u
+* about 1% in 1.2 us, so the frequency is printed only when the envelope has grown.
+.param ipreset=2m toff=1.2u
 .csparam supply={vdd}
 .csparam toff={toff}
 .csparam tau={xtal_tau}
+.csparam xtal_l1={xtal_l1}
+.csparam xtal_c3={xtal_c3}
+.csparam xtal_r3={xtal_r3}
+.csparam xtal_f3={xtal_f3}
 
 vdd vdd 0 {vdd}
 
@@ -23,8 +28,9 @@ ilogic vdd 0 50u
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=30p t_fall=30p input_load=1f
 
 * Enable rises at once and falls 0.2 ns after a rising edge of clk_out, early in
-* a high phase, the worst moment for the gate. A bench flip-flop times it.
-ven en_request 0 pwl(0 0 5n 0 5.1n {vdd} {toff} {vdd} {toff+0.1n} 0)
+* a high phase, the worst moment for the gate. A bench flip-flop times it. The
+* dc value holds the macro enabled for the operating point of the ac analysis.
+ven en_request 0 dc {vdd} pwl(0 0 5n 0 5.1n {vdd} {toff} {vdd} {toff+0.1n} 0)
 vzero zero 0 0
 abench_in [en_request zero clk_out] [en_request_d zero_d clk_out_d] logic_in
 aen_time en_request_d clk_out_d en_request_d zero_d en_timed_d en_timed_n en_timer
@@ -39,19 +45,42 @@ xcrystal xin xout crystal ipreset={ipreset}
 cpad_xin xin 0 1p
 cpad_xout xout 0 1p
 
+* impedance probe for the ac analysis, open in the transient
+iac xin xout dc 0 ac 1
+
 * output load
 cload clk_out 0 2p
 
 .control
 save xin xout clk_out ready en vdd#branch l.xcrystal.lot#branch xdut.clk_raw
-tran 20p 2.3u uic
+
+* Frequency expected from the small-signal reactance across the pins: the
+* overtone arm is taken out of the measured impedance, and what is left (core,
+* pads, c0 and the fundamental arm) must cancel the arm's reactance.
+op
+ac lin 1 155.52e6 155.52e6
+let w3 = 2*pi*xtal_f3
+let zarm = xtal_r3 + j(w3*xtal_l1 - 1/(w3*xtal_c3))
+let zrest = 1/(1/(v(xout) - v(xin)) - 1/zarm)
+let xrest = imag(zrest)
+let wosc = (-xrest + sqrt(xrest^2 + 4*xtal_l1/xtal_c3))/(2*xtal_l1)
+let freq_ac_mhz = wosc/(2*pi*1e6)
+let re_rest = real(zrest)
+echo "freq_ac_mhz = $&freq_ac_mhz"
+echo "x_pins_ohm = $&xrest"
+echo "re_pins_ohm = $&re_rest"
+
+* The trapezoidal rule lowers the crystal's frequency by about (w h)^2 / 12,
+* 18 ppm at 15 ps, where gear's (w h)^2 / 3 gives 127 ppm at 20 ps.
+option method=trap
+tran 15p 1.25u uic
 
 * envelope of the motional current, early and late
 let imot = l.xcrystal.lot#branch
-meas tran ienv_early max imot from=0.4u to=0.6u
-meas tran ienv_late max imot from=1.9u to=2.1u
+meas tran ienv_early max imot from=0.3u to=0.4u
+meas tran ienv_late max imot from=1.05u to=1.15u
 let envelope_gain = ienv_late/ienv_early
-let growth_per_tau = ln(envelope_gain)/1.5u*tau
+let growth_per_tau = ln(envelope_gain)/0.75u*tau
 let tau_us = tau*1e6
 echo "envelope_gain = $&envelope_gain"
 echo "growth_per_tau = $&growth_per_tau"
@@ -65,18 +94,31 @@ let tready = 0
 let tlast_rise = 0
 let tlast_fall = 0
 
-* frequency over 100 cycles of the gated clock
-meas tran tclk1 when v(clk_out)=0.5*supply rise=5
-meas tran tclk2 when v(clk_out)=0.5*supply rise=105
+* Frequency over 32 cycles once the gate is open. The bridge into d_cosim sees
+* an edge of clk_raw only at the next time point, which moves each clk_out edge
+* by up to a step, so the period is read at clk_raw while clk_out runs. Rising
+* and falling edges are averaged, because the mean of xin is still moving.
+let traw1 = 0
+let traw2 = 0
+let trawf1 = 0
+let trawf2 = 0
+meas tran tclk1 when v(clk_out)=0.5*supply rise=3
+meas tran tclk2 when v(clk_out)=0.5*supply rise=36
+meas tran traw1 when v(xdut.clk_raw)=0.5*supply rise=1 from=$&tclk1
+meas tran traw2 when v(xdut.clk_raw)=0.5*supply rise=33 from=$&tclk1
+meas tran trawf1 when v(xdut.clk_raw)=0.5*supply fall=1 from=$&tclk1
+meas tran trawf2 when v(xdut.clk_raw)=0.5*supply fall=33 from=$&tclk1
 if envelope_gain > 1
-  if tclk2 > tclk1
-    let freq_mhz = 100/(tclk2 - tclk1)/1e6
+  if tclk2 > trawf2
+    let freq_mhz = 64/(traw2 - traw1 + trawf2 - trawf1)/1e6
+    let freq_error_ppm = 1e6*(freq_mhz/ac1.freq_ac_mhz - 1)
     echo "freq_mhz = $&freq_mhz"
+    echo "freq_error_ppm = $&freq_error_ppm"
   end
 end
 
-* supply over 100 whole clock cycles after ready, logic included
-meas tran idd avg vdd#branch from=1.2u to=1.843u
+* supply over 32 cycles after ready, logic allowance included
+meas tran idd avg vdd#branch from=0.98u to=1.18576u
 let supply_ma = -1000*idd
 echo "supply_ma = $&supply_ma"
 

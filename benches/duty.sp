@@ -1,6 +1,13 @@
 * celxo squarer duty cycle into 2 pF
-.param amp=0.30 freq=155.52e6 rsrc=50 csrc=8p
-.param ampsrc={amp*sqrt(1+(6.2832*freq*rsrc*csrc)**2)}
+.include cells/celxo_logic_load.spice
+
+* xin at the pin with its 2nd and 3rd harmonics, phases against the fundamental,
+* as the running bench printed them at ff_cold on the schematic. Of the five
+* corners' waveforms this one gives the lowest duty at ss_hot and ss_cold; ff_hot
+* has the least amplitude (0.2614 V, 10.3% at 9.2 deg, 3.4% at -125.1 deg).
+.param amp=0.2821 h2=0.1122 p2=-3.2 h3=0.0359 p3=-132.5 mean=0.888
+.param freq=155.52e6 rsrc=50 csrc=8p
+.param wrc={6.2832*freq*rsrc*csrc}
 .csparam half={vdd/2}
 
 * supplies, squarer and buffer metered apart
@@ -8,26 +15,25 @@ vdd vdd 0 {vdd}
 vsq vdd vdd_sq 0
 vbuf vdd vdd_buf 0
 
-* xin pin: 50 ohm source into the core's 8 pF, amplitude set at the pin
-vsrc src 0 sin(0.6 {ampsrc} {freq})
-rsrc src xin {rsrc}
+* xin pin: 50 ohm source into the core's 8 pF; each harmonic is set at the pin
+vsrc1 src1 0 sin({mean} {amp*sqrt(1+wrc**2)} {freq} 0 0 {90+atan(wrc)*57.2958})
+vsrc2 src2 src1 sin(0 {amp*h2*sqrt(1+(2*wrc)**2)} {2*freq} 0 0 {90+p2+atan(2*wrc)*57.2958})
+vsrc3 src3 src2 sin(0 {amp*h3*sqrt(1+(3*wrc)**2)} {3*freq} 0 0 {90+p3+atan(3*wrc)*57.2958})
+rsrc src3 xin {rsrc}
 cin xin 0 {csrc}
 
-* enable held high, bias on
+* enable held high
 ven en_in 0 {vdd}
 xen en en_in vdd 0 sg13g2_buf_1
-ibias vdd ibias 10u
 
-xdut vdd_sq 0 en xin ibias clk_raw celxo_squarer
+xdut vdd_sq 0 en xin clk_raw celxo_squarer
 
-* clock gate, output buffer and 2 pF
+* every pin the synthesised ready logic puts on clk_raw, its gate open, the
+* output buffer and 2 pF
 xtie gate vdd 0 sg13g2_tiehi
-xgate gclk clk_raw gate vdd 0 sg13g2_lgcp_1
+xlogic vdd 0 clk_raw 0 gate gclk celxo_logic_load_reduced
 xbuf clk_out gclk vdd_buf 0 sg13g2_buf_8
 cload clk_out 0 2p
-
-* clock pins of two sg13g2_dfrbp_1 (liberty, 2.8 fF each)
-cflop clk_raw 0 6f
 
 * start the input bias near its driven mean
 .ic v(xdut.a)={0.55*vdd} v(xdut.b)={0.55*vdd}

@@ -2,9 +2,16 @@ celxo powerdown: supply current of the whole circuit with en low
 .include cells/celxo.spice
 .include cells/celxo_analog.spice
 .include cells/celxo_wires.spice
+.include cells/celxo_logic_load.spice
 .include benches/crystal.spice
 
 vdd vdd 0 {vdd}
+
+* Leakage of the synthesised ready logic until the flow's power report gives it:
+* 62.4 nW at 1.35 V in the kit's slow 125 C Liberty, the hottest it has, over
+* its 41 cells (Yosys read_slang and abc on the typical Liberty). The kit cells
+* that stand in for its clock pins leak as well, so the count errs high.
+ilogic_leak vdd 0 46n
 
 .model ready_logic d_cosim simulation="$ROOT/build/cosim/celxo_ready_cosim.so"
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=5p fall_delay=5p

@@ -9,9 +9,9 @@ alogic_in [clk_raw amp_ok en] [clk_raw_d amp_ok_d en_d] logic_in
 acosim [clk_raw_d amp_ok_d en_d] [clk_gated_d ready_d] ready_logic
 alogic_out [clk_gated_d ready_d] [clk_gated ready_a] logic_out
 
-* gate-level loads the logic puts on clk_raw and amp_ok
-xclk_load clk_load_q clk_raw vdd vdd vss sg13g2_lgcp_1
-xamp_load amp_load_q amp_load_qn clk_raw amp_ok vdd vdd vss sg13g2_dfrbp_1
+* gate-level loads the logic puts on clk_raw and amp_ok; the logic itself runs
+* in Verilator, so the gate of this copy is held closed
+xlogic_load vdd vss clk_raw amp_ok vss load_gated celxo_logic_load_reduced
 
 * output drivers
 xready_buf ready ready_a vdd vss sg13g2_buf_1

@@ -5,7 +5,9 @@
 xenable vdd vss en run celxo_enable
 xcore vdd_core vss xin xout vbn run wake celxo_core
 xbias vdd vss run vbn wake ibias_sq ibias_pk ibias_cmp celxo_bias
-xsquarer vdd vss run xin ibias_sq clk_raw celxo_squarer
+* ibias_sq stays open: the squarer needs no bias, and the unloaded mirror
+* output carries no current
+xsquarer vdd vss run xin clk_raw celxo_squarer
 xpeak vdd vss run xin ibias_pk hold ref celxo_peak
 xcomparator vdd vss run hold ref ibias_cmp amp_ok celxo_comparator
 xwires vdd vss xin xout vbn wake clk_raw amp_ok celxo_wires

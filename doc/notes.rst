@@ -158,3 +158,71 @@ measure now starts 20 ns into the run. The same deck also measured the supply
 between two ``clk_out`` edges, which a dead core never makes, so the planted fault
 would have voided the run instead of failing the row; the supply window is now
 fixed in time and the edge measures start from zero.
+
+Running bench short of its steady state
+---------------------------------------
+
+The first ``running`` deck drove the pins for 1.2 us from the operating point
+and took one secant step on the drive. Under drive the mean of ``xin`` follows
+that of ``xout`` through ``rbp`` against the Miller-multiplied ``co``, with a time
+constant of about 8 us at ss_cold, so the deck measured a core still on its way.
+It ended at -22.1 ohm instead of -25 ohm at ss_cold (2.59 mA of drive, 0.2985 V
+at ``xin``), and a 6.2 us run at 3 mA moved from -16.5 to -18.4 ohm without
+settling. The deck now adds two bench paths, each an inductor and a conductance,
+in parallel with ``rbp`` and ``rbn``. They settle both means within 200 ns, fade
+out over 20 ns, and the window of 48 overtone cycles starts 20 ns later, on the
+macro alone. The drive is searched by secant steps until Re Z is within 0.5 ohm
+of -25 ohm (two or three runs a corner). A scratch run at ss_cold held the found
+drive for 1.4 us after the fade: Re Z moved from -25.06 to -24.69 ohm and the
+mean of ``xin`` by 2.9 mV, so the reported state lies within 0.5 ohm of the
+settled one.
+
+Least steady amplitude at the fast corners
+------------------------------------------
+
+The unsettled ``running`` bench put the least steady amplitude at 0.30 V, at the
+slow corners. Settled, the amplitude at ``xin`` is 0.261 V at ff_hot and 0.282 V
+at ff_cold, where the capacitors are 10% low and the core compresses harder, and
+``xin`` carries up to 11.2% of second harmonic (ff_cold). The ``duty`` bench now
+drives the least amplitude with the largest harmonics, and the detector's
+highest threshold (175 mV at ss_cold, ``amp``) still lies 86 mV below the least
+amplitude.
+
+Clock frequency carried integration error
+-----------------------------------------
+
+At tt the ``ac`` bench gives Z = -94 - j284 ohm across the pins, so the crystal
+should run 97 ppm above its series resonance (155.535 MHz), while ``clock``
+reported 155.516 MHz. The gear method at a 20 ps step lowers an oscillator's
+frequency by about (w h)^2 / 3, 127 ppm here. Scratch runs of the macro and
+crystal alone at tt, read between 0.4 and 0.6 us from rising and falling zero
+crossings of the pin voltage, gave -133 ppm against the ac prediction with gear
+at 20 ps, -40 ppm with the trapezoidal rule at 20 ps and -16 ppm at 10 ps. The
+rest, about -8 ppm, is the core still settling after the zero-state start. A
+second error came from reading the period at ``clk_out``: the bridge into
+``d_cosim`` sees a ``clk_raw`` edge only at the next time point, which moved the
+period over 32 cycles by about 45 ppm. The deck now runs the trapezoidal rule
+at 15 ps, prints the frequency predicted from the ac reactance beside the
+transient's, and reads the period at ``clk_raw`` while ``clk_out`` runs.
+
+Unused squarer bias
+-------------------
+
+The squarer's M11 sank ``ibias_sq`` (6 to 15 uA over the corners) into a diode
+that biased nothing, because the first stage is deliberately not starved. M11
+and the squarer's ``ibias`` port were removed. The bias block's output for it
+is left open in ``celxo_analog``, so its PMOS sits at ``vdd`` and carries no
+current. That device is to go with the bias block's next change.
+
+Duty bench load
+---------------
+
+The ``duty`` bench loaded ``clk_raw`` with an ``sg13g2_lgcp_1`` and 6 fF for two
+flip-flops. Yosys with ``read_slang`` and the kit's typical Liberty maps the
+ready logic to 41 cells, with ten ``sg13g2_dfrbpq_1`` clock pins, an
+``sg13g2_inv_1`` for the latch and the ``sg13g2_and2_1`` of the gate on
+``clk_raw``. With those kit cells as the load a ``duty`` run took 236 s of CPU
+against 50 s for a reduced load, in which each flip-flop's clock pin is an
+``sg13g2_inv_1`` driving an ``sg13g2_inv_2`` (the flip-flop's own clock inverter
+and its fan-out). The two gave 48.601% and 48.605% at tt, so ``duty`` and
+``clock`` use the reduced load, with one real flip-flop on ``amp_ok``.

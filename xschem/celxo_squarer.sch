@@ -8,8 +8,7 @@ C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=en}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=xin}
-C {ipin.sym} -400 -240 0 0 {name=p5 lab=ibias}
-C {opin.sym} -400 -200 0 0 {name=p6 lab=clk_raw}
+C {opin.sym} -400 -240 0 0 {name=p6 lab=clk_raw}
 C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -430 0 1 {name=l1 sig_type=std_logic lab=a}
 C {lab_pin.sym} 0 -370 0 1 {name=l2 sig_type=std_logic lab=xin}
@@ -82,11 +81,5 @@ C {lab_pin.sym} 1180 150 0 1 {name=l44 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1220 180 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 150 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {drives the clock gate and two flip-flops} 1260 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M11 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 270 0 1 {name=l47 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 280 300 0 1 {name=l48 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 320 330 0 1 {name=l49 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 300 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {sinks ibias, stops with the bias block} 360 280 0 0 0.2 0.2 {}
 T {m7 and m8 copy the buf_8 output stage at one sixteenth. their slow rising edge stretches the high phase of clk_raw} -400 -560 0 0 0.2 0.2 {}
 T {by about the rise-fall skew of that buffer, so clk_out keeps its duty cycle over corners.} -400 -530 0 0 0.2 0.2 {}

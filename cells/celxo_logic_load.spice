@@ -1,0 +1,46 @@
+* pins of the synthesised ready logic on clk_raw and amp_ok (Yosys read_slang,
+* kit Liberty): ten sg13g2_dfrbpq_1 clocks, the latch's inverter and the gate's
+* and2, whose output is the gated clock before the output buffer
+
+.subckt celxo_logic_load vdd vss clk_raw amp_ok gate clk_gated
+xsync0 sync0 clk_raw amp_ok vdd vdd vss sg13g2_dfrbpq_1
+xflop1 flop1 clk_raw vss vdd vdd vss sg13g2_dfrbpq_1
+xflop2 flop2 clk_raw vss vdd vdd vss sg13g2_dfrbpq_1
+xflop3 flop3 clk_raw vss vdd vdd vss sg13g2_dfrbpq_1
+xflop4 flop4 clk_raw vss vdd vdd vss sg13g2_dfrbpq_1
+xflop5 flop5 clk_raw vss vdd vdd vss sg13g2_dfrbpq_1
+xflop6 flop6 clk_raw vss vdd vdd vss sg13g2_dfrbpq_1
+xflop7 flop7 clk_raw vss vdd vdd vss sg13g2_dfrbpq_1
+xflop8 flop8 clk_raw vss vdd vdd vss sg13g2_dfrbpq_1
+xflop9 flop9 clk_raw vss vdd vdd vss sg13g2_dfrbpq_1
+xlatch_inv latch_gate clk_raw vdd vss sg13g2_inv_1
+xgate_and clk_gated clk_raw gate vdd vss sg13g2_and2_1
+.ends celxo_logic_load
+
+* Reduced clock load for the long whole-circuit transient. The clock pin of
+* sg13g2_dfrbpq_1 is an sg13g2_inv_1 whose output drives another inv_1 and four
+* transmission-gate gates, about one sg13g2_inv_2. Each flop is stood in for by
+* that pair of kit cells, a tenth of the devices; the duty bench compares the two.
+.subckt celxo_logic_load_reduced vdd vss clk_raw amp_ok gate clk_gated
+xsync0 sync0 clk_raw amp_ok vdd vdd vss sg13g2_dfrbpq_1
+xclkneg1 clkneg1 clk_raw vdd vss sg13g2_inv_1
+xclkpos1 clkpos1 clkneg1 vdd vss sg13g2_inv_2
+xclkneg2 clkneg2 clk_raw vdd vss sg13g2_inv_1
+xclkpos2 clkpos2 clkneg2 vdd vss sg13g2_inv_2
+xclkneg3 clkneg3 clk_raw vdd vss sg13g2_inv_1
+xclkpos3 clkpos3 clkneg3 vdd vss sg13g2_inv_2
+xclkneg4 clkneg4 clk_raw vdd vss sg13g2_inv_1
+xclkpos4 clkpos4 clkneg4 vdd vss sg13g2_inv_2
+xclkneg5 clkneg5 clk_raw vdd vss sg13g2_inv_1
+xclkpos5 clkpos5 clkneg5 vdd vss sg13g2_inv_2
+xclkneg6 clkneg6 clk_raw vdd vss sg13g2_inv_1
+xclkpos6 clkpos6 clkneg6 vdd vss sg13g2_inv_2
+xclkneg7 clkneg7 clk_raw vdd vss sg13g2_inv_1
+xclkpos7 clkpos7 clkneg7 vdd vss sg13g2_inv_2
+xclkneg8 clkneg8 clk_raw vdd vss sg13g2_inv_1
+xclkpos8 clkpos8 clkneg8 vdd vss sg13g2_inv_2
+xclkneg9 clkneg9 clk_raw vdd vss sg13g2_inv_1
+xclkpos9 clkpos9 clkneg9 vdd vss sg13g2_inv_2
+xlatch_inv latch_gate clk_raw vdd vss sg13g2_inv_1
+xgate_and clk_gated clk_raw gate vdd vss sg13g2_and2_1
+.ends celxo_logic_load_reduced
