@@ -7,8 +7,8 @@ celxo clock: whole circuit with the ready logic, crystal preset near its amplitu
 
 * The crystal starts with 2 mA of overtone motional current, below its steady
 * value, so a working core makes the envelope grow. A preset crystal decays only
-* about 1% in 1.2 us, so the frequency is printed only when the envelope has grown.
-.param ipreset=2m toff=1.2u
+* about 1% in 1.3 us, so the frequency is printed only when the envelope has grown.
+.param ipreset=2m toff=1.28u
 .csparam supply={vdd}
 .csparam toff={toff}
 .csparam tau={xtal_tau}
@@ -73,14 +73,14 @@ echo "re_pins_ohm = $&re_rest"
 * The trapezoidal rule lowers the crystal's frequency by about (w h)^2 / 12,
 * 18 ppm at 15 ps, where gear's (w h)^2 / 3 gives 127 ppm at 20 ps.
 option method=trap
-tran 15p 1.25u uic
+tran 15p 1.33u uic
 
 * envelope of the motional current, early and late
 let imot = l.xcrystal.lot#branch
 meas tran ienv_early max imot from=0.3u to=0.4u
-meas tran ienv_late max imot from=1.05u to=1.15u
+meas tran ienv_late max imot from=1.15u to=1.25u
 let envelope_gain = ienv_late/ienv_early
-let growth_per_tau = ln(envelope_gain)/0.75u*tau
+let growth_per_tau = ln(envelope_gain)/0.85u*tau
 let tau_us = tau*1e6
 echo "envelope_gain = $&envelope_gain"
 echo "growth_per_tau = $&growth_per_tau"
@@ -118,7 +118,7 @@ if envelope_gain > 1
 end
 
 * supply over 32 cycles after ready, logic allowance included
-meas tran idd avg vdd#branch from=0.98u to=1.18576u
+meas tran idd avg vdd#branch from=1.02u to=1.22576u
 let supply_ma = -1000*idd
 echo "supply_ma = $&supply_ma"
 

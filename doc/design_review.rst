@@ -7,8 +7,9 @@ they could show. A second reading of the plan added C1 and C2. Three changes mad
 during the first design (a cascode on the core's NMOS, a PMOS-referenced bias loop
 and the way the analog blocks stay on after a disable) were reviewed in the same way
 by a reviewer who had no part in them, with schematic simulations of single blocks,
-and gave D1 to D5. The table keeps each finding with the fix taken and the test or
-run that covers it. No limit was eased.
+and gave D1 to D5. A review of the landed circuit, with schematic runs of its
+benches, gave the E findings. The table keeps each finding with the fix taken and
+the test or run that covers it. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +140,52 @@ run that covers it. No limit was eased.
      - glitch-free gate
      - Gone with D1.
      - flow (pending)
+   * - E3
+     - ``running`` did not reach the steady state it reported. The mean of ``xin``
+       follows that of ``xout`` through ``rbp`` against the Miller-multiplied
+       ``co`` (about 8 us at ss_cold), and the bench settled for 1.2 us and took
+       one secant step. It ended at -22.1 ohm, not -25 ohm, with 2.59 mA of drive
+       and 0.2985 V at ``xin``.
+     - binding requirement, model input
+     - Bench paths in parallel with ``rbp`` and ``rbn`` settle both means and fade
+       out before a window of 48 whole cycles on the macro alone. Secant steps on
+       the drive stop within 0.5 ohm of -25 ohm. The bench prints the amplitude
+       at ``xin`` and its 2nd and 3rd harmonics with their phases. The least
+       amplitude is 0.261 V at ff_hot, not 0.30 V.
+     - ``running`` at five corners (-25.06 to -25.43 ohm); a scratch run at
+       ss_cold held for 1.4 us after the fade moved 0.37 ohm
+   * - E4
+     - ``duty`` drove a pure sine and loaded ``clk_raw`` with a clock gate and
+       6 fF. At ss_hot the real ``xin`` gave 47.72% against 48.85% for the sine,
+       and the logic's ten flip-flop clock pins (31 fF) gave 46.17% for the
+       mismatch sample that set the worst figure.
+     - binding row
+     - ``duty`` drives the ``xin`` waveform that ``running`` printed at ff_cold
+       (0.282 V, 11.2% second and 3.6% third harmonic), the lowest duty of the
+       five corners' waveforms. ``clk_raw`` in ``duty`` and ``clock`` drives every
+       pin of the synthesised logic as kit cells: ten flip-flop clock inverters,
+       the latch's inverter and the gate's ``sg13g2_and2_1``, which also drives
+       the output buffer in ``duty``.
+     - ``duty`` at five corners with ten samples (DUTY_RESULT)
+   * - E5
+     - ``clock`` reported 155.516 MHz at tt where the ac reactance across the pins
+       (-284 ohm) predicts 155.535 MHz. The gear method at 20 ps lowers the
+       frequency by (w h)^2 / 3, about 127 ppm.
+     - main function
+     - ``clock`` runs the trapezoidal rule at 15 ps, prints ``freq_ac_mhz`` from
+       an ac analysis of its own circuit and ``freq_error_ppm`` against it, and
+       reads the period at ``clk_raw`` while ``clk_out`` runs, because the
+       bridge into ``d_cosim`` moves each ``clk_out`` edge by up to a step.
+     - project row ``clock_frequency_integration`` (at most 50 ppm either way)
+       at five corners (CLOCK_RESULT)
+   * - E7
+     - The squarer's M11 sank ``ibias_sq`` (6 to 15 uA) into a diode that biased
+       nothing. ``powerdown`` left out the logic's leakage. The duty crossings
+       were run at the old 0.35 V drive.
+     - power, coverage
+     - M11 and the squarer's ``ibias`` port are removed and the bias block's
+       output for it is left open, so it carries no current. ``powerdown``
+       carries 46 nA for the synthesised logic from the kit's hottest Liberty.
+       The duty crossings were rerun with the ``running`` waveform.
+     - ``duty`` at five corners; ``powerdown`` at ff_hot (PD_RESULT); the
+       crossings table

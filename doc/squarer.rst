@@ -20,12 +20,11 @@ corners, because its PMOS loses more drive at 1.08 V. The copy has the same
 PMOS-limited rising edge at node ``d``, which delays the falling edge of
 ``clk_raw`` and lengthens its high phase by a skew that follows the buffer's
 over corners. C2 and the width of M1 were set together to center the duty cycle
-at ``clk_out``. M9 and M10 square the slow edges of node ``d`` and drive the clock
-gate and two flip-flop clock pins.
+at ``clk_out``. M9 and M10 square the slow edges of node ``d`` and drive the
+ready logic's clock pins.
 
-The ``ibias`` current is sunk in the NMOS diode M11. The first stage is not
-starved, because a current source in one leg slows one edge only and costs
-duty cycle.
+The squarer takes no bias current. A current source in one leg of the first
+stage would slow one edge only and cost duty cycle.
 
 Power-down
 ----------
@@ -33,8 +32,7 @@ Power-down
 While ``en`` is low, M3 opens the ground leg of the first inverter and M4 pulls
 its output ``b`` to ``vdd``. R1 then takes the input ``a`` to ``vdd`` as well,
 ``c`` is low, ``d`` is high and ``clk_raw`` is parked low, so the latch of the
-clock gate clears. No gate is left floating, and the bias mirror that feeds
-``ibias`` is off.
+clock gate clears. No gate is left floating.
 
 Ports
 -----
@@ -46,7 +44,6 @@ vdd      inout     supply, 1.08 to 1.32 V
 vss      inout     ground
 en       input     enable from a standard cell, low for power-down
 xin      input     crystal input pin, 0.3 to 0.6 V peak around 0.5 to 0.7 V
-ibias    input     about 10 uA from the bias block, sunk in M11
 clk_raw  output    CMOS clock, low while ``en`` is low
 ======== ========= ===========================================================
 
@@ -67,7 +64,6 @@ M7, M8 pmos 0.56 um, nmos 0.37 um   one sixteenth of the buf_8 output stage
 C2     cap_cmim 6.5 x 6.5 um        skew of the buffer copy
 M9     pmos 2 um, 2 fingers         trip point near half supply
 M10    nmos 1 um                    drives ``clk_raw``
-M11    nmos 1/1 um                  diode for ``ibias``
 ====== ============================ ==============================================
 
 All lengths not given are 0.13 um. Note that ``cap_cmim`` has no bottom-plate
