@@ -71,9 +71,9 @@ echo "x_pins_ohm = $&xrest"
 echo "re_pins_ohm = $&re_rest"
 
 * The trapezoidal rule lowers the crystal's frequency by about (w h)^2 / 12,
-* 18 ppm at 15 ps, where gear's (w h)^2 / 3 gives 127 ppm at 20 ps.
+* 12 ppm at 12 ps, where gear's (w h)^2 / 3 gives 127 ppm at 20 ps.
 option method=trap
-tran 15p 1.33u uic
+tran 12p 1.33u uic
 
 * envelope of the motional current, early and late
 let imot = l.xcrystal.lot#branch

@@ -199,11 +199,12 @@ crystal alone at tt, read between 0.4 and 0.6 us from rising and falling zero
 crossings of the pin voltage, gave -133 ppm against the ac prediction with gear
 at 20 ps, -40 ppm with the trapezoidal rule at 20 ps and -16 ppm at 10 ps. The
 rest, about -8 ppm, is the core still settling after the zero-state start. A
-second error came from reading the period at ``clk_out``: the bridge into
-``d_cosim`` sees a ``clk_raw`` edge only at the next time point, which moved the
-period over 32 cycles by about 45 ppm. The deck now runs the trapezoidal rule
-at 15 ps, prints the frequency predicted from the ac reactance beside the
-transient's, and reads the period at ``clk_raw`` while ``clk_out`` runs.
+smaller error came from reading the period at ``clk_out``: the bridge into
+``d_cosim`` sees a ``clk_raw`` edge only at the next time point, and at 20 ps the
+``clk_out`` period over 32 cycles read 11 ppm lower than that of ``clk_raw``. The
+deck now runs the trapezoidal rule at 15 ps, prints the frequency predicted from
+an ac analysis of its own circuit beside the transient's, and reads the period
+at ``clk_raw``, from rising and falling edges, while ``clk_out`` runs.
 
 Unused squarer bias
 -------------------
