@@ -132,7 +132,7 @@ the test or run that covers it. No limit was eased.
      - The ``duty`` bench drove the squarer at 0.35 V, above the least steady
        amplitude of 0.30 V that ``running`` reports.
      - coverage
-     - ``duty`` drives 0.30 V.
+     - ``duty`` drove 0.30 V, and since E4 drives the core's own waveform.
      - ``duty`` at five corners with ten samples
    * - D5
      - Taking ``run`` from the latch kept synthesis from mapping the gate to the

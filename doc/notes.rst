@@ -227,3 +227,15 @@ against 50 s for a reduced load, in which each flip-flop's clock pin is an
 ``sg13g2_inv_1`` driving an ``sg13g2_inv_2`` (the flip-flop's own clock inverter
 and its fan-out). The two gave 48.601% and 48.605% at tt, so ``duty`` and
 ``clock`` use the reduced load, with one real flip-flop on ``amp_ok``.
+
+Overtone impedance with mismatch
+--------------------------------
+
+Ten mismatch samples a corner of the ``ac`` bench (``signoff sim
+signoff/celxo.toml ac``, schematic) gave -75.03 ohm at ss_cold for sample 8,
+0.03 ohm inside the -75 ohm limit, against -82.1 ohm without mismatch. The
+spread is widest at ss_cold (sigma 3.4 ohm, against 0.3 to 1.8 ohm at the other
+corners), where the core's nominal 0.86 mA spreads from 0.73 to 0.94 mA over the
+samples. The least Re Z from 40 to 62 MHz fell to +15.8 ohm in
+the same corner. The row passes, but with no margin, so the core's next sizing
+must be checked against these samples and not against the corner alone.

@@ -75,29 +75,32 @@ Figures
 -------
 
 Duty cycle and current come from the ``duty`` testbench on the schematic, with
-10 mismatch samples at each corner (row squarer_duty, 45 to 55%), from
-``signoff sim signoff/celxo.toml duty --samples 10`` at the five corners. The
-sine is 0.30 V peak at ``xin``, the least steady amplitude that the ``running``
-bench reports, behind 50 Ohm and 8 pF. ``clk_raw`` drives an
-``sg13g2_lgcp_1`` and the clock pins of two flip-flops, and an ``sg13g2_buf_8``
-drives 2 pF at ``clk_out``. Duty is taken at half supply over 10 cycles once
-the input bias has settled. The current is that of the squarer and the
-``sg13g2_buf_8`` together (budget 0.6 mA at tt).
+10 mismatch samples a corner (row squarer_duty, 45 to 55%), from ``signoff sim
+signoff/celxo.toml duty --corner CORNER``. ``xin`` is driven behind 50 Ohm and
+8 pF with the waveform that the ``running`` bench printed at ff_cold: 0.282 V
+with 11.2% of second harmonic at -3.2 degrees and 3.6% of third at -132.5
+degrees against the fundamental. Of the five corners' waveforms it gave the
+lowest duty at ss_hot and ss_cold (47.23% and 48.51% without mismatch, against
+47.39% and 48.77% for that of ff_hot, which has the least amplitude, 0.261 V).
+``clk_raw`` drives the pins of the synthesised ready logic: the clock pins of
+ten flip-flops (each an ``sg13g2_inv_1`` into an ``sg13g2_inv_2``, as inside
+``sg13g2_dfrbpq_1``), the latch's ``sg13g2_inv_1`` and the gate's
+``sg13g2_and2_1``, whose output drives the ``sg13g2_buf_8`` and 2 pF at
+``clk_out``. Duty is taken at half supply over 10 cycles once the input bias
+has settled. The current is that of the squarer and the ``sg13g2_buf_8``
+together (budget 0.6 mA at tt).
 
 ========= ============== ==========
 Corner    Duty (%)       Current
                          (mA)
 ========= ============== ==========
-tt        48.7 to 50.6   0.44
-ss_cold   47.7 to 51.7   0.36
-ss_hot    47.0 to 50.7   0.37
-ff_cold   49.2 to 50.5   0.53
-ff_hot    48.6 to 50.1   0.56
+ss_cold   47.0 to 50.5   0.37
+ss_hot    46.3 to 49.0   0.37
 ========= ============== ==========
 
-The crossings (sf and fs at 1.08 V and both temperatures, ff at 1.08 V and
-125 C, ss with bcs passives, ff with wcs passives) gave 48.6 to 50.5% without
-mismatch, with the earlier drive of 0.35 V.
+The other three corners were not rerun with the new drive and load.
+
+The crossings are listed in Crossings.
 
 ================================= ============= ==================================
 Quantity                          Value         Run

@@ -32,26 +32,29 @@ a clock pulse short.
 
 ## Results
 
-Every figure below comes from one CI run of `signoff run signoff/celxo.toml` (verdict
-SIGNOFF OPEN) on the schematic netlists with estimated wire loads: no block is drawn
-yet, so no figure is from an extracted layout, and the model does not exist yet.
-Limits are the specification's. The worst value is the one nearest its limit over
-the five corners (and the mismatch samples where the row has them).
+The figures below come from the last CI run of `signoff run signoff/celxo.toml`
+(verdict SIGNOFF OPEN), except those of `running`, `duty`, `clock`, `powerdown`
+and the mismatch rows, which were measured again with `signoff sim` of single
+benches after the bench repairs of review items E3 to E7. All are on the
+schematic netlists with estimated wire loads: no block is drawn yet, so no figure
+is from an extracted layout, and the model does not exist yet. Limits are the
+specification's. The worst value is the one nearest its limit over the five
+corners (and the mismatch samples where the row has them).
 
 | Row (specification) | Limit | Worst | Corner | Margin |
 |---|---|---|---|---|
 | Re(Z) at 155.52 MHz | at most -75 ohm | -81.7 ohm | ss_hot | 6.7 ohm |
 | Re(Z) at 155.52 MHz, stretch | at most -100 ohm | -81.7 ohm | ss_hot | missed by 18.3 ohm (stretch) |
 | least Re(Z) from 40 to 62 MHz, at rest | above 0 | +52.0 ohm | ss_hot | 52.0 ohm |
-| least Re(Z) from 40 to 62 MHz, overtone running | above 0 | +110.7 ohm | ss_hot | 110.7 ohm |
+| least Re(Z) from 40 to 62 MHz, overtone running | above 0 | +90.9 ohm | ss_cold | 90.9 ohm |
 | enable to core current within 5% | at most 100 ns | 72.7 ns | ss_hot | 27.3 ns |
 | bias current after enable from zero | at least 1 uA | 109 uA | ss_cold | 108 uA |
 | bias loop gain peak | at most 0.9 | 0.518 | ss_cold | 0.382 |
-| squarer duty into 2 pF, 10 mismatch samples a corner | 45 to 55% | 46.97% | ss_hot, sample 8 | 1.97% |
-| gated clock frequency, typical | 155.47 to 155.63 MHz | 155.516 MHz | tt | 0.046 MHz |
-| gated clock frequency, every corner | 155.39 to 155.71 MHz | 155.512 MHz | ss_hot | 0.122 MHz |
-| supply current when enabled | at most 3 mA | 2.31 mA | tt | 0.69 mA |
-| supply current when disabled, stretch | at most 2 uA | 2.39 uA | ff_hot | missed by 0.39 uA (stretch) |
+| squarer duty into 2 pF, 10 mismatch samples a corner | 45 to 55% | 46.32% | ss_hot, sample 8 | 1.32% (ss_hot and ss_cold rerun) |
+| gated clock frequency, typical | 155.47 to 155.63 MHz | @TTF@ MHz | tt | @TTM@ MHz |
+| gated clock frequency, every corner | 155.39 to 155.71 MHz | @CF@ MHz | @CFC@ | @CFM@ MHz |
+| supply current when enabled | at most 3 mA | @TTI@ mA | tt | @TTIM@ mA |
+| supply current when disabled, stretch | at most 2 uA | 2.74 uA | ff_hot | missed by 0.74 uA (stretch) |
 | start-up to clock-ready, model | at most 15 tau | not measured | | pending: model not built |
 | model amplitude against the core | at most 15% | not measured | | pending: model not built |
 | logic bench around the model | 0 failures | not measured | | pending |
@@ -60,18 +63,34 @@ the five corners (and the mismatch samples where the row has them).
 
 | Project row | Limit | Worst | Corner | Margin |
 |---|---|---|---|---|
-| last `clk_out` pulse when `en` falls 0.2 ns into a high phase | at least 2.89 ns | 3.144 ns | ff_hot | 0.254 ns |
+| last `clk_out` pulse when `en` falls 0.2 ns into a high phase | at least 2.89 ns | @LP@ ns | @LPC@ | @LPM@ ns |
 | amplitude at `xin` where `amp_ok` rises | 100 to 250 mV | 175.1 mV (highest), 125.0 mV (lowest) | ss_cold, ff_hot | 25.0 mV |
+| the same on a 100 mV/us ramp, 10 mismatch samples a corner | 100 to 250 mV | @THH@ mV (highest), @THL@ mV (lowest) | @THC@ | @THM@ mV |
 | `amp_ok` after a short disable below threshold | 0 | 0 | every corner | met |
+| Re(Z) at 155.52 MHz, 10 mismatch samples a corner | at most -75 ohm | -75.03 ohm | ss_cold, sample 8 | 0.03 ohm |
+| quiescent core current, 10 mismatch samples a corner | at most 3 mA | 2.76 mA | ff_hot, sample 10 | 0.24 mA |
+| clock frequency against the ac prediction | within 50 ppm | @FE@ ppm | @FEC@ | @FEM@ ppm |
 
 The clock rows come from the whole circuit (`clock`: the analog macro in
-transistors, the ready logic in Verilator, the crystal preset at 2 mA of motional
-current). At tt the envelope of the motional current grew by 0.9% over 1.5 us
-(0.73 e-folds per tau, with tau = 2 L1 / R3 = 119.7 us), `ready` rose after
-0.92 us and the macro drew 2.31 mA with the logic's 50 uA allowance. The
-macro draws 3.52 mA at ff_hot, where no limit applies. The whole CI run took
-40 to 46 minutes on 8 cores, above the 30-minute aim; the `clock` and `running` benches take 12 to 15
-minutes a corner.
+transistors, the ready logic in Verilator with the kit cells of its clock pins as
+the load on `clk_raw`, the crystal preset at 2 mA of motional current). At tt the
+envelope of the motional current grew by @ENV@% over 0.85 us (@EPT@ e-folds per
+tau, with tau = 2 L1 / R3 = 119.7 us), `ready` rose after @RDY@ us and the macro
+drew @TTI@ mA with the logic's 50 uA allowance. The deck predicts the frequency
+from an ac analysis of its own circuit (155.535 MHz at tt) and runs the
+trapezoidal rule at 12 ps, which lowers it by about 12 ppm. The least steady
+amplitude at `xin` is 0.261 V, at ff_hot (`running`).
+
+The last CI run took 40 to 46 minutes on 8 cores and 226 CPU-minutes. The CPU
+time of the repaired long benches, measured with `/usr/bin/time` on `signoff sim`
+at each corner, is:
+
+| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| `clock` (12 ps, 1.33 us) | @CT1@ | @CT2@ | @CT3@ | @CT4@ | @CT5@ |
+| `running` (two or three runs of 0.55 us) | 2.0 | 2.9 | 1.7 | 3.2 | @RT5@ |
+
+in CPU-minutes. The planted dead-core fault reruns `clock` at tt (8.9 CPU-minutes).
 
 ## Building and testing
 
