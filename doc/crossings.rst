@@ -35,7 +35,10 @@ repeated on every change.
      - sf and fs at 1.08 V and -40 and 125 C, ff with bcs passives at 1.08 V and
        125 C, ss with bcs passives at 1.08 V and both temperatures, ff with wcs
        passives at 1.32 V and 125 C, no mismatch
-     - 48.6 to 50.5% at 0.35 V of drive
+     - 47.2% (ss with bcs passives, 125 C) to 49.1% (sf, -40 C), driven with the
+       ``running`` waveform of ff_cold (0.282 V with its harmonics) and loaded
+       with the ready logic's clock pins. The earlier 0.35 V sine gave 48.6 to
+       50.5%.
    * - detector, ``amp``
      - ff at 125 C and 1.08 V with bcs passives, ss at -40 C and 1.08 V with bcs
        passives, ff at -40 C and 1.32 V with wcs passives, ff at 125 C and 1.32 V
