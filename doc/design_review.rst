@@ -166,7 +166,8 @@ the test or run that covers it. No limit was eased.
        pin of the synthesised logic as kit cells: ten flip-flop clock inverters,
        the latch's inverter and the gate's ``sg13g2_and2_1``, which also drives
        the output buffer in ``duty``.
-     - ``duty`` at five corners with ten samples (DUTY_RESULT)
+     - ``duty`` at five corners with ten samples at ss_hot and
+       ss_cold (worst 46.32% at ss_hot, sample 8)
    * - E5
      - ``clock`` reported 155.516 MHz at tt where the ac reactance across the pins
        (-284 ohm) predicts 155.535 MHz. The gear method at 20 ps lowers the
@@ -177,7 +178,8 @@ the test or run that covers it. No limit was eased.
        reads the period at ``clk_raw`` while ``clk_out`` runs, because the
        bridge into ``d_cosim`` moves each ``clk_out`` edge by up to a step.
      - project row ``clock_frequency_integration`` (at most 50 ppm either way)
-       at five corners (CLOCK_RESULT)
+       at five corners (-16 to -45 ppm); the planted dead-core fault still
+       fails ``clock_typical``
    * - E7
      - The squarer's M11 sank ``ibias_sq`` (6 to 15 uA) into a diode that biased
        nothing. ``powerdown`` left out the logic's leakage. The duty crossings
@@ -187,5 +189,5 @@ the test or run that covers it. No limit was eased.
        output for it is left open, so it carries no current. ``powerdown``
        carries 46 nA for the synthesised logic from the kit's hottest Liberty.
        The duty crossings were rerun with the ``running`` waveform.
-     - ``duty`` at five corners; ``powerdown`` at ff_hot (PD_RESULT); the
+     - ``duty`` at five corners; ``powerdown`` at ff_hot (2.74 uA, stretch row); the
        crossings table

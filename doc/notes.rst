@@ -206,7 +206,7 @@ deck now runs the trapezoidal rule at 15 ps, prints the frequency predicted from
 an ac analysis of its own circuit beside the transient's, and reads the period
 at ``clk_raw``, from rising and falling edges, while ``clk_out`` runs. A first
 step of 15 ps left ff_cold at -49.8 ppm against the 50 ppm row, so the step is
-12 ps. The difference is then @FERANGE@, worst at ff_cold. Of it, about
+12 ps. The difference is then -16 ppm (ss_cold) to -45 ppm (ff_cold), worst at ff_cold. Of it, about
 12 ppm is the step's, and the rest is the core's reactance under drive and its
 still-moving means, which the small-signal prediction leaves out.
 

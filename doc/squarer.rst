@@ -96,9 +96,10 @@ Corner    Duty (%)       Current
 ========= ============== ==========
 ss_cold   47.0 to 50.5   0.37
 ss_hot    46.3 to 49.0   0.37
+ff_hot    47.5 to 48.7   0.57
 ========= ============== ==========
 
-The other three corners were not rerun with the new drive and load.
+tt and ff_cold were not rerun with the new drive and load.
 
 The crossings are listed in Crossings.
 

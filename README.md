@@ -50,10 +50,10 @@ corners (and the mismatch samples where the row has them).
 | enable to core current within 5% | at most 100 ns | 72.7 ns | ss_hot | 27.3 ns |
 | bias current after enable from zero | at least 1 uA | 109 uA | ss_cold | 108 uA |
 | bias loop gain peak | at most 0.9 | 0.518 | ss_cold | 0.382 |
-| squarer duty into 2 pF, 10 mismatch samples a corner | 45 to 55% | 46.32% | ss_hot, sample 8 | 1.32% (ss_hot and ss_cold rerun) |
-| gated clock frequency, typical | 155.47 to 155.63 MHz | @TTF@ MHz | tt | @TTM@ MHz |
-| gated clock frequency, every corner | 155.39 to 155.71 MHz | @CF@ MHz | @CFC@ | @CFM@ MHz |
-| supply current when enabled | at most 3 mA | @TTI@ mA | tt | @TTIM@ mA |
+| squarer duty into 2 pF, 10 mismatch samples a corner | 45 to 55% | 46.32% | ss_hot, sample 8 | 1.32% (tt and ff_cold not rerun) |
+| gated clock frequency, typical | 155.47 to 155.63 MHz | 155.530 MHz | tt | 0.060 MHz |
+| gated clock frequency, every corner | 155.39 to 155.71 MHz | 155.529 MHz | ss_hot | 0.139 MHz |
+| supply current when enabled | at most 3 mA | 2.33 mA | tt | 0.67 mA |
 | supply current when disabled, stretch | at most 2 uA | 2.74 uA | ff_hot | missed by 0.74 uA (stretch) |
 | start-up to clock-ready, model | at most 15 tau | not measured | | pending: model not built |
 | model amplitude against the core | at most 15% | not measured | | pending: model not built |
@@ -63,34 +63,36 @@ corners (and the mismatch samples where the row has them).
 
 | Project row | Limit | Worst | Corner | Margin |
 |---|---|---|---|---|
-| last `clk_out` pulse when `en` falls 0.2 ns into a high phase | at least 2.89 ns | @LP@ ns | @LPC@ | @LPM@ ns |
+| last `clk_out` pulse when `en` falls 0.2 ns into a high phase | at least 2.89 ns | 3.155 ns | ff_hot | 0.265 ns |
 | amplitude at `xin` where `amp_ok` rises | 100 to 250 mV | 175.1 mV (highest), 125.0 mV (lowest) | ss_cold, ff_hot | 25.0 mV |
-| the same on a 100 mV/us ramp, 10 mismatch samples a corner | 100 to 250 mV | @THH@ mV (highest), @THL@ mV (lowest) | @THC@ | @THM@ mV |
+| the same on a 100 mV/us ramp, 10 mismatch samples a corner | 100 to 250 mV | 209.1 mV (highest), 123.8 mV (lowest) | ss_cold sample 2, ff_hot sample 6 | 23.8 mV |
 | `amp_ok` after a short disable below threshold | 0 | 0 | every corner | met |
 | Re(Z) at 155.52 MHz, 10 mismatch samples a corner | at most -75 ohm | -75.03 ohm | ss_cold, sample 8 | 0.03 ohm |
 | quiescent core current, 10 mismatch samples a corner | at most 3 mA | 2.76 mA | ff_hot, sample 10 | 0.24 mA |
-| clock frequency against the ac prediction | within 50 ppm | @FE@ ppm | @FEC@ | @FEM@ ppm |
+| clock frequency against the ac prediction | within 50 ppm | -44.7 ppm | ff_cold | 5.3 ppm |
 
 The clock rows come from the whole circuit (`clock`: the analog macro in
 transistors, the ready logic in Verilator with the kit cells of its clock pins as
 the load on `clk_raw`, the crystal preset at 2 mA of motional current). At tt the
-envelope of the motional current grew by @ENV@% over 0.85 us (@EPT@ e-folds per
-tau, with tau = 2 L1 / R3 = 119.7 us), `ready` rose after @RDY@ us and the macro
-drew @TTI@ mA with the logic's 50 uA allowance. The deck predicts the frequency
+envelope of the motional current grew by 0.64% over 0.85 us (0.90 e-folds per
+tau, with tau = 2 L1 / R3 = 119.7 us), `ready` rose after 0.92 us and the macro
+drew 2.33 mA with the logic's 50 uA allowance. The deck predicts the frequency
 from an ac analysis of its own circuit (155.535 MHz at tt) and runs the
 trapezoidal rule at 12 ps, which lowers it by about 12 ppm. The least steady
 amplitude at `xin` is 0.261 V, at ff_hot (`running`).
 
-The last CI run took 40 to 46 minutes on 8 cores and 226 CPU-minutes. The CPU
-time of the repaired long benches, measured with `/usr/bin/time` on `signoff sim`
-at each corner, is:
+The last CI run took 40 to 46 minutes on 8 cores and 226 CPU-minutes. The table
+gives the CPU-minutes of the repaired benches, measured with `/usr/bin/time` on
+`signoff sim` at each corner (one ngspice run at a time). The planted dead-core
+fault reruns `clock` at tt for another 8.9 CPU-minutes, and the ten `ac` samples
+a corner take 1.9 CPU-minutes over the five corners.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| `clock` (12 ps, 1.33 us) | @CT1@ | @CT2@ | @CT3@ | @CT4@ | @CT5@ |
-| `running` (two or three runs of 0.55 us) | 2.0 | 2.9 | 1.7 | 3.2 | @RT5@ |
-
-in CPU-minutes. The planted dead-core fault reruns `clock` at tt (8.9 CPU-minutes).
+| `clock` (12 ps, 1.33 us) | 7.8 | 8.2 | 8.5 | 8.9 | 7.8 |
+| `running` (two or three runs of 0.55 us) | 2.0 | 2.9 | 1.7 | 3.2 | 3.1 |
+| `duty`, ten samples | not run | 10.2 | 10.0 | not run | 8.6 |
+| `threshold`, ten samples | 2.9 | 3.1 | 2.8 | 3.0 | 3.0 |
 
 ## Building and testing
 
