@@ -46,7 +46,8 @@ iprobe5 xin xout sin(0 {iprobe} 61.56e6)
 * Miller-multiplied co, with a time constant of about 8 us, and gn follows vbn
 * through rbn. Bench paths in parallel with rbp and rbn settle both means in
 * tens of nanoseconds and fade out before the window, so the circuit measured
-* is the macro alone. The inductors keep the paths off the overtone.
+* is the macro alone. The inductors keep the paths off the overtone, and the
+* fade's dc value keeps them out of the ac analysis at rest.
 vfade fade 0 dc 0 pwl(0 1 {tsettle} 1 {tsettle+tramp} 0)
 lsettle_pins xout settle_pins 20u
 bsettle_pins settle_pins xin i = v(settle_pins, xin) * 1m * v(fade)
