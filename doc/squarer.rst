@@ -94,12 +94,13 @@ together (budget 0.6 mA at tt).
 Corner    Duty (%)       Current
                          (mA)
 ========= ============== ==========
+tt        47.9 to 49.2   0.45
 ss_cold   47.0 to 50.5   0.37
 ss_hot    46.3 to 49.0   0.37
 ff_hot    47.5 to 48.7   0.57
 ========= ============== ==========
 
-tt and ff_cold were not rerun with the new drive and load.
+ff_cold was not rerun with the new drive and load.
 
 The crossings are listed in Crossings.
 
