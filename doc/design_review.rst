@@ -166,8 +166,8 @@ the test or run that covers it. No limit was eased.
        pin of the synthesised logic as kit cells: ten flip-flop clock inverters,
        the latch's inverter and the gate's ``sg13g2_and2_1``, which also drives
        the output buffer in ``duty``.
-     - ``duty`` at five corners with ten samples at ss_hot and
-       ss_cold (worst 46.32% at ss_hot, sample 8)
+     - ``duty`` at five corners with ten samples (worst 46.32% at ss_hot,
+       sample 8)
    * - E5
      - ``clock`` reported 155.516 MHz at tt where the ac reactance across the pins
        (-284 ohm) predicts 155.535 MHz. The gear method at 20 ps lowers the

@@ -97,10 +97,9 @@ Corner    Duty (%)       Current
 tt        47.9 to 49.2   0.45
 ss_cold   47.0 to 50.5   0.37
 ss_hot    46.3 to 49.0   0.37
+ff_cold   48.3 to 49.1   0.54
 ff_hot    47.5 to 48.7   0.57
 ========= ============== ==========
-
-ff_cold was not rerun with the new drive and load.
 
 The crossings are listed in Crossings.
 

@@ -50,7 +50,7 @@ corners (and the mismatch samples where the row has them).
 | enable to core current within 5% | at most 100 ns | 72.7 ns | ss_hot | 27.3 ns |
 | bias current after enable from zero | at least 1 uA | 109 uA | ss_cold | 108 uA |
 | bias loop gain peak | at most 0.9 | 0.518 | ss_cold | 0.382 |
-| squarer duty into 2 pF, 10 mismatch samples a corner | 45 to 55% | 46.32% | ss_hot, sample 8 | 1.32% (ff_cold not rerun) |
+| squarer duty into 2 pF, 10 mismatch samples a corner | 45 to 55% | 46.32% | ss_hot, sample 8 | 1.32% |
 | gated clock frequency, typical | 155.47 to 155.63 MHz | 155.530 MHz | tt | 0.060 MHz |
 | gated clock frequency, every corner | 155.39 to 155.71 MHz | 155.529 MHz | ss_hot | 0.139 MHz |
 | supply current when enabled | at most 3 mA | 2.33 mA | tt | 0.67 mA |
@@ -91,7 +91,7 @@ a corner take 1.9 CPU-minutes over the five corners.
 |---|---|---|---|---|---|
 | `clock` (12 ps, 1.33 us) | 7.8 | 8.2 | 8.5 | 8.9 | 7.8 |
 | `running` (two or three runs of 0.55 us) | 2.0 | 2.9 | 1.7 | 3.2 | 3.1 |
-| `duty`, ten samples | 9.5 | 10.2 | 10.0 | not run | 8.6 |
+| `duty`, ten samples | 9.5 | 10.2 | 10.0 | 8.1 | 8.6 |
 | `threshold`, ten samples | 2.9 | 3.1 | 2.8 | 3.0 | 3.0 |
 
 ## Building and testing
