@@ -173,7 +173,7 @@ the test or run that covers it. No limit was eased.
        (-284 ohm) predicts 155.535 MHz. The gear method at 20 ps lowers the
        frequency by (w h)^2 / 3, about 127 ppm.
      - main function
-     - ``clock`` runs the trapezoidal rule at 15 ps, prints ``freq_ac_mhz`` from
+     - ``clock`` runs the trapezoidal rule at 12 ps, prints ``freq_ac_mhz`` from
        an ac analysis of its own circuit and ``freq_error_ppm`` against it, and
        reads the period at ``clk_raw`` while ``clk_out`` runs, because the
        bridge into ``d_cosim`` moves each ``clk_out`` edge by up to a step.
