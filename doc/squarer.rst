@@ -20,12 +20,11 @@ corners, because its PMOS loses more drive at 1.08 V. The copy has the same
 PMOS-limited rising edge at node ``d``, which delays the falling edge of
 ``clk_raw`` and lengthens its high phase by a skew that follows the buffer's
 over corners. C2 and the width of M1 were set together to center the duty cycle
-at ``clk_out``. M9 and M10 square the slow edges of node ``d`` and drive the clock
-gate and two flip-flop clock pins.
+at ``clk_out``. M9 and M10 square the slow edges of node ``d`` and drive the
+ready logic's clock pins.
 
-The ``ibias`` current is sunk in the NMOS diode M11. The first stage is not
-starved, because a current source in one leg slows one edge only and costs
-duty cycle.
+The squarer takes no bias current. A current source in one leg of the first
+stage would slow one edge only and cost duty cycle.
 
 Power-down
 ----------
@@ -33,8 +32,7 @@ Power-down
 While ``en`` is low, M3 opens the ground leg of the first inverter and M4 pulls
 its output ``b`` to ``vdd``. R1 then takes the input ``a`` to ``vdd`` as well,
 ``c`` is low, ``d`` is high and ``clk_raw`` is parked low, so the latch of the
-clock gate clears. No gate is left floating, and the bias mirror that feeds
-``ibias`` is off.
+clock gate clears. No gate is left floating.
 
 Ports
 -----
@@ -46,7 +44,6 @@ vdd      inout     supply, 1.08 to 1.32 V
 vss      inout     ground
 en       input     enable from a standard cell, low for power-down
 xin      input     crystal input pin, 0.3 to 0.6 V peak around 0.5 to 0.7 V
-ibias    input     about 10 uA from the bias block, sunk in M11
 clk_raw  output    CMOS clock, low while ``en`` is low
 ======== ========= ===========================================================
 
@@ -67,7 +64,6 @@ M7, M8 pmos 0.56 um, nmos 0.37 um   one sixteenth of the buf_8 output stage
 C2     cap_cmim 6.5 x 6.5 um        skew of the buffer copy
 M9     pmos 2 um, 2 fingers         trip point near half supply
 M10    nmos 1 um                    drives ``clk_raw``
-M11    nmos 1/1 um                  diode for ``ibias``
 ====== ============================ ==============================================
 
 All lengths not given are 0.13 um. Note that ``cap_cmim`` has no bottom-plate
@@ -79,29 +75,33 @@ Figures
 -------
 
 Duty cycle and current come from the ``duty`` testbench on the schematic, with
-10 mismatch samples at each corner (row squarer_duty, 45 to 55%), from
-``signoff sim signoff/celxo.toml duty --samples 10`` at the five corners. The
-sine is 0.30 V peak at ``xin``, the least steady amplitude that the ``running``
-bench reports, behind 50 Ohm and 8 pF. ``clk_raw`` drives an
-``sg13g2_lgcp_1`` and the clock pins of two flip-flops, and an ``sg13g2_buf_8``
-drives 2 pF at ``clk_out``. Duty is taken at half supply over 10 cycles once
-the input bias has settled. The current is that of the squarer and the
-``sg13g2_buf_8`` together (budget 0.6 mA at tt).
+10 mismatch samples a corner (row squarer_duty, 45 to 55%), from ``signoff sim
+signoff/celxo.toml duty --corner CORNER``. ``xin`` is driven behind 50 Ohm and
+8 pF with the waveform that the ``running`` bench printed at ff_cold: 0.282 V
+with 11.2% of second harmonic at -3.2 degrees and 3.6% of third at -132.5
+degrees against the fundamental. Of the five corners' waveforms it gave the
+lowest duty at ss_hot and ss_cold (47.23% and 48.51% without mismatch, against
+47.39% and 48.77% for that of ff_hot, which has the least amplitude, 0.261 V).
+``clk_raw`` drives the pins of the synthesised ready logic: the clock pins of
+ten flip-flops (each an ``sg13g2_inv_1`` into an ``sg13g2_inv_2``, as inside
+``sg13g2_dfrbpq_1``), the latch's ``sg13g2_inv_1`` and the gate's
+``sg13g2_and2_1``, whose output drives the ``sg13g2_buf_8`` and 2 pF at
+``clk_out``. Duty is taken at half supply over 10 cycles once the input bias
+has settled. The current is that of the squarer and the ``sg13g2_buf_8``
+together (budget 0.6 mA at tt).
 
 ========= ============== ==========
 Corner    Duty (%)       Current
                          (mA)
 ========= ============== ==========
-tt        48.7 to 50.6   0.44
-ss_cold   47.7 to 51.7   0.36
-ss_hot    47.0 to 50.7   0.37
-ff_cold   49.2 to 50.5   0.53
-ff_hot    48.6 to 50.1   0.56
+tt        47.9 to 49.2   0.45
+ss_cold   47.0 to 50.5   0.37
+ss_hot    46.3 to 49.0   0.37
+ff_cold   48.3 to 49.1   0.54
+ff_hot    47.5 to 48.7   0.57
 ========= ============== ==========
 
-The crossings (sf and fs at 1.08 V and both temperatures, ff at 1.08 V and
-125 C, ss with bcs passives, ff with wcs passives) gave 48.6 to 50.5% without
-mismatch, with the earlier drive of 0.35 V.
+The crossings are listed in Crossings.
 
 ================================= ============= ==================================
 Quantity                          Value         Run
