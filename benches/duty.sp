@@ -2,10 +2,10 @@
 .include cells/celxo_logic_load.spice
 
 * xin at the pin with its 2nd and 3rd harmonics, phases against the fundamental,
-* as the running bench printed them at ff_cold on the schematic. Of the five
-* corners' waveforms this one gives the lowest duty at ss_hot and ss_cold; ff_hot
-* has the least amplitude (0.2614 V, 10.3% at 9.2 deg, 3.4% at -125.1 deg).
-.param amp=0.2821 h2=0.1122 p2=-3.2 h3=0.0359 p3=-132.5 mean=0.888
+* as the running bench printed them at ff_cold with the drawn core. Of the five
+* corners' waveforms this one has the least amplitude but ff_hot's (0.2984 V,
+* 10.8% at 36.3 deg, 3.6% at -108.0 deg), and gives the lower duty at ss_hot.
+.param amp=0.2872 h2=0.124 p2=36.1 h3=0.0424 p3=-110.3 mean=0.800
 .param freq=155.52e6 rsrc=50 csrc=8p
 .param wrc={6.2832*freq*rsrc*csrc}
 .csparam half={vdd/2}
