@@ -3,8 +3,9 @@
 
 * xin at the pin with its 2nd and 3rd harmonics, phases against the fundamental,
 * as the running bench printed them at ff_cold with the drawn core. Of the five
-* corners' waveforms this one has the least amplitude but ff_hot's (0.2984 V,
-* 10.8% at 36.3 deg, 3.6% at -108.0 deg), and gives the lower duty at ss_hot.
+* corners' waveforms this one has the least amplitude and the largest harmonics;
+* ff_hot's (0.2984 V, 10.8% at 36.3 deg, 3.6% at -108.0 deg) gave 0.2% more duty
+* at ss_hot.
 .param amp=0.2872 h2=0.124 p2=36.1 h3=0.0424 p3=-110.3 mean=0.800
 .param freq=155.52e6 rsrc=50 csrc=8p
 .param wrc={6.2832*freq*rsrc*csrc}
