@@ -96,19 +96,26 @@ a corner take 1.9 CPU-minutes over the five corners.
 
 ## Building and testing
 
-The test command is `make check`. It netlists the xschem leaf cells, draws the bias
-block with Magic (`make layout`), builds the ready logic's Verilator library for
-ngspice's `d_cosim`, runs the logic's Icarus test, then runs `signoff run
-signoff/bias.toml` and `signoff run signoff/celxo.toml` whole and prints
+The test command is `make check`. It netlists the xschem leaf cells, builds the
+ready logic's Verilator library for ngspice's `d_cosim`, draws the core and the
+bias with Magic (`make layout`), extracts the core and merges its fingers into
+multi-finger devices for the macro's transients, runs the project's own tests (the
+finger merge and the logic's Icarus test), then runs `signoff run` whole on
+`signoff/core.toml`, `signoff/bias.toml` and `signoff/celxo.toml` and prints
 `signoff/pending`.
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), `ngspice`,
-`xschem`, `magic`, `iverilog`, `verilator` and `make`, `$PYTHON_EXE` with the
-`klayout` module, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages it uses and calls `make check`.
+The project needs these tools on the PATH: `signoff` (the sign-off command),
+`ngspice`, `xschem`, `magic`, `iverilog`, `verilator` and `make`, a Python with the
+`klayout` module (`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`.
+`.ci/run` installs the Debian packages it uses and calls `make check`.
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failing item is listed in `signoff/pending` with its reason,
 and the macro is not released while any row stands there.
+
+`make crossings` runs the shortest benches once at the crossings of the
+specification's ranges and the re-enable into a ringing crystal (`benches/crossings.toml`,
+outside CI). Its results are recorded in `doc/crossings.rst`.
 
 ## Files
 
@@ -116,10 +123,10 @@ and the macro is not released while any row stands there.
 |---|---|
 | `xschem/` | leaf cells: `celxo_enable`, `celxo_core`, `celxo_bias`, `celxo_squarer`, `celxo_peak`, `celxo_comparator` |
 | `cells/` | hand-written top (`celxo_analog`, `celxo`) and the estimated wire loads |
-| `layout/` | Magic scripts of the drawn blocks (`celxo_bias`) |
-| `scripts/` | GDS post-processing and layout pictures |
+| `layout/` | Magic scripts of the drawn blocks (`celxo_core`, `celxo_bias`) |
+| `scripts/` | resistor markers added to the GDS, the finger merge of the extracted core, layout pictures |
 | `rtl/` | `celxo_ready` and its `d_cosim` wrapper |
 | `benches/` | ngspice decks, one for each bench, and the crystal model |
-| `signoff/` | the configurations of the macro and of the drawn core, the locked limits (a copy, never edited) and the pending list |
-| `tests/` | the logic's Icarus test and the planted faults |
+| `signoff/` | the configurations of the macro and of the drawn core and bias, the locked limits (a copy, never edited) and the pending list |
+| `tests/` | the logic's Icarus test, the finger merge's test and its cases, and the planted faults |
 | `doc/` | design notes, the design review and the failures met on the way |
