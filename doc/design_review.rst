@@ -7,12 +7,9 @@ they could show. A second reading of the plan added C1 and C2. Three changes mad
 during the first design (a cascode on the core's NMOS, a PMOS-referenced bias loop
 and the way the analog blocks stay on after a disable) were reviewed in the same way
 by a reviewer who had no part in them, with schematic simulations of single blocks,
-and gave D1 to D5. E1 and E2 came from wake-up simulations of the bias after short
-disables and with its start-up kick removed. The table keeps each finding with the fix taken and the test or
-run that covers it. No limit was eased.
-and gave D1 to D5. A review of the landed circuit, with schematic runs of its
-benches, gave the E findings. The table keeps each finding with the fix taken and
-the test or run that covers it. No limit was eased.
+and gave D1 to D5. A review of the landed circuit, with scratch runs of its benches,
+gave E1 to E7. The table keeps each finding with the fix taken and the test or run
+that covers it. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -166,20 +163,6 @@ the test or run that covers it. No limit was eased.
        19 times the bias rail current (11.6 to 15.0 at the five corners).
      - planted fault ``bias_no_kick`` against ``bias_startup``; ``wakeup`` at five
        corners
-   * - E6
-     - The NMOS supplied about 14% of the core's gm (k near 0.13 to 0.15 as
-       measured, 0.175 as designed) through a cascoded mirror, so the core acted
-       as a PMOS stage with a current-source load, and the slow corners were
-       gm-limited at -81.7 ohm.
-     - binding rows, margin
-     - The divider is four units of ``ccn`` over two of ``cgn``, so k is 0.35 to
-       0.41 and the effective gm rises 21% at tt and 20% at ss_hot at the same
-       quiescent current. ``cin``, ``cout`` and ``rs`` were set again for the two
-       corner conditions. The cascode stays: without it the mirror's drain on
-       ``xout`` gives -59.7 ohm at ff_cold. Worst Re Z at the overtone -94.0 ohm
-       (ff_cold), least at the fundamental +42 ohm at rest (ss_hot).
-     - ``ac`` at five corners and the crossings; ``running`` (mean core current);
-       ``clock`` supply current at tt
    * - E3
      - ``running`` did not reach the steady state it reported. The mean of ``xin``
        follows that of ``xout`` through ``rbp`` against the Miller-multiplied
@@ -220,6 +203,23 @@ the test or run that covers it. No limit was eased.
      - project row ``clock_frequency_integration`` (at most 50 ppm either way)
        at five corners (-16 to -45 ppm); the planted dead-core fault still
        fails ``clock_typical``
+   * - E6
+     - The NMOS supplied about 14% of the core's gm (k near 0.13 to 0.15 as
+       measured, 0.175 as designed) through a cascoded mirror, so the core acted
+       as a PMOS stage with a current-source load, and the slow corners were
+       gm-limited at -81.7 ohm.
+     - binding rows, margin
+     - The divider is four units of ``ccn`` over two of ``cgn``, so k is 0.35 to
+       0.41 and the effective gm rises 21% at tt and 20% at ss_hot at the same
+       quiescent current. ``cin``, ``cout`` and ``rs`` were set again for the two
+       corner conditions. The cascode stays: without it the mirror's drain on
+       ``xout`` gives -59.7 ohm at ff_cold. On the schematic the worst Re Z at
+       the overtone is -94.0 ohm (ff_cold) and the least at the fundamental
+       +42 ohm at rest (ss_hot). The larger divider slowed the settling of
+       ``gn`` and ``xin`` after the wake pulse at ss_cold, so the wake switches
+       were made twice as wide.
+     - ``ac`` at five corners and the crossings; ``running`` (mean core current);
+       ``clock`` supply current at tt; ``wakeup`` at ss_cold
    * - E7
      - The squarer's M11 sank ``ibias_sq`` (6 to 15 uA) into a diode that biased
        nothing. ``powerdown`` left out the logic's leakage. The duty crossings
