@@ -30,7 +30,8 @@ its zero-current state.
 
 ``ibias_sq``, ``ibias_pk`` and ``ibias_cmp`` each come from half a PMOS unit
 (w=4u l=0.3u ng=2) on ``pg``, about 10 uA at tt and 6.0 to 15.1 uA over the
-corners.
+corners. The squarer is self-biased and no longer takes ``ibias_sq``, which is
+left open in the macro and carries no current.
 
 Wake-up
 -------
