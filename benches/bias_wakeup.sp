@@ -22,7 +22,7 @@ xdut vdd_bias 0 run vbn wake ibias_sq ibias_pk ibias_cmp celxo_bias
 
 * the blocks it feeds, as in the macro, with the crystal at rest
 xcore vdd 0 xin xout vbn run wake celxo_core
-xsquarer vdd 0 run xin ibias_sq clk_raw celxo_squarer
+xsquarer vdd 0 run xin clk_raw celxo_squarer
 xpeak vdd 0 run xin ibias_pk hold ref celxo_peak
 xcomparator vdd 0 run hold ref ibias_cmp amp_ok celxo_comparator
 xcrystal xin xout crystal

@@ -2,6 +2,7 @@ celxo reenable: enable into a crystal still ringing after a long disable
 .include cells/celxo.spice
 .include cells/celxo_analog.spice
 .include cells/celxo_wires.spice
+.include cells/celxo_logic_load.spice
 .include benches/crystal.spice
 
 * After 60 us off the overtone has rung down by exp(-60u/tau) from its steady
