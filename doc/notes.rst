@@ -392,3 +392,17 @@ corners), where the core's nominal 0.86 mA spreads from 0.73 to 0.94 mA over the
 samples. The least Re Z from 40 to 62 MHz fell to +15.8 ohm in
 the same corner. The row passes, but with no margin, so the core's next sizing
 must be checked against these samples and not against the corner alone.
+
+Clock frequency above the small-signal prediction at ff_cold
+------------------------------------------------------------
+
+With the 4:2 divider and the drawn core the ``clock`` bench ran 38.9 ppm above the
+frequency that its own ac analysis predicts at tt and 53.1 ppm above it at
+ff_cold, against the project row's 50 ppm (``signoff sim signoff/celxo.toml clock``
+at each corner). The 12 ps trapezoidal step lowers the frequency by about 12 ppm,
+so the rest, about +65 ppm at ff_cold, is the core itself: the prediction takes
+the reactance across the pins at rest, and the running core, whose ``mn`` now
+swings with 0.4 of the ``xin`` amplitude, presents another one. The gated clock
+stays well inside both frequency rows (155.535 MHz at ff_cold). The row stays in
+``signoff/pending`` until the prediction uses the reactance at the running
+amplitude.
