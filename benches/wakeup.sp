@@ -33,14 +33,15 @@ let icore = vcore#branch
 let ibias = vbias#branch
 
 * each case runs 200 ns from its rising en, the last 350 ns, and its final values are
-* the means of its last 30 ns. Every case settles to the core current of the case
-* from power-down, and a case whose own final value misses that by more than 1% was
-* still creeping. The bias rail also charges the wake one-shot's rc, so only the
+* the means of its last 30 ns. Every case settles to the final core current of the
+* last and longest case, because at ss_cold the mean of xin still moves the current
+* by about 1% for a microsecond after the wake pulse; a case whose own final value
+* misses that by more than 1% was still creeping. The bias rail also charges the wake one-shot's rc, so only the
 * last case is long enough for bias_final_ua; a loop left in its low state shows
 * there once that current has died away.
 compose starts values 40n 270n 530n 880n
 compose ends values 250n 480n 740n 1240n
-meas tran icore_ref avg icore from=220n to=250n
+meas tran icore_ref avg icore from=1210n to=1240n
 
 * the core mirrors the bias reference, so the ratio of the two rail currents lies
 * between 11.6 and 15.0 at the five corners; outside 9 to 19 the core is not
