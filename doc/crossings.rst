@@ -60,6 +60,31 @@ The re-enable into a ringing crystal is the ``reenable`` bench of ``make
 crossings``. It presets the crystal at the motional current left after 60 us of
 ringing from 3.5 mA (exp(-0.5) of it, 2.1 mA) and holds the macro off for 300 ns
 before ``en`` rises, because a 60 us transient at the 20 ps step would take hours.
-On the schematics at tt the envelope grew by 1.1% after the enable, ``amp_ok`` rose 100 ns and
-``ready`` 932 ns after it, the first ``clk_out`` pulse was 3.19 ns high and the
-clock ran at 155.52 MHz.
+It was run with the drawn core and bias (``signoff sim benches/crossings.toml
+reenable``) at tt and ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - envelope gain after the enable
+     - ``amp_ok`` after ``en``
+     - ``ready`` after ``en``
+     - first ``clk_out`` pulse
+     - clock
+   * - tt
+     - 1.0068
+     - 98.0 ns
+     - 932.5 ns
+     - 3.19 ns high
+     - 155.52 MHz
+   * - ss_cold
+     - 1.0102
+     - 91.8 ns
+     - 927.0 ns
+     - 3.24 ns high
+     - 155.50 MHz
+
+The first gated pulse is whole and ``ready`` waits for 128 good edges after
+``amp_ok``, so the ringing crystal neither cuts a pulse nor releases the clock
+early. The ff_hot run of the target was not made.
