@@ -87,4 +87,5 @@ reenable``) at tt and ss_cold:
 
 The first gated pulse is whole and ``ready`` waits for 128 good edges after
 ``amp_ok``, so the ringing crystal neither cuts a pulse nor releases the clock
-early. The ff_hot run of the target was not made.
+early. The clock column carries the -120 ppm of the gear method at the deck's
+20 ps step. The ff_hot run of the target was not made.
