@@ -181,82 +181,62 @@ extracted core).
 Results
 -------
 
-The ``ac`` bench of the macro (``signoff sim signoff/celxo.toml ac --corner X``)
-was run at each corner with the schematic core (``--schematic``) and with the
-extracted core, both with the estimated pin routes above. The core current is
-that of ``mn`` in the schematic run.
+The ``ac`` bench of the macro, in the clean-clone CI run recorded in the README,
+simulates the extracted core with its fingers merged into the drawn multi-finger
+devices (design notes, Extracted core too slow for the transients), the extracted
+bias and the estimated pin routes. The core current is that of the core rail at
+rest.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - core current (mA)
-     - Re Z at 155.52 MHz, schematic (ohm)
-     - Re Z at 155.52 MHz, extracted (ohm)
-     - least Re Z 40 to 62 MHz, schematic (ohm)
-     - least Re Z 40 to 62 MHz, extracted (ohm)
+     - Re Z at 155.52 MHz (ohm)
+     - least Re Z 40 to 62 MHz (ohm)
    * - tt
-     - 1.59
-     - -110.3
-     - -105.7
-     - 271.7
-     - 234.6
+     - 1.63
+     - -112.6
+     - 267.6
    * - ss_cold
-     - 0.83
-     - -98.1
-     - -92.8
-     - 60.1
-     - 30.5
+     - 0.86
+     - -98.4
+     - 46.0
    * - ss_hot
-     - 1.44
-     - -96.5
-     - -91.2
-     - 47.3
-     - 20.0
+     - 1.47
+     - -96.7
+     - 32.9
    * - ff_cold
-     - 1.94
-     - -96.8
-     - -95.9
-     - 427.5
-     - 396.2
+     - 1.98
+     - -102.2
+     - 435.3
    * - ff_hot
-     - 2.61
-     - -99.1
-     - -96.9
-     - 386.3
-     - 353.0
+     - 2.66
+     - -103.5
+     - 389.9
 
-The core's own configuration (``signoff run signoff/core.toml``, SIGNOFF PASS)
-judges the extracted core alone in ``benches/core_ac.sp``: the crystal's 1.5 pF,
-1 pF pads, the squarer's and detector's input stages on ``xin``, and the
-reference diode of the bias block fed with the current that the bias block gives
-at each corner (25.9 uA at ss_cold to 81.6 uA at ff_hot, 49.7 uA at tt). Its row
-(at most -75 ohm at 155.52 MHz) gives:
+The core's own configuration (``signoff run signoff/core.toml``, SIGNOFF PASS in
+the same CI run) judges the extracted core alone in ``benches/core_ac.sp`` on
+signoff's own netlist, one device a finger, which carries about 10% more
+gate-drain capacitance on ``mp`` than the drawn device. The bench holds the
+crystal's 1.5 pF, 1 pF pads, the squarer's and detector's input stages on
+``xin``, and the reference diode of the bias block fed with the current that the
+bias block gives at each corner (25.9 uA at ss_cold to 81.6 uA at ff_hot, 49.7 uA
+at tt). It has no pin-route estimate. Its row (at most -75 ohm at 155.52 MHz)
+gives:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Re Z at 155.52 MHz (ohm)
-     - least Re Z 40 to 62 MHz (ohm)
    * - tt
-     - -105.5
-     - 246.1
+     - -104.9
    * - ss_cold
-     - -87.1
-     - 7.9
+     - -86.5
    * - ss_hot
-     - -90.0
-     - 20.1
+     - -89.4
    * - ff_cold
-     - -92.3
-     - 411.0
+     - -92.1
    * - ff_hot
-     - -94.7
-     - 372.6
-
-The bench has no pin-route estimate and simpler loads than the macro. At ss_cold
-its figures lie 6 ohm (overtone) and 23 ohm (fundamental) below those of the macro
-bench, and elsewhere the overtone figures agree within 4 ohm. The fundamental
-figure is printed for information only, because the macro's ``ac`` bench holds
-that row.
+     - -94.4

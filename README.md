@@ -32,67 +32,89 @@ a clock pulse short.
 
 ## Results
 
-The figures below come from the last CI run of `signoff run signoff/celxo.toml`
-(verdict SIGNOFF OPEN), except those of `running`, `duty`, `clock`, `powerdown`
-and the mismatch rows, which were measured again with `signoff sim` of single
-benches after the bench repairs of review items E3 to E7. All are on the
-schematic netlists with estimated wire loads: no block is drawn yet, so no figure
-is from an extracted layout, and the model does not exist yet. Limits are the
-specification's. The worst value is the one nearest its limit over the five
-corners (and the mismatch samples where the row has them).
+Every figure below comes from one clean-clone run of `.ci/run` (commit "Wakeup
+settles every case to the final current of the longest case"), which ran `signoff
+run` on `signoff/core.toml` and `signoff/bias.toml` (both SIGNOFF PASS) and on
+`signoff/celxo.toml` (SIGNOFF OPEN, every failing item in `signoff/pending`).
+The macro's benches simulate the core and the bias as extracted from their drawn
+layouts (the core with its fingers merged into the drawn multi-finger devices),
+and the enable extender, squarer and detector as schematics with estimated wire
+loads. Limits are the specification's. The worst value is the one nearest its limit
+over the five corners, and over the mismatch samples where the row has them.
 
-| Row (specification) | Limit | Worst | Corner | Margin |
-|---|---|---|---|---|
-| Re(Z) at 155.52 MHz | at most -75 ohm | -81.7 ohm | ss_hot | 6.7 ohm |
-| Re(Z) at 155.52 MHz, stretch | at most -100 ohm | -81.7 ohm | ss_hot | missed by 18.3 ohm (stretch) |
-| least Re(Z) from 40 to 62 MHz, at rest | above 0 | +52.0 ohm | ss_hot | 52.0 ohm |
-| least Re(Z) from 40 to 62 MHz, overtone running | above 0 | +90.9 ohm | ss_cold | 90.9 ohm |
-| enable to core current within 5% | at most 100 ns | 72.7 ns | ss_hot | 27.3 ns |
-| bias current after enable from zero | at least 1 uA | 109 uA | ss_cold | 108 uA |
-| bias loop gain peak | at most 0.9 | 0.518 | ss_cold | 0.382 |
-| squarer duty into 2 pF, 10 mismatch samples a corner | 45 to 55% | 46.32% | ss_hot, sample 8 | 1.32% |
-| gated clock frequency, typical | 155.47 to 155.63 MHz | 155.530 MHz | tt | 0.060 MHz |
-| gated clock frequency, every corner | 155.39 to 155.71 MHz | 155.529 MHz | ss_hot | 0.139 MHz |
-| supply current when enabled | at most 3 mA | 2.33 mA | tt | 0.67 mA |
-| supply current when disabled, stretch | at most 2 uA | 2.74 uA | ff_hot | missed by 0.74 uA (stretch) |
-| start-up to clock-ready, model | at most 15 tau | not measured | | pending: model not built |
-| model amplitude against the core | at most 15% | not measured | | pending: model not built |
-| logic bench around the model | 0 failures | not measured | | pending |
-| logic reset test | 0 unknown outputs | not measured | | pending |
-| flow violations, slack slow and fast | 0, at least 0 ns | not measured | | pending: flow not built |
+| Row (specification) | Limit | Worst | Corner | Margin | Source |
+|---|---|---|---|---|---|
+| Re(Z) at 155.52 MHz | at most -75 ohm | -96.7 ohm | ss_hot | 21.7 ohm | extracted core and bias |
+| Re(Z) at 155.52 MHz, stretch | at most -100 ohm | -96.7 ohm | ss_hot | missed by 3.3 ohm (stretch) | extracted core and bias |
+| least Re(Z) from 40 to 62 MHz, at rest | above 0 | +32.9 ohm | ss_hot | 32.9 ohm | extracted core and bias |
+| least Re(Z) from 40 to 62 MHz, overtone running | above 0 | +92.6 ohm | ss_hot | 92.6 ohm | extracted core and bias |
+| enable to core current within 5%, after 30, 60 and 150 ns off and from power-down | at most 100 ns | 87.2 ns | ss_cold | 12.8 ns | extracted core and bias |
+| bias current after enable from zero | at least 1 uA | 66.2 uA | ss_cold | 65.2 uA | extracted bias |
+| bias loop gain peak | at most 0.9 | 0.518 | ss_cold | 0.382 | extracted bias |
+| squarer duty into 2 pF, 10 mismatch samples a corner | 45 to 55% | 46.26% | ss_hot, sample 8 | 1.26% | schematic squarer |
+| gated clock frequency, typical | 155.47 to 155.63 MHz | 155.532 MHz | tt | 0.062 MHz | extracted core and bias |
+| gated clock frequency, every corner | 155.39 to 155.71 MHz | 155.535 MHz | ff_cold | 0.145 MHz | extracted core and bias |
+| supply current when enabled | at most 3 mA | 2.49 mA | tt | 0.51 mA | extracted core and bias |
+| supply current when disabled, stretch | at most 2 uA | 2.75 uA | ff_hot | missed by 0.75 uA (stretch) | extracted core and bias |
+| start-up to clock-ready, model | at most 15 tau | not measured | | pending: model not built | |
+| model amplitude against the core | at most 15% | not measured | | pending: model not built | |
+| logic bench around the model | 0 failures | not measured | | pending | |
+| logic reset test | 0 unknown outputs | not measured | | pending | |
+| flow violations, slack slow and fast | 0, at least 0 ns | not measured | | pending: flow not built | |
 
-| Project row | Limit | Worst | Corner | Margin |
-|---|---|---|---|---|
-| last `clk_out` pulse when `en` falls 0.2 ns into a high phase | at least 2.89 ns | 3.155 ns | ff_hot | 0.265 ns |
-| amplitude at `xin` where `amp_ok` rises | 100 to 250 mV | 175.1 mV (highest), 125.0 mV (lowest) | ss_cold, ff_hot | 25.0 mV |
-| the same on a 100 mV/us ramp, 10 mismatch samples a corner | 100 to 250 mV | 209.1 mV (highest), 123.8 mV (lowest) | ss_cold sample 2, ff_hot sample 6 | 23.8 mV |
-| `amp_ok` after a short disable below threshold | 0 | 0 | every corner | met |
-| Re(Z) at 155.52 MHz, 10 mismatch samples a corner | at most -75 ohm | -75.03 ohm | ss_cold, sample 8 | 0.03 ohm |
-| quiescent core current, 10 mismatch samples a corner | at most 3 mA | 2.76 mA | ff_hot, sample 10 | 0.24 mA |
-| clock frequency against the ac prediction | within 50 ppm | -44.7 ppm | ff_cold | 5.3 ppm |
+| Drawn block alone | Limit | Worst | Corner | Margin | Source |
+|---|---|---|---|---|---|
+| `celxo_core`: Re(Z) at 155.52 MHz, bias from a bench reference | at most -75 ohm | -86.5 ohm | ss_cold | 11.5 ohm | extracted core, one device a finger |
+| `celxo_bias`: enable to the `vbn` branch current within 5%, loaded as in the macro | at most 100 ns | 87.6 ns | ss_cold | 12.4 ns | extracted bias |
+
+| Project row | Limit | Worst | Corner | Margin | Source |
+|---|---|---|---|---|---|
+| last `clk_out` pulse when `en` falls 0.2 ns into a high phase | at least 2.89 ns | 3.113 ns | ff_hot | 0.223 ns | extracted core and bias |
+| amplitude at `xin` where `amp_ok` rises | 100 to 250 mV | 175.1 mV (highest), 125.0 mV (lowest) | ss_cold, ff_hot | 25.0 mV | schematic detector |
+| the same on a 100 mV/us ramp, 10 mismatch samples a corner | 100 to 250 mV | 209.1 mV (highest), 123.8 mV (lowest) | ss_cold sample 2, ff_hot sample 6 | 23.8 mV | schematic detector |
+| `amp_ok` after a short disable below threshold | 0 | 0 | every corner | met | schematic detector |
+| Re(Z) at 155.52 MHz, 10 mismatch samples a corner | at most -75 ohm | -95.6 ohm | ss_hot, sample 8 | 20.6 ohm | extracted core and bias |
+| quiescent core current, 10 mismatch samples at tt | at most 3 mA | 1.77 mA | tt, sample 2 | 1.23 mA | extracted core |
+| clock frequency against the ac prediction | within 50 ppm | +54.0 ppm | ff_hot | missed by 4.0 ppm (pending) | extracted core and bias |
 
 The clock rows come from the whole circuit (`clock`: the analog macro in
 transistors, the ready logic in Verilator with the kit cells of its clock pins as
 the load on `clk_raw`, the crystal preset at 2 mA of motional current). At tt the
-envelope of the motional current grew by 0.64% over 0.85 us (0.90 e-folds per
-tau, with tau = 2 L1 / R3 = 119.7 us), `ready` rose after 0.92 us and the macro
-drew 2.33 mA with the logic's 50 uA allowance. The deck predicts the frequency
-from an ac analysis of its own circuit (155.535 MHz at tt) and runs the
-trapezoidal rule at 12 ps, which lowers it by about 12 ppm. The least steady
-amplitude at `xin` is 0.261 V, at ff_hot (`running`).
+envelope of the motional current grew at 1.79 e-folds per tau (tau = 2 L1 / R3 =
+119.7 us), `ready` rose after 0.94 us and the macro drew 2.49 mA with the logic's
+50 uA allowance. It draws 3.64 mA at ff_hot, where no limit applies. The clock runs
+above the frequency that the deck predicts from the small-signal reactance across
+the pins, by 14 to 54 ppm, because the running core presents another reactance than
+the core at rest (design notes). `running` drives the core to -25 ohm at each
+corner: the steady amplitude at `xin` is least at ff_cold (0.287 V) and the
+running core current at tt is 2.11 mA against 1.63 mA at rest.
 
-The last CI run took 40 to 46 minutes on 8 cores and 226 CPU-minutes. The table
-gives the CPU-minutes of the repaired benches, measured with `/usr/bin/time` on
-`signoff sim` at each corner (one ngspice run at a time). The planted dead-core
-fault reruns `clock` at tt for another 8.9 CPU-minutes, and the ten `ac` samples
-a corner take 1.9 CPU-minutes over the five corners.
+The whole `.ci/run` took 32 minutes of wall time on 8 cores and 161 CPU-minutes
+(9,638 s user and 43 s system time, from `/usr/bin/time` around `.ci/run` in a
+clean clone with an empty HOME), within the 200 CPU-minute budget. About 39
+CPU-minutes are left for the model and the logic flow that are still to come. The
+table gives the time of each bench summed over its runs, from the file times of
+each run's folder. Every ngspice run is single-threaded and signoff ran at most
+eight at once on eight cores, so these elapsed times stand close to CPU time.
 
-| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| `clock` (12 ps, 1.33 us) | 7.8 | 8.2 | 8.5 | 8.9 | 7.8 |
-| `running` (two or three runs of 0.55 us) | 2.0 | 2.9 | 1.7 | 3.2 | 3.1 |
-| `duty`, ten samples | 9.5 | 10.2 | 10.0 | 8.1 | 8.6 |
-| `threshold`, ten samples | 2.9 | 3.1 | 2.8 | 3.0 | 3.0 |
+| Configuration, bench | Runs | Minutes |
+|---|---|---|
+| `core`: layout build, DRC, LVS, extraction, `ac` at five corners, layout fault | 5 | 0.4 (wall of the whole run 25 s) |
+| `bias`: DRC, LVS, extraction, `wakeup` alone at five corners | 5 | 1.4 (wall 28 s) |
+| `celxo`: `clock` (12 ps, 1.33 us) | 5 | 69.2 |
+| `celxo`: `running` (settled start, two to four 0.55 us passes) | 5 | 25.7 |
+| `celxo`: `amp` (43 us) | 5 | 20.4 |
+| `celxo`: `threshold`, ten samples a corner | 50 | 16.6 |
+| `celxo`: `duty`, ten samples a corner | 50 | 12.6 |
+| `celxo`: `wakeup` | 5 | 2.9 |
+| `celxo`: `ac`, nominal and ten samples a corner | 55 | 1.6 |
+| `celxo`: `loop`, `powerdown` | 6 | 0.5 |
+| `celxo` fault: dead core (`clock` at tt) | 1 | 11.7 |
+| `celxo` fault: no start-up kick (`wakeup`) | 5 | 2.0 |
+
+The `celxo` configuration's spec check took 19 minutes of wall time and its faults
+12 minutes. The rest of the CPU time went to the builds (netlists, Verilator, the
+two layouts and the core's extraction) and the project's own tests.
 
 ## Building and testing
 
