@@ -173,8 +173,8 @@ that covers it. No limit was eased.
      - Bench paths in parallel with ``rbp`` and ``rbn`` settle both means and fade
        out before a window of 48 whole cycles on the macro alone. Secant steps on
        the drive stop within 0.5 ohm of -25 ohm. The bench prints the amplitude
-       at ``xin`` and its 2nd and 3rd harmonics with their phases. The least
-       amplitude is 0.261 V at ff_hot, not 0.30 V.
+       at ``xin`` and its 2nd and 3rd harmonics with their phases. With the
+       drawn core the least amplitude is 0.287 V at ff_cold, not 0.30 V.
      - ``running`` at five corners (-25.06 to -25.43 ohm); a scratch run at
        ss_cold held for 1.4 us after the fade moved 0.37 ohm
    * - E4
@@ -184,13 +184,13 @@ that covers it. No limit was eased.
        mismatch sample that set the worst figure.
      - binding row
      - ``duty`` drives the ``xin`` waveform that ``running`` printed at ff_cold
-       (0.282 V, 11.2% second and 3.6% third harmonic), the lowest duty of the
-       five corners' waveforms. ``clk_raw`` in ``duty`` and ``clock`` drives every
+       with the drawn core (0.287 V, 12.4% second and 4.2% third harmonic), the
+       least amplitude and the lowest duty of the five corners' waveforms. ``clk_raw`` in ``duty`` and ``clock`` drives every
        pin of the synthesised logic as kit cells: ten flip-flop clock inverters,
        the latch's inverter and the gate's ``sg13g2_and2_1``, which also drives
        the output buffer in ``duty``.
-     - ``duty`` at five corners with ten samples (worst 46.32% at ss_hot,
-       sample 8)
+     - ``duty`` at five corners with ten samples (worst 46.26% at ss_hot,
+       sample 8, in the CI run)
    * - E5
      - ``clock`` reported 155.516 MHz at tt where the ac reactance across the pins
        (-284 ohm) predicts 155.535 MHz. The gear method at 20 ps lowers the

@@ -74,14 +74,14 @@ is extracted.
 Figures
 -------
 
-Duty cycle and current come from the ``duty`` testbench on the schematic, with
-10 mismatch samples a corner (row squarer_duty, 45 to 55%), from ``signoff sim
-signoff/celxo.toml duty --corner CORNER``. ``xin`` is driven behind 50 Ohm and
-8 pF with the waveform that the ``running`` bench printed at ff_cold: 0.282 V
-with 11.2% of second harmonic at -3.2 degrees and 3.6% of third at -132.5
-degrees against the fundamental. Of the five corners' waveforms it gave the
-lowest duty at ss_hot and ss_cold (47.23% and 48.51% without mismatch, against
-47.39% and 48.77% for that of ff_hot, which has the least amplitude, 0.261 V).
+Duty cycle and current come from the ``duty`` testbench on the schematic squarer,
+with 10 mismatch samples a corner (row squarer_duty, 45 to 55%), in the
+clean-clone CI run recorded in the README. ``xin`` is driven behind 50 Ohm and
+8 pF with the waveform that the ``running`` bench printed at ff_cold with the
+drawn core: 0.287 V with 12.4% of second harmonic at 36.1 degrees and 4.2% of
+third at -110.3 degrees against the fundamental. It has the least amplitude of the
+five corners' waveforms, and at ss_hot it gave 0.2% less duty than that of ff_hot
+(46.26% against 46.49% for the worst sample).
 ``clk_raw`` drives the pins of the synthesised ready logic: the clock pins of
 ten flip-flops (each an ``sg13g2_inv_1`` into an ``sg13g2_inv_2``, as inside
 ``sg13g2_dfrbpq_1``), the latch's ``sg13g2_inv_1`` and the gate's
@@ -94,11 +94,11 @@ together (budget 0.6 mA at tt).
 Corner    Duty (%)       Current
                          (mA)
 ========= ============== ==========
-tt        47.9 to 49.2   0.45
-ss_cold   47.0 to 50.5   0.37
-ss_hot    46.3 to 49.0   0.37
-ff_cold   48.3 to 49.1   0.54
-ff_hot    47.5 to 48.7   0.57
+tt        47.7 to 49.0   0.45
+ss_cold   47.2 to 50.7   0.37
+ss_hot    46.3 to 49.0   0.38
+ff_cold   47.8 to 48.6   0.54
+ff_hot    46.8 to 48.0   0.57
 ========= ============== ==========
 
 The crossings are listed in Crossings.
