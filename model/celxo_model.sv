@@ -1,0 +1,113 @@
+`timescale 1ps/1fs
+
+module celxo_model #(
+  // overtone arm of the crystal
+  parameter real R3_OHM = 25.0,
+  parameter real L1_H = 1.4961314e-3,
+  parameter real C3_F = 0.7e-15,
+  parameter real TEMP_C = 27.0,
+
+  // core across the pins at the corner, from the model bench's fit
+  parameter real RE_Z_OHM = -100.0,
+  parameter real IM_Z_OHM = -560.0,
+  parameter real KNEE_A = 2.0e-3,
+  parameter real ORDER = 2.0,
+  parameter real XIN_PER_A_OHM = 98.0,
+
+  // detector, squarer and enable
+  parameter real THRESHOLD_V = 0.16,
+  parameter real SQUARER_MIN_V = 0.03,
+  parameter real WAKE_NS = 90.0,
+  parameter real RUN_HOLD_NS = 18.0,
+  parameter real DETECT_NS = 250.0,
+
+  parameter real STEP_NS = 5.0
+) (
+  input  logic en,
+  output logic clk_raw,
+  output logic amp_ok,
+  output real  current_a,
+  output real  xin_v
+);
+
+  localparam real BOLTZMANN = 1.380649e-23;
+  localparam real PI = 3.141592653589793;
+
+  // thermal-noise amplitude of the motional current, the floor of the envelope
+  localparam real NOISE_A = $sqrt(2.0 * BOLTZMANN * (TEMP_C + 273.15) / L1_H);
+
+  // oscillation where the arm's reactance cancels the core's
+  localparam real OMEGA = (-IM_Z_OHM + $sqrt(IM_Z_OHM * IM_Z_OHM + 4.0 * L1_H / C3_F)) / (2.0 * L1_H);
+  localparam real HALF_PERIOD_PS = 1.0e12 * PI / OMEGA;
+
+  real     amplitude = NOISE_A;
+  logic    run = 1'b0;
+  logic    biased = 1'b0;
+  logic    phase = 1'b0;
+
+  // negative resistance, compressed as the core limits
+  function automatic real re_z(input real a);
+    return RE_Z_OHM / (1.0 + (a / KNEE_A) ** ORDER);
+  endfunction
+
+  // enable extender and bias wake-up; a later edge of en cancels a pending one
+  int en_edges = 0;
+
+  task automatic settle_enable(input int edge_count, input logic level);
+    #((level ? WAKE_NS : RUN_HOLD_NS) * 1.0e3);
+    if (en_edges == edge_count) begin
+      if (level) biased = 1'b1;
+      else run = 1'b0;
+    end
+  endtask
+
+  always @(en) begin
+    en_edges++;
+    if (en) run = 1'b1;
+    else biased = 1'b0;
+    fork settle_enable(en_edges, en); join_none
+  end
+
+  // envelope: dA/dt = A (-Re Z(A) - R3) / (2 L1), the arm alone while the core is off
+  always begin
+    #(STEP_NS * 1.0e3);
+    if (biased)
+      amplitude = amplitude * $exp((-re_z(amplitude) - R3_OHM) * STEP_NS * 1.0e-9 / (2.0 * L1_H));
+    else
+      amplitude = amplitude * $exp(-R3_OHM * STEP_NS * 1.0e-9 / (2.0 * L1_H));
+    if (amplitude < NOISE_A) amplitude = NOISE_A;
+  end
+
+  assign current_a = amplitude;
+  assign xin_v = amplitude * XIN_PER_A_OHM;
+
+  // amplitude-good after the detector's delay, low at once without run
+  wire good = run && (xin_v >= THRESHOLD_V);
+
+  int good_edges = 0;
+
+  task automatic detect(input int edge_count);
+    #(DETECT_NS * 1.0e3);
+    if (good && good_edges == edge_count) amp_ok = 1'b1;
+  endtask
+
+  always @(good) begin
+    good_edges++;
+    if (good) fork detect(good_edges); join_none
+    else amp_ok = 1'b0;
+  end
+
+  initial amp_ok = 1'b0;
+
+  // squarer: follows xin once it swings, parks low without run
+  wire swinging = run && (xin_v >= SQUARER_MIN_V);
+
+  always begin
+    wait (swinging);
+    #(HALF_PERIOD_PS) phase = swinging;
+    #(HALF_PERIOD_PS) phase = 1'b0;
+  end
+
+  assign clk_raw = phase && run;
+
+endmodule
