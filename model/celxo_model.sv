@@ -9,6 +9,7 @@ module celxo_model #(
 
   // core across the pins at the corner, from the model bench's fit
   parameter real RE_Z_OHM = -100.0,
+  parameter real RE_Z_PASSIVE_OHM = 50.0,
   parameter real IM_Z_OHM = -560.0,
   parameter real KNEE_A = 2.0e-3,
   parameter real ORDER = 2.0,
@@ -45,9 +46,9 @@ module celxo_model #(
   logic    biased = 1'b0;
   logic    phase = 1'b0;
 
-  // negative resistance, compressed as the core limits
+  // the conduction part of re z compresses as the core limits, the network's does not
   function automatic real re_z(input real a);
-    return RE_Z_OHM / (1.0 + (a / KNEE_A) ** ORDER);
+    return RE_Z_PASSIVE_OHM + (RE_Z_OHM - RE_Z_PASSIVE_OHM) / (1.0 + (a / KNEE_A) ** ORDER);
   endfunction
 
   // enable extender and bias wake-up; a later edge of en cancels a pending one
