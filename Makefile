@@ -10,7 +10,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/home)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists cosim layout test check clean crossings
+.PHONY: all netlists cosim layout test check clean crossings flow rtl reset
 
 all: netlists cosim layout
 
@@ -56,12 +56,49 @@ $(BUILD)/merged/celxo_core.spice: $(BUILD)/layout/celxo_core.gds $(BUILD)/netlis
 	signoff extract signoff/core.toml celxo_core
 	python3 scripts/merge_fingers.py $(BUILD)/extracted/celxo_core.spice $@
 
+# ready logic through the stock OpenROAD flow, then its figures
+flow:
+	bash flow/celxo_ready.sh
+	$(PYTHON_EXE) scripts/flow_figures.py $(BUILD)/flow
+
+# ready logic around the model
+$(BUILD)/rtl/celxo_model_tb: tests/rtl/celxo_model_tb.sv model/celxo_model.sv rtl/celxo_ready.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+rtl: $(BUILD)/rtl/celxo_model_tb
+	vvp -n $<
+
+# reset test of the synthesised logic on the kit's cell models
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+$(BUILD)/reset/celxo_ready_gates.v: rtl/celxo_ready.sv tests/reset/synth.tcl
+	@mkdir -p $(@D)
+	NETLIST=$@ TMPDIR=/tmp yosys -q -l $(@D)/synth.log -c tests/reset/synth.tcl
+
+$(BUILD)/reset/sg13g2_stdcell.v: $(STDCELL_VERILOG)/sg13g2_stdcell.v scripts/cell_models.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) scripts/cell_models.py $< $@
+
+$(BUILD)/reset/celxo_ready_reset_tb: tests/reset/celxo_ready_reset_tb.sv $(BUILD)/reset/celxo_ready_gates.v \
+  $(BUILD)/reset/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v
+	iverilog -g2012 -o $@ $^
+
+reset: $(BUILD)/reset/celxo_ready_reset_tb
+	vvp -n $<
+
 doc/celxo_%.png: $(BUILD)/layout/celxo_%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< celxo_$* $@
 
-test: $(COSIM)
+test: $(COSIM) $(BUILD)/rtl/celxo_model_tb $(BUILD)/reset/celxo_ready_reset_tb
 	@mkdir -p $(BUILD)/tests
 	python3 tests/test_merge_fingers.py
+	python3 tests/test_flow_figures.py
+	python3 tests/test_cell_models.py
+	vvp -n $(BUILD)/rtl/celxo_model_tb | tee $(BUILD)/tests/celxo_model_tb.log
+	@grep -q '^failures = 0$$' $(BUILD)/tests/celxo_model_tb.log
+	vvp -n $(BUILD)/reset/celxo_ready_reset_tb | tee $(BUILD)/tests/celxo_ready_reset_tb.log
+	@grep -q '^unknown_outputs = 0$$' $(BUILD)/tests/celxo_ready_reset_tb.log
 	iverilog -g2012 -o $(BUILD)/tests/celxo_ready_tb tests/rtl/celxo_ready_tb.sv rtl/celxo_ready.sv
 	vvp -n $(BUILD)/tests/celxo_ready_tb | tee $(BUILD)/tests/celxo_ready_tb.log
 	@grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/tests/celxo_ready_tb.log

@@ -19,8 +19,13 @@ celxo clock: whole circuit with the ready logic, crystal preset near its amplitu
 
 vdd vdd 0 {vdd}
 
-* logic supply current until the flow's power report replaces it
-ilogic vdd 0 50u
+* Supply current of the ready logic from the flow's power report (make flow, at
+* the commit "Ready logic: OpenROAD flow, reset test and testbench around the
+* model"): 115.9 uA at the fast Liberty view (1.32 V, -40 C), the highest of its
+* views, with clk_raw at 155.52 MHz and en and amp_ok held. The flow bench holds
+* the logic to it. The stand-in cells on clk_raw draw their own clock current as
+* well, so the logic's clock pins are counted twice and the total errs high.
+ilogic vdd 0 116u
 
 * ready logic through Verilator, bridges set for a 155 MHz clock
 .model ready_logic d_cosim simulation="$ROOT/build/cosim/celxo_ready_cosim.so"

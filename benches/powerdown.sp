@@ -7,11 +7,13 @@ celxo powerdown: supply current of the whole circuit with en low
 
 vdd vdd 0 {vdd}
 
-* Leakage of the synthesised ready logic until the flow's power report gives it:
-* 62.4 nW at 1.35 V in the kit's slow 125 C Liberty, the hottest it has, over
-* its 41 cells (Yosys read_slang and abc on the typical Liberty). The kit cells
-* that stand in for its clock pins leak as well, so the count errs high.
-ilogic_leak vdd 0 46n
+* Leakage of the routed ready logic from the flow's power report (make flow, at
+* the commit "Ready logic: OpenROAD flow, reset test and testbench around the
+* model"): 76.4 nW at 1.35 V in the kit's slow 125 C Liberty, the hottest view it
+* has, over the 57 cells of the routed design. The kit has no fast-process view
+* at 125 C. The flow bench holds the logic to this figure. The kit cells that
+* stand in for its clock pins leak as well, so the count errs high.
+ilogic_leak vdd 0 57n
 
 .model ready_logic d_cosim simulation="$ROOT/build/cosim/celxo_ready_cosim.so"
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=5p fall_delay=5p

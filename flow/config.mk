@@ -1,0 +1,28 @@
+export DESIGN_NAME = celxo_ready
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(CELXO_ROOT)/rtl/celxo_ready.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(CELXO_ROOT)/flow/celxo_ready.sdc
+
+# timed at both ends of the range
+STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+export HOLD_SLACK_MARGIN = 0.05
+
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.6
+
+# the Liberty's fanout limit of 8 holds on the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# tracks on the cells' own grid
+export MAKE_TRACKS = $(CELXO_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(CELXO_ROOT)/flow/fastroute.tcl
+
+# decap cells break detailed routing when placed as fill
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,0 +1,131 @@
+`timescale 1ps/1fs
+
+module celxo_model_tb;
+
+  // The motional arm is scaled by 100 (L1 down, C3 up), so tau falls from
+  // 120 us to 1.2 us while L1 C3 and the overtone frequency stay put.
+  localparam real SCALE = 100.0;
+  localparam real L1_H = 1.4961314e-3 / SCALE;
+  localparam real C3_F = 0.7e-15 * SCALE;
+  localparam int SYNC_EDGES = 2;
+  localparam int COUNT_EDGES = 128;
+  localparam realtime READY_LIMIT = 40.0e6;
+
+  logic en;
+  wire  clk_raw, amp_ok, clk_out, ready;
+  real  current_a, xin_v;
+  int   failures = 0;
+
+  celxo_model #(.L1_H(L1_H), .C3_F(C3_F)) model (.*);
+  celxo_ready dut (.*);
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("FAIL at %0t: %s", $realtime, what);
+    end
+  endtask
+
+  // good edges: rising edges of clk_raw with amp_ok high since it last rose
+  int good_edges = 0;
+  int edges = 0;
+  always @(posedge clk_raw) begin
+    edges++;
+    good_edges = (amp_ok && en) ? good_edges + 1 : 0;
+  end
+  always @(negedge en) good_edges = 0;
+
+  always @(posedge ready) begin
+    check(good_edges == SYNC_EDGES + COUNT_EDGES,
+          $sformatf("ready after %0d good edges, not %0d", good_edges, SYNC_EDGES + COUNT_EDGES));
+    check(en === 1'b1, "ready while en is low");
+  end
+
+  // pulses on clk_out
+  realtime clk_out_rise;
+  int      clk_out_pulses = 0;
+  always @(posedge clk_out) begin
+    clk_out_rise = $realtime;
+    check(ready === 1'b1, "clk_out rises while ready is low");
+    check(clk_raw === 1'b1, "clk_out rises without clk_raw");
+  end
+  always @(negedge clk_out) begin
+    clk_out_pulses++;
+    check($realtime - clk_out_rise >= model.HALF_PERIOD_PS - 1.0,
+          $sformatf("clk_out pulse of %0.1f ps against a clk_raw high time of %0.1f ps",
+                    $realtime - clk_out_rise, model.HALF_PERIOD_PS));
+  end
+  always @(clk_out) check(!$isunknown(clk_out), "clk_out unknown");
+
+  task automatic await_ready(input string after);
+    realtime start = $realtime;
+    while (ready !== 1'b1 && $realtime - start < READY_LIMIT) #1000;
+    check(ready === 1'b1, $sformatf("no ready %s", after));
+  endtask
+
+  task automatic await_edges(input int count);
+    repeat (count) @(posedge clk_raw);
+  endtask
+
+  task automatic disable_for(input realtime off, input bit high_phase);
+    if (high_phase) @(posedge clk_raw);
+    else @(negedge clk_raw);
+    #200 en = 1'b0;
+    #1;
+    check(ready === 1'b0, $sformatf("ready still high 1 ps after en fell in a %s phase",
+                                    high_phase ? "high" : "low"));
+    check(clk_out === high_phase, "clk_out cut or started by the disable");
+    #(off - 201);
+    check(clk_out === 1'b0 && ready === 1'b0, "outputs not low after the disable");
+  endtask
+
+  initial begin
+    $timeformat(-9, 3, " ns", 0);
+
+    // disabled from power-up: the squarer parks and the outputs stay low
+    en = 1'bx;
+    #1000 en = 1'b0;
+    #100000;
+    check(clk_raw === 1'b0 && clk_out === 1'b0 && ready === 1'b0, "outputs not low while disabled");
+
+    // start-up from the noise floor
+    en = 1'b1;
+    await_ready("after start-up");
+    await_edges(16);
+    check(clk_out_pulses >= 15, "clk_out does not follow clk_raw once ready");
+
+    // amplitude lost: ready falls on the third edge, behind the synchroniser
+    model.amplitude = model.amplitude / 4.0;
+    #1;
+    check(amp_ok === 1'b0, "amp_ok still high after the amplitude drop");
+    await_edges(SYNC_EDGES);
+    check(ready === 1'b1, "ready fell ahead of the synchroniser");
+    await_edges(1);
+    #1;
+    check(ready === 1'b0, "ready still high three edges after amp_ok fell");
+    await_ready("after the amplitude returned");
+    await_edges(16);
+
+    // short disable in a high phase, re-enabled while the crystal still rings
+    disable_for(60000, 1'b1);
+    check(xin_v >= model.THRESHOLD_V, "amplitude below threshold at the re-enable");
+    en = 1'b1;
+    await_ready("after a short disable");
+    await_edges(16);
+
+    // long disable in a low phase
+    disable_for(2.0e6, 1'b0);
+    en = 1'b1;
+    await_ready("after a long disable");
+    await_edges(16);
+
+    // final disable in a high phase: nothing more on clk_out once run ends
+    disable_for(1.0e6, 1'b1);
+    check(clk_raw === 1'b0, "clk_raw not parked after the disable");
+
+    $display("clk_out pulses checked: %0d", clk_out_pulses);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
