@@ -406,3 +406,30 @@ swings with 0.4 of the ``xin`` amplitude, presents another one. The gated clock
 stays well inside both frequency rows (155.535 MHz at ff_cold). The row stays in
 ``signoff/pending`` until the prediction uses the reactance at the running
 amplitude.
+
+Logic supply current above its budget
+-------------------------------------
+
+The plan budgeted 50 uA for the ready logic, and the ``clock`` bench carried that
+allowance. The routed logic draws 115.9 uA at the fast Liberty view with
+``clk_raw`` at 155.52 MHz and its data inputs held (``make flow``). Each
+``sg13g2_dfrbpq_1`` spends about 64 fJ of internal energy per clock cycle at
+1.32 V, so the clock pins of the ten flip-flops and the latch take 108 uW, and
+the clock tree that the flow builds for eleven sinks takes another 45 uW. The
+allowance in the ``clock`` deck was raised to 116 uA, which adds about 66 uA to
+the 2.49 mA that the last CI run measured at tt against the 3 mA limit, and the
+project row ``logic_supply_current`` holds the flow to it.
+
+Clock gate not mapped to the integrated cell
+--------------------------------------------
+
+The plan expected the glitch-free gate to become the kit's ``sg13g2_lgcp_1``.
+Yosys maps the ``always_latch`` and the ``and`` to a plain latch
+(``sg13g2_dllrq_1`` in the flow, ``sg13g2_dlhq_1`` with an inverter in the reset
+test's synthesis) and ``sg13g2_and2_1``, and the stock platform lists
+``sg13g2_lgcp_1`` as don't-use. OpenSTA infers no clock-gating check on the
+``and2``, so the flow leaves the latch output against the falling edge of
+``clk_raw`` at the gate unchecked, and the clock tree feeds the two from different
+branches. The routed run shows 0.16 ns of margin at the fast view, read by hand.
+The fix, an instance of ``sg13g2_lgcp_1`` for synthesis behind a gate module that
+simulation models as today, is open in ``signoff/pending``.

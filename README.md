@@ -58,9 +58,11 @@ over the five corners, and over the mismatch samples where the row has them.
 | supply current when disabled, stretch | at most 2 uA | 2.75 uA | ff_hot | missed by 0.75 uA (stretch) | extracted core and bias |
 | start-up to clock-ready, model | at most 15 tau | not measured | | pending: model not built | |
 | model amplitude against the core | at most 15% | not measured | | pending: model not built | |
-| logic bench around the model | 0 failures | not measured | | pending | |
-| logic reset test | 0 unknown outputs | not measured | | pending | |
-| flow violations, slack slow and fast | 0, at least 0 ns | not measured | | pending: flow not built | |
+| logic bench around the model | 0 failures | 0 | none (Icarus) | met | RTL and model, arm scaled by 100 |
+| logic reset test | 0 unknown outputs | 0 | none (Icarus) | met | synthesised netlist, kit cell models |
+| flow violations | 0 | 0 | slow and fast views | met | routed logic, stock OpenROAD flow |
+| flow slack, slow view, 5% derate | at least 0 ns | 0.247 ns (hold) | 1.08 V, 125 C | 0.247 ns | routed logic, stock OpenROAD flow |
+| flow slack, fast view, 5% derate | at least 0 ns | 0.075 ns (hold) | 1.32 V, -40 C | 0.075 ns | routed logic, stock OpenROAD flow |
 
 | Drawn block alone | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
@@ -76,23 +78,35 @@ over the five corners, and over the mismatch samples where the row has them.
 | Re(Z) at 155.52 MHz, 10 mismatch samples a corner | at most -75 ohm | -95.6 ohm | ss_hot, sample 8 | 20.6 ohm | extracted core and bias |
 | quiescent core current, 10 mismatch samples at tt | at most 3 mA | 1.77 mA | tt, sample 2 | 1.23 mA | extracted core |
 | clock frequency against the ac prediction | within 50 ppm | +54.0 ppm | ff_hot | missed by 4.0 ppm (pending) | extracted core and bias |
+| logic supply current at 155.52 MHz, the `clock` bench's allowance | at most 116 uA | 115.9 uA | fast view | 0.1 uA | routed logic, flow power report |
+| logic leakage, the `powerdown` bench's allowance | at most 57 nA | 56.6 nA | slow view at 1.35 V, 125 C | 0.4 nA | routed logic, flow power report |
 
 The clock rows come from the whole circuit (`clock`: the analog macro in
 transistors, the ready logic in Verilator with the kit cells of its clock pins as
 the load on `clk_raw`, the crystal preset at 2 mA of motional current). At tt the
 envelope of the motional current grew at 1.79 e-folds per tau (tau = 2 L1 / R3 =
 119.7 us), `ready` rose after 0.94 us and the macro drew 2.49 mA with the logic's
-50 uA allowance. It draws 3.64 mA at ff_hot, where no limit applies. The clock runs
+50 uA allowance. The deck now carries the flow's 116 uA instead, which should add
+about 66 uA, and has not been rerun since. It draws 3.64 mA at ff_hot, where no limit applies. The clock runs
 above the frequency that the deck predicts from the small-signal reactance across
 the pins, by 14 to 54 ppm, because the running core presents another reactance than
 the core at rest (design notes). `running` drives the core to -25 ohm at each
 corner: the steady amplitude at `xin` is least at ff_cold (0.287 V) and the
 running core current at tt is 2.11 mA against 1.63 mA at rest.
 
+The logic rows come from later runs than the table's other rows, each of one
+bench at the commit "Ready logic: OpenROAD flow, reset test and testbench around
+the model" (`signoff sim signoff/celxo.toml rtl`, `reset` and `flow`). The `flow` bench runs the whole
+OpenROAD flow and took 54 s of user and 18 s of system time (60 s of wall time,
+two threads). `rtl` and `reset` took about 1 s each with their builds in place,
+and about 2 s from a clean build. With the logic's allowance of 57 nA the
+`powerdown` bench gives 2.763 uA at ff_hot (`signoff sim`, one run).
+
 The whole `.ci/run` took 32 minutes of wall time on 8 cores and 161 CPU-minutes
 (9,638 s user and 43 s system time, from `/usr/bin/time` around `.ci/run` in a
 clean clone with an empty HOME), within the 200 CPU-minute budget. About 39
-CPU-minutes are left for the model and the logic flow that are still to come. The
+CPU-minutes were left for the model and the logic flow, and the logic's three benches
+take about 1.3 of them. The
 table gives the time of each bench summed over its runs, from the file times of
 each run's folder. Every ngspice run is single-threaded and signoff ran at most
 eight at once on eight cores, so these elapsed times stand close to CPU time.
@@ -122,13 +136,16 @@ The test command is `make check`. It netlists the xschem leaf cells, builds the
 ready logic's Verilator library for ngspice's `d_cosim`, draws the core and the
 bias with Magic (`make layout`), extracts the core and merges its fingers into
 multi-finger devices for the macro's transients, runs the project's own tests (the
-finger merge and the logic's Icarus test), then runs `signoff run` whole on
+finger merge, the flow's figures, the kit cell models for Icarus, and the logic's
+unit, model and reset tests in Icarus), then runs `signoff run` whole on
 `signoff/core.toml`, `signoff/bias.toml` and `signoff/celxo.toml` and prints
 `signoff/pending`.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command),
-`ngspice`, `xschem`, `magic`, `iverilog`, `verilator` and `make`, a Python with the
-`klayout` module (`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`.
+`ngspice`, `xschem`, `magic`, `iverilog` and `vvp`, `verilator`, `yosys` (with its
+built-in `read_slang`), `openroad`, `klayout` and `make`, a Python with the
+`klayout` module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, and
+OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME`.
 `.ci/run` installs the Debian packages it uses and calls `make check`.
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF
@@ -146,9 +163,11 @@ outside CI). Its results are recorded in `doc/crossings.rst`.
 | `xschem/` | leaf cells: `celxo_enable`, `celxo_core`, `celxo_bias`, `celxo_squarer`, `celxo_peak`, `celxo_comparator` |
 | `cells/` | hand-written top (`celxo_analog`, `celxo`) and the estimated wire loads |
 | `layout/` | Magic scripts of the drawn blocks (`celxo_core`, `celxo_bias`) |
-| `scripts/` | resistor markers added to the GDS, the finger merge of the extracted core, layout pictures |
+| `scripts/` | resistor markers added to the GDS, the finger merge of the extracted core, layout pictures, the flow's figures, the kit cell models for Icarus |
 | `rtl/` | `celxo_ready` and its `d_cosim` wrapper |
+| `model/` | real-number model of the oscillator |
+| `flow/` | the ready logic's OpenROAD flow: script, settings, constraints and per-corner report |
 | `benches/` | ngspice decks, one for each bench, and the crystal model |
 | `signoff/` | the configurations of the macro and of the drawn core and bias, the locked limits (a copy, never edited) and the pending list |
-| `tests/` | the logic's Icarus test, the finger merge's test and its cases, and the planted faults |
+| `tests/` | the logic's Icarus tests (unit, around the model, reset), the script tests and their cases, and the planted faults |
 | `doc/` | design notes, the design review and the failures met on the way |
