@@ -24,5 +24,5 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(CELXO_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(CELXO_ROOT)/flow/fastroute.tcl
 
-# decap cells break detailed routing when placed as fill
+# fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

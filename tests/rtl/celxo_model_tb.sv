@@ -2,8 +2,9 @@
 
 module celxo_model_tb;
 
-  // The motional arm is scaled by 100 (L1 down, C3 up), so tau falls from
-  // 120 us to 1.2 us while L1 C3 and the overtone frequency stay put.
+  // The motional arm is scaled by 100 (L1 down, C3 up) to cut tau from 120 us
+  // to 1.2 us. L1 C3 stays put, but the clock moves from 155.55 to 158.53 MHz
+  // because the core's reactance weighs more against the smaller arm.
   localparam real SCALE = 100.0;
   localparam real L1_H = 1.4961314e-3 / SCALE;
   localparam real C3_F = 0.7e-15 * SCALE;
