@@ -94,6 +94,7 @@ test: $(COSIM) $(BUILD)/rtl/celxo_model_tb $(BUILD)/reset/celxo_ready_reset_tb
 	@mkdir -p $(BUILD)/tests
 	python3 tests/test_merge_fingers.py
 	python3 tests/test_flow_figures.py
+	python3 tests/test_model_fit.py
 	python3 tests/test_cell_models.py
 	vvp -n $(BUILD)/rtl/celxo_model_tb | tee $(BUILD)/tests/celxo_model_tb.log
 	@grep -q '^failures = 0$$' $(BUILD)/tests/celxo_model_tb.log

@@ -113,12 +113,11 @@ meas tran traw1 when v(xdut.clk_raw)=0.5*supply rise=1 from=$&tclk1
 meas tran traw2 when v(xdut.clk_raw)=0.5*supply rise=33 from=$&tclk1
 meas tran trawf1 when v(xdut.clk_raw)=0.5*supply fall=1 from=$&tclk1
 meas tran trawf2 when v(xdut.clk_raw)=0.5*supply fall=33 from=$&tclk1
+let freq_mhz = 0
 if envelope_gain > 1
   if tclk2 > trawf2
     let freq_mhz = 64/(traw2 - traw1 + trawf2 - trawf1)/1e6
-    let freq_error_ppm = 1e6*(freq_mhz/ac1.freq_ac_mhz - 1)
     echo "freq_mhz = $&freq_mhz"
-    echo "freq_error_ppm = $&freq_error_ppm"
   end
 end
 
@@ -140,5 +139,29 @@ if tlast_fall > tlast_rise
   let last_high_ns = (tlast_fall - tlast_rise)*1e9
 end
 echo "last_high_ns = $&last_high_ns"
+
+* Frequency expected from the reactance that the running core presents: the
+* voltage across the pins over the overtone's motional current, both taken at
+* the measured frequency over the 32 periods of clk_raw above. The arm must
+* cancel it, so what is left between the two frequencies is integration error.
+if freq_mhz > 0
+  set freq_mhz = "$&freq_mhz"
+  set window_start = "$&traw1"
+  set window_end = "$&traw2"
+  let pins = v(xout) - v(xin)
+  linearize pins imot
+  let omega = 2*pi*$freq_mhz*1e6
+  let window = (time ge $window_start) * (time lt $window_end)
+  let cosine = window*cos(omega*time)
+  let sine = window*sin(omega*time)
+  let zrun = (mean(pins*cosine) - j(mean(pins*sine)))/(mean(imot*cosine) - j(mean(imot*sine)))
+  let xrun = imag(zrun)
+  let wrun = (-xrun + sqrt(xrun^2 + 4*xtal_l1/xtal_c3))/(2*xtal_l1)
+  let freq_running_mhz = wrun/(2*pi*1e6)
+  let freq_error_ppm = 1e6*($freq_mhz/freq_running_mhz - 1)
+  echo "x_running_ohm = $&xrun"
+  echo "freq_running_mhz = $&freq_running_mhz"
+  echo "freq_error_ppm = $&freq_error_ppm"
+end
 .endc
 .end
