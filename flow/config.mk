@@ -13,6 +13,11 @@ export FAST_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export HOLD_SLACK_MARGIN = 0.05
 
+# The clock gate is an instance of sg13g2_lgcp_1, which the platform lists as
+# don't-use. The list is set here without that cell, with override because the
+# platform's config.mk appends to it after this file is read.
+override export DONT_USE_CELLS = sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
+
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY = 0.6
 

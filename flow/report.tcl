@@ -24,7 +24,8 @@ puts $report "supply_v $supply"
 puts $report "setup_slack_ns [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts $report "hold_slack_ns [sta::format_time [sta::worst_slack_cmd min] 4]"
 report_checks -path_delay min_max -format full_clock_expanded > $output.paths.rpt
-report_check_types -clock_gating_setup -clock_gating_hold -verbose > $output.gating.rpt
+report_checks -path_delay min_max -to [get_pins clock_gate/GATE] -format full_clock_expanded \
+  > $output.gating.rpt
 
 # electrical rules
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $output.electrical.rpt

@@ -8,7 +8,6 @@ module celxo_ready (
 
   logic [1:0] amp_sync;
   logic [6:0] count;
-  logic       gate;
 
   // amplitude-good synchroniser
   always_ff @(posedge clk_raw or negedge en)
@@ -29,11 +28,23 @@ module celxo_ready (
     end
 
   // glitch-free gate
+`ifdef SYNTHESIS
+  // The kit's integrated gate keeps the latch and the and behind one clock
+  // pin, and its Liberty view checks ready against that pin.
+  sg13g2_lgcp_1 clock_gate (
+    .CLK  (clk_raw),
+    .GATE (ready),
+    .GCLK (clk_out)
+  );
+`else
+  logic gate;
+
   always_latch
     if (!clk_raw) gate = ready;
 
   // The analog blocks keep running for about 15 ns after en falls, so the
   // latch closes in a low phase before the squarer parks clk_raw.
   assign clk_out = clk_raw & gate;
+`endif
 
 endmodule

@@ -4,7 +4,7 @@ set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdce
 set output $::env(NETLIST)
 
 read_liberty -lib $liberty
-read_slang rtl/celxo_ready.sv --top celxo_ready
+read_slang -D SYNTHESIS rtl/celxo_ready.sv --top celxo_ready
 synth -top celxo_ready -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty
