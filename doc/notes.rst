@@ -431,5 +431,13 @@ test's synthesis) and ``sg13g2_and2_1``, and the stock platform lists
 ``and2``, so the flow leaves the latch output against the falling edge of
 ``clk_raw`` at the gate unchecked, and the clock tree feeds the two from different
 branches. The routed run shows 0.16 ns of margin at the fast view, read by hand.
-The fix, an instance of ``sg13g2_lgcp_1`` for synthesis behind a gate module that
-simulation models as today, is open in ``signoff/pending``.
+
+The RTL now instantiates ``sg13g2_lgcp_1`` when ``SYNTHESIS`` is defined, which the
+flow's ``read_slang`` front end and the reset test's synthesis both do, and keeps
+the latch and the ``and`` for simulation. ``flow/config.mk`` drops the cell from the
+platform's don't-use list. The latch's timing against the ``and`` is inside the
+characterised cell, and OpenSTA reports ``ready`` at the cell's ``GATE`` pin as a
+clock gating-check end-point with the Liberty setup and hold checks. The hold
+check is the tighter one, with 0.149 ns of slack at the fast view and 0.443 ns at
+the slow view (``make flow``). The cell also lowered the logic current at the fast
+view from 115.9 uA to 110.3 uA.

@@ -92,9 +92,9 @@ the hottest it has, for the ``powerdown`` bench at ff_hot. The kit has no
 fast-process view at 125 C. ``scripts/flow_figures.py`` turns the reports into the
 ``flow`` bench's figures.
 
-Results of the routed design (``make flow`` at the commit "Ready logic: OpenROAD
-flow, reset test and testbench around the model", 57 cells, 980 um2 of cells in a
-3350 um2 core):
+Results of the routed design (``make flow`` at the commit "Clock gate on the kit's
+integrated cell sg13g2_lgcp_1 in synthesis", 54 cells, 956 um2 of cells in a
+3320 um2 core):
 
 .. list-table::
    :header-rows: 1
@@ -105,36 +105,54 @@ flow, reset test and testbench around the model", 57 cells, 980 um2 of cells in 
      - Supply current
      - Leakage
    * - slow, 1.08 V, 125 C
-     - 1.722 ns
-     - 0.247 ns
-     - 90.9 uA
-     - 44.4 nA
+     - 1.720 ns
+     - 0.224 ns
+     - 86.8 uA
+     - 43.6 nA
    * - fast, 1.32 V, -40 C
      - 1.886 ns
-     - 0.075 ns
-     - 115.9 uA
-     - 19.1 nA
+     - 0.065 ns
+     - 110.3 uA
+     - 18.6 nA
    * - slow, 1.35 V, 125 C (power only)
      - 1.834 ns
-     - 0.143 ns
-     - 115.6 uA
-     - 56.6 nA
+     - 0.126 ns
+     - 110.2 uA
+     - 55.5 nA
 
 The run has no routing, antenna, slew, capacitance or fanout violation. The
 ``clock`` bench carries 116 uA for the logic and the ``powerdown`` bench 57 nA, and
 the project rows ``logic_supply_current`` and ``logic_leakage`` hold the flow's
-figures to those allowances. Of the 115.9 uA, 45 uW of the 153 uW go to the clock
-tree (seven buffers and one inverter) and 108 uW to the clock pins of the ten
-flip-flops and the latch.
+figures to those allowances. Of the 110.3 uA, 46 uW of the 146 uW go to the clock
+tree (seven buffers) and 99 uW to the clock pins of the ten flip-flops and the
+clock gate.
 
-Synthesis maps the gate to ``sg13g2_dllrq_1`` (a latch transparent while its
-``GATE_N`` is low) and ``sg13g2_and2_1``, not to the kit's integrated clock gate
-``sg13g2_lgcp_1``, which the stock platform lists as don't-use. OpenSTA infers no
-clock-gating check on the ``and2``, and clock tree synthesis drives the ``and2``
-and the latch from different branches. The routed run gives 0.16 ns (fast) and
-0.37 ns (slow) between the fall of ``clk_raw`` at the ``and2`` and the earliest
-change of the latch output, read from unconstrained paths. No check in the flow
-holds this margin, and ``signoff/pending`` lists it.
+The gate is the kit's integrated clock gate ``sg13g2_lgcp_1`` (instance
+``clock_gate``), which has the latch and the AND of the RTL behind one clock pin.
+The RTL instantiates it when ``SYNTHESIS`` is defined, as the flow's ``read_slang``
+front end does, and keeps the ``always_latch`` model for Icarus and Verilator. The
+stock platform lists the cell as don't-use, so ``flow/config.mk`` sets the list
+without it. The latch's timing against the AND is then inside the cell. OpenSTA
+times ``ready`` at the cell's ``GATE`` pin against the rising edge at its ``CLK``
+pin with the setup and hold checks of the kit's Liberty view, reports the pin as a
+clock gating-check end-point and counts it in the worst slacks above.
+``flow/report.tcl`` writes both checks to ``celxo_ready_CORNER.gating.rpt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty view
+     - Gate setup slack
+     - Gate hold slack
+   * - slow, 1.08 V, 125 C
+     - 5.638 ns
+     - 0.443 ns
+   * - fast, 1.32 V, -40 C
+     - 6.071 ns
+     - 0.149 ns
+   * - slow, 1.35 V, 125 C
+     - 5.905 ns
+     - 0.259 ns
 
 Reset test
 ----------
@@ -144,8 +162,8 @@ typical Liberty) and simulates the netlist in Icarus with the kit's cell models.
 Icarus 13 rejects the models' ``ifnone`` edge-sensitive paths, so
 ``scripts/cell_models.py`` writes a copy without the specify blocks, which hold
 only zero delays and timing checks, and drives each cell's ``delayed_*`` inputs
-from the pins. In this netlist the gate's latch is ``sg13g2_dlhq_1`` behind an
-inverter.
+from the pins. The synthesis defines ``SYNTHESIS`` as the flow does, so the
+netlist contains ``sg13g2_lgcp_1`` and the test runs the kit's model of it.
 
 Every input starts unknown. ``en`` then falls while ``amp_ok`` stays unknown or
 toggles, and ``clk_raw`` runs for 16 rising edges and then parks low. Both outputs
@@ -179,9 +197,10 @@ checks that:
   of ``en`` falling;
 - ``clk_out`` and ``ready`` are low after each disable and ``clk_raw`` is parked.
 
-The planted fault ``tests/faults/latch_high_phase.patch`` makes the latch
-transparent in the high phase. The bench reports five failures on it: a zero-width
-pulse at ``ready`` and 200 ps pulses at both disables in a high phase.
+The planted fault ``tests/faults/latch_high_phase.patch`` makes the latch of the
+simulation model transparent in the high phase. The bench reports five failures
+on it: a zero-width pulse at ``ready`` and 200 ps pulses at both disables in a
+high phase.
 
 ``tests/rtl/celxo_ready_tb.sv`` runs in Icarus (``make test``). It powers up with
 ``clk_raw`` and ``amp_ok`` unknown, parks ``clk_raw`` low as the squarer does while
