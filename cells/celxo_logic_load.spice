@@ -1,6 +1,6 @@
 * pins of the synthesised ready logic on clk_raw and amp_ok (Yosys read_slang,
-* kit Liberty): ten sg13g2_dfrbpq_1 clocks, the latch's inverter and the gate's
-* and2, whose output is the gated clock before the output buffer
+* kit Liberty): ten sg13g2_dfrbpq_1 clocks and the clock gate sg13g2_lgcp_1,
+* whose output is the gated clock before the output buffer
 
 .subckt celxo_logic_load vdd vss clk_raw amp_ok gate clk_gated
 xsync0 sync0 clk_raw amp_ok vdd vdd vss sg13g2_dfrbpq_1
@@ -13,8 +13,7 @@ xflop6 flop6 clk_raw vss vdd vdd vss sg13g2_dfrbpq_1
 xflop7 flop7 clk_raw vss vdd vdd vss sg13g2_dfrbpq_1
 xflop8 flop8 clk_raw vss vdd vdd vss sg13g2_dfrbpq_1
 xflop9 flop9 clk_raw vss vdd vdd vss sg13g2_dfrbpq_1
-xlatch_inv latch_gate clk_raw vdd vss sg13g2_inv_1
-xgate_and clk_gated clk_raw gate vdd vss sg13g2_and2_1
+xclock_gate clk_gated clk_raw gate vdd vss sg13g2_lgcp_1
 .ends celxo_logic_load
 
 * Reduced clock load for the long whole-circuit transient. The clock pin of
@@ -41,6 +40,5 @@ xclkneg8 clkneg8 clk_raw vdd vss sg13g2_inv_1
 xclkpos8 clkpos8 clkneg8 vdd vss sg13g2_inv_2
 xclkneg9 clkneg9 clk_raw vdd vss sg13g2_inv_1
 xclkpos9 clkpos9 clkneg9 vdd vss sg13g2_inv_2
-xlatch_inv latch_gate clk_raw vdd vss sg13g2_inv_1
-xgate_and clk_gated clk_raw gate vdd vss sg13g2_and2_1
+xclock_gate clk_gated clk_raw gate vdd vss sg13g2_lgcp_1
 .ends celxo_logic_load_reduced

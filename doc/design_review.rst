@@ -186,9 +186,9 @@ that covers it. No limit was eased.
      - ``duty`` drives the ``xin`` waveform that ``running`` printed at ff_cold
        with the drawn core (0.287 V, 12.4% second and 4.2% third harmonic), the
        least amplitude and the lowest duty of the five corners' waveforms. ``clk_raw`` in ``duty`` and ``clock`` drives every
-       pin of the synthesised logic as kit cells: ten flip-flop clock inverters,
-       the latch's inverter and the gate's ``sg13g2_and2_1``, which also drives
-       the output buffer in ``duty``.
+       pin of the synthesised logic as kit cells: ten flip-flop clock inverters
+       and the clock gate ``sg13g2_lgcp_1``, which also drives the output
+       buffer in ``duty``.
      - ``duty`` at five corners with ten samples (worst 46.26% at ss_hot,
        sample 8, in the CI run)
    * - E5

@@ -84,9 +84,8 @@ five corners' waveforms, and at ss_hot it gave 0.2% less duty than that of ff_ho
 (46.26% against 46.49% for the worst sample).
 ``clk_raw`` drives the pins of the synthesised ready logic: the clock pins of
 ten flip-flops (each an ``sg13g2_inv_1`` into an ``sg13g2_inv_2``, as inside
-``sg13g2_dfrbpq_1``), the latch's ``sg13g2_inv_1`` and the gate's
-``sg13g2_and2_1``, whose output drives the ``sg13g2_buf_8`` and 2 pF at
-``clk_out``. Duty is taken at half supply over 10 cycles once the input bias
+``sg13g2_dfrbpq_1``) and the clock gate ``sg13g2_lgcp_1``, whose output
+drives the ``sg13g2_buf_8`` and 2 pF at ``clk_out``. Duty is taken at half supply over 10 cycles once the input bias
 has settled. The current is that of the squarer and the ``sg13g2_buf_8``
 together (budget 0.6 mA at tt).
 
