@@ -118,16 +118,20 @@ that covers it. No limit was eased.
        against 0.46 V at ss_cold), so the mirror ratio still moves 9% from 1.08 to
        1.32 V. Its benefit is the output conductance (0.63 to 0.05 mA/V).
      - design note
-     - The reason was corrected. A cascoded replica in the ``vbn`` branch is the
+     - The reason was corrected. The spread is kept, because every row holds at
+       1.08 and 1.32 V and a replica that held the mirror ratio gained about
+       1 ohm at the worst corner. A cascoded replica in the ``vbn`` branch is the
        fix if the supply spread must shrink.
-     - open, no row fails; ``ac`` at five corners
+     - closed without change; ``ac`` at five corners
    * - D3
      - The PMOS-referenced loop's current rises 15% from 1.08 to 1.32 V, because
        the degenerated and copy devices see other drain voltages than the
        reference. gm times R of ``mp`` spreads from 0.84 to 1.16.
      - design note
-     - Cascodes in the loop are the fix; not done in the first cut.
-     - open, no row fails; ``ac`` and ``running`` at five corners
+     - Kept, because the core's current and every row stay within their limits
+       at both supply ends (``supply_current`` is set at typical). Cascodes in
+       the loop are the fix if the spread must shrink.
+     - closed without change; ``ac`` and ``running`` at five corners
    * - D4
      - The ``duty`` bench drove the squarer at 0.35 V, above the least steady
        amplitude of 0.30 V that ``running`` reports.
