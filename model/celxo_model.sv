@@ -17,7 +17,7 @@ module celxo_model #(
 
   // detector, squarer and enable
   parameter real THRESHOLD_V = 0.16,
-  parameter real SQUARER_MIN_V = 0.03,
+  parameter real SQUARER_MIN_V = 0.05,
   parameter real WAKE_NS = 90.0,
   parameter real RUN_HOLD_NS = 18.0,
   parameter real DETECT_NS = 250.0,
