@@ -82,20 +82,18 @@ clean:
 CROSSINGS := sf_cold_low sf_hot_low sf_cold_high sf_hot_high fs_cold_low fs_hot_low fs_cold_high fs_hot_high \
   ff_cold_low ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot ss_cold_high ss_hot_high
 
+CROSSING_RUNS := $(CROSSINGS:%=ac.%) $(CROSSINGS:%=loop.%) \
+  $(addprefix wakeup.,sf_cold_low sf_hot_low fs_cold_low fs_hot_low ss_bcs_cold ff_hot_low) \
+  $(addprefix amp.,sf_cold_low sf_hot_high fs_cold_low fs_hot_high) \
+  $(addprefix reenable.,tt ss_cold ff_hot)
+
+# a missed row or a failed run is listed and the run goes on, so every crossing is recorded
 crossings: all
-	@mkdir -p $(BUILD)/crossings
-	for bench in ac loop; do \
-	  for corner in $(CROSSINGS); do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || exit 1; \
-	  done; \
+	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
+	@for run in $(CROSSING_RUNS); do \
+	  bench=$${run%%.*}; corner=$${run#*.}; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner > $(BUILD)/crossings/$$run.log 2>&1 \
+	    || echo $$run >> $(BUILD)/crossings/failed; \
 	done
-	for corner in sf_cold_low sf_hot_low fs_cold_low fs_hot_low ss_bcs_cold ff_hot_low; do \
-	  signoff sim benches/crossings.toml wakeup --corner $$corner > $(BUILD)/crossings/wakeup.$$corner.log 2>&1 || exit 1; \
-	done
-	for corner in sf_cold_low sf_hot_high fs_cold_low fs_hot_high; do \
-	  signoff sim benches/crossings.toml amp --corner $$corner > $(BUILD)/crossings/amp.$$corner.log 2>&1 || exit 1; \
-	done
-	for corner in tt ss_cold ff_hot; do \
-	  signoff sim benches/crossings.toml reenable --corner $$corner > $(BUILD)/crossings/reenable.$$corner.log 2>&1 || exit 1; \
-	done
-	@grep -h '^[a-z]* [a-z_]*: ' $(BUILD)/crossings/*.log
+	@grep -h '^[a-z]* [a-z_]*: \|^row .*missed' $(BUILD)/crossings/*.log || true
+	@! test -s $(BUILD)/crossings/failed || { echo "failed runs:"; cat $(BUILD)/crossings/failed; exit 1; }

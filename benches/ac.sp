@@ -32,11 +32,13 @@ let core_ma = 1000*vcore#branch
 echo "idd_ma = $&idd_ma"
 echo "core_ma = $&core_ma"
 
-ac lin 721 20e6 200e6
+ac lin 1121 20e6 300e6
 let zr = real(v(xout) - v(xin))
 meas ac zot find zr at=155.52e6
 meas ac zfund min zr from=40e6 to=62e6
+meas ac zfifth find zr at=259.2e6
 echo "re_z_ot_ohm = $&zot"
 echo "re_z_fund_min_ohm = $&zfund"
+echo "re_z_fifth_ohm = $&zfifth"
 .endc
 .end

@@ -15,6 +15,15 @@
 .param xtal_r1 = 10
 .param xtal_c1 = 6.3e-15
 
+* fifth-overtone branch: f5 = 5 f1 = 259.2 MHz, same l1, so c5 = 0.252 fF.
+* Third-Overtone Crystal Oscillators gives no fifth-overtone values (section 4 says
+* only that higher overtones have a larger rs). r5 of 50 ohm is assumed: twice r3,
+* below the 69 ohm that a constant q f product would give, to err towards the
+* fifth overtone starting
+.param xtal_f5 = 259.2e6
+.param xtal_r5 = 50
+.param xtal_c5 = 0.252e-15
+
 * shunt capacitance: the largest c0 the macro supports (datasheet, crystal requirement)
 .param xtal_c0 = 1.5e-12
 
@@ -26,6 +35,9 @@ rot n2 b {xtal_r3}
 lfu a n3 {xtal_l1}
 cfu n3 n4 {xtal_c1}
 rfu n4 b {xtal_r1}
+lfi a n5 {xtal_l1}
+cfi n5 n6 {xtal_c5}
+rfi n6 b {xtal_r5}
 c0 a b {xtal_c0}
 .ends crystal
 
