@@ -10,7 +10,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/home)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists cosim layout test check clean crossings
+.PHONY: all netlists cosim layout test check clean crossings plots c0
 
 all: netlists cosim layout
 
@@ -62,6 +62,7 @@ doc/celxo_%.png: $(BUILD)/layout/celxo_%.gds scripts/layout_png.py
 test: $(COSIM)
 	@mkdir -p $(BUILD)/tests
 	python3 tests/test_merge_fingers.py
+	python3 tests/test_re_z_curves.py
 	iverilog -g2012 -o $(BUILD)/tests/celxo_ready_tb tests/rtl/celxo_ready_tb.sv rtl/celxo_ready.sv
 	vvp -n $(BUILD)/tests/celxo_ready_tb | tee $(BUILD)/tests/celxo_ready_tb.log
 	@grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/tests/celxo_ready_tb.log
@@ -97,3 +98,32 @@ crossings: all
 	done
 	@grep -h '^[a-z]* [a-z_]*: \|^row .*missed' $(BUILD)/crossings/*.log || true
 	@! test -s $(BUILD)/crossings/failed || { echo "failed runs:"; cat $(BUILD)/crossings/failed; exit 1; }
+
+# datasheet curves from benches/curves.toml, outside CI; the plots need matplotlib
+CURVE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+CURVE_RUNS := $(BUILD)/signoff/curves.sim
+
+plots: all
+	@rm -rf $(BUILD)/curves/sweep && mkdir -p $(BUILD)/curves/sweep/extracted $(BUILD)/curves/sweep/schematic
+	@for netlist in extracted schematic; do \
+	  flag=; [ $$netlist = schematic ] && flag=--schematic; \
+	  for corner in $(CURVE_CORNERS); do \
+	    signoff sim benches/curves.toml re_z_sweep --corner $$corner --samples 0 $$flag \
+	      > $(BUILD)/curves/sweep/$$netlist/$$corner.log 2>&1 || { tail -5 $(BUILD)/curves/sweep/$$netlist/$$corner.log; exit 1; }; \
+	    cp $(CURVE_RUNS).re_z_sweep/spec/re_z_sweep/$$corner/re_z_sweep.dat $(BUILD)/curves/sweep/$$netlist/$$corner.dat || exit 1; \
+	  done; \
+	done
+	python3 scripts/re_z_curves.py sweep benches/crystal.spice $(BUILD)/curves/sweep > $(BUILD)/curves/sweep/summary.txt
+	cat $(BUILD)/curves/sweep/summary.txt
+	python3 scripts/plot_re_z.py frequency benches/crystal.spice $(BUILD)/curves/sweep doc/re_z_frequency.png
+
+c0: all
+	@rm -rf $(BUILD)/curves/c0 && mkdir -p $(BUILD)/curves/c0
+	@for corner in $(CURVE_CORNERS); do \
+	  signoff sim benches/curves.toml re_z_c0 --corner $$corner --samples 0 \
+	    > $(BUILD)/curves/c0/$$corner.log 2>&1 || { tail -5 $(BUILD)/curves/c0/$$corner.log; exit 1; }; \
+	  cp $(CURVE_RUNS).re_z_c0/spec/re_z_c0/$$corner/re_z_c0.dat $(BUILD)/curves/c0/$$corner.dat || exit 1; \
+	done
+	python3 scripts/re_z_curves.py c0 $(BUILD)/curves/c0 > $(BUILD)/curves/c0/summary.txt
+	cat $(BUILD)/curves/c0/summary.txt
+	python3 scripts/plot_re_z.py c0 $(BUILD)/curves/c0 doc/re_z_c0.png

@@ -137,7 +137,15 @@ and the macro is not released while any row stands there.
 
 `make crossings` runs the shortest benches once at the crossings of the
 specification's ranges and the re-enable into a ringing crystal (`benches/crossings.toml`,
-outside CI). Its results are recorded in `doc/crossings.rst`.
+outside CI). Its results are recorded in `doc/crossings.rst`. A crossing that misses
+a row or fails to run is listed in `build/crossings/failed`, the remaining crossings
+still run, and the target then fails.
+
+`make plots` and `make c0` draw the datasheet's Re(Z) curves (`doc/re_z_frequency.png`,
+`doc/re_z_c0.png`) from the decks in `benches/curves.toml`, outside CI. The plots need
+matplotlib, which CI does not install (`python3 -m pip install matplotlib`). `make
+test` runs the tests of the data reader and needs no matplotlib. The curves are
+described in `doc/curves.rst`.
 
 ## Files
 
@@ -146,9 +154,9 @@ outside CI). Its results are recorded in `doc/crossings.rst`.
 | `xschem/` | leaf cells: `celxo_enable`, `celxo_core`, `celxo_bias`, `celxo_squarer`, `celxo_peak`, `celxo_comparator` |
 | `cells/` | hand-written top (`celxo_analog`, `celxo`) and the estimated wire loads |
 | `layout/` | Magic scripts of the drawn blocks (`celxo_core`, `celxo_bias`) |
-| `scripts/` | resistor markers added to the GDS, the finger merge of the extracted core, layout pictures |
+| `scripts/` | resistor markers added to the GDS, the finger merge of the extracted core, layout pictures, the Re(Z) curves and their plots |
 | `rtl/` | `celxo_ready` and its `d_cosim` wrapper |
 | `benches/` | ngspice decks, one for each bench, and the crystal model |
 | `signoff/` | the configurations of the macro and of the drawn core and bias, the locked limits (a copy, never edited) and the pending list |
-| `tests/` | the logic's Icarus test, the finger merge's test and its cases, and the planted faults |
+| `tests/` | the logic's Icarus test, the tests of the finger merge and of the Re(Z) curves with their cases, and the planted faults |
 | `doc/` | design notes, the design review and the failures met on the way |
