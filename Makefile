@@ -89,11 +89,12 @@ CROSSING_RUNS := $(CROSSINGS:%=ac.%) $(CROSSINGS:%=loop.%) \
   $(addprefix reenable.,tt ss_cold ff_hot)
 
 # a missed row or a failed run is listed and the run goes on, so every crossing is recorded
+# signoff sim also runs the ac bench's ten mismatch samples at each crossing: -j 1 runs them in turn
 crossings: all
 	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
 	@for run in $(CROSSING_RUNS); do \
 	  bench=$${run%%.*}; corner=$${run#*.}; \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner > $(BUILD)/crossings/$$run.log 2>&1 \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 > $(BUILD)/crossings/$$run.log 2>&1 \
 	    || echo $$run >> $(BUILD)/crossings/failed; \
 	done
 	@grep -h '^[a-z]* [a-z_]*: \|^row .*missed' $(BUILD)/crossings/*.log || true
@@ -108,7 +109,7 @@ plots: all
 	@for netlist in extracted schematic; do \
 	  flag=; [ $$netlist = schematic ] && flag=--schematic; \
 	  for corner in $(CURVE_CORNERS); do \
-	    signoff sim benches/curves.toml re_z_sweep --corner $$corner --samples 0 $$flag \
+	    signoff sim benches/curves.toml re_z_sweep --corner $$corner --samples 0 -j 1 $$flag \
 	      > $(BUILD)/curves/sweep/$$netlist/$$corner.log 2>&1 || { tail -5 $(BUILD)/curves/sweep/$$netlist/$$corner.log; exit 1; }; \
 	    cp $(CURVE_RUNS).re_z_sweep/spec/re_z_sweep/$$corner/re_z_sweep.dat $(BUILD)/curves/sweep/$$netlist/$$corner.dat || exit 1; \
 	  done; \
@@ -120,7 +121,7 @@ plots: all
 c0: all
 	@rm -rf $(BUILD)/curves/c0 && mkdir -p $(BUILD)/curves/c0
 	@for corner in $(CURVE_CORNERS); do \
-	  signoff sim benches/curves.toml re_z_c0 --corner $$corner --samples 0 \
+	  signoff sim benches/curves.toml re_z_c0 --corner $$corner --samples 0 -j 1 \
 	    > $(BUILD)/curves/c0/$$corner.log 2>&1 || { tail -5 $(BUILD)/curves/c0/$$corner.log; exit 1; }; \
 	  cp $(CURVE_RUNS).re_z_c0/spec/re_z_c0/$$corner/re_z_c0.dat $(BUILD)/curves/c0/$$corner.dat || exit 1; \
 	done

@@ -406,3 +406,30 @@ swings with 0.4 of the ``xin`` amplitude, presents another one. The gated clock
 stays well inside both frequency rows (155.535 MHz at ff_cold). The row stays in
 ``signoff/pending`` until the prediction uses the reactance at the running
 amplitude.
+
+Fifth overtone not suppressed
+-----------------------------
+
+With a fifth-overtone branch in the bench crystal (259.2 MHz, R5 of 50 ohm,
+assumed) the project row ``re_z_fifth_overtone`` fails. The ``ac`` bench (``signoff
+sim signoff/celxo.toml ac``, drawn core and bias extracted, commit 4c16c7d) gives
+-54.6 ohm at tt, -68.2 ohm at ff_cold and -61.7 ohm at ff_hot at 259.2 MHz, against
+the -50 ohm that the row requires. ss_cold and ss_hot meet it (-41.3 and -40.7
+ohm). At 13 of the 16 crossings of ``make crossings`` the figure lies below
+-50 ohm as well (doc/crossings.rst).
+
+The cause is the shape of the real part. The high-pass feedback through ``rs``
+only turns it positive below the crossover (64 to 103 MHz over the corners).
+Above the overtone the negative real part falls off slowly, and it stays largest
+where gm is highest, because there the peak of the curve lies at a higher
+frequency. The fast corners, which run past the peak at 155.52 MHz, are
+therefore the worst at 259.2 MHz.
+
+No fix has been made, and the row stands in ``signoff/pending``. The figure
+depends on the assumed R5. A crystal whose Q falls in proportion to frequency
+would have R5 near 69 ohm, 0.8 ohm above the worst corner. The third overtone
+also grows faster from rest, by (|Re Z| - R3) / (|Re Z| - R5) for the same
+motional inductance, which is 4.2 at ff_cold. Whether the running third overtone
+then suppresses the fifth was not simulated. A fix in the core would have to
+roll the negative resistance off above the overtone without losing the -75 ohm
+at ss_hot, for example a lower gm at the fast corners or a pole at ``xout``.
