@@ -433,3 +433,16 @@ motional inductance, which is 4.2 at ff_cold. Whether the running third overtone
 then suppresses the fifth was not simulated. A fix in the core would have to
 roll the negative resistance off above the overtone without losing the -75 ohm
 at ss_hot, for example a lower gm at the fast corners or a pole at ``xout``.
+
+Wake-up creep at ss with bcs passives
+-------------------------------------
+
+``make crossings`` (commit 4c16c7d, drawn core and bias extracted) fails the
+``bias_wakeup`` row at ss_bcs_cold (ss, 1.08 V, -40 C, bcs passives). The core
+current enters its 5% band 63 ns after ``en`` in every case, but the cases from
+power-down and after 30 ns off end 1.36% below and 1.06% above the final current
+of the longest case, and the ``wakeup`` bench counts a case that ends more than
+1% away as never settled. The drift is the slow one that the bench describes at
+ss_cold, where the mean of ``xin`` keeps moving the core current after the wake
+pulse, and it is larger at this crossing. Its cause in the circuit was not traced
+further. No fix has been made, and the crossing is listed in ``signoff/pending``.
