@@ -82,7 +82,7 @@ changed for either.
      - 1.11
      - -107.7 (-106.2)
      - 227.9 (210.3)
-     - -50.0 (-53.2) (missed)
+     - -50.02 (-53.2) (missed)
    * - sf_hot_low
      - 1.77
      - -104.1 (-103.2)
