@@ -183,7 +183,7 @@ def main(argv):
     elif len(argv) == 3 and argv[1] == "c0":
         lines = c0_report(argv[2])
     else:
-        print(__doc__.strip().splitlines()[2], file=sys.stderr)
+        print("\n".join(__doc__.strip().splitlines()[2:4]), file=sys.stderr)
         return 2
     print("\n".join(lines))
     return 0
