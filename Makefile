@@ -10,7 +10,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/home)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists cosim layout test check clean crossings flow rtl reset
+.PHONY: all netlists cosim layout test check clean crossings flow rtl reset plots c0
 
 all: netlists cosim layout
 
@@ -100,6 +100,7 @@ test: $(COSIM) $(BUILD)/rtl/celxo_model_tb $(BUILD)/reset/celxo_ready_reset_tb
 	@grep -q '^failures = 0$$' $(BUILD)/tests/celxo_model_tb.log
 	vvp -n $(BUILD)/reset/celxo_ready_reset_tb | tee $(BUILD)/tests/celxo_ready_reset_tb.log
 	@grep -q '^unknown_outputs = 0$$' $(BUILD)/tests/celxo_ready_reset_tb.log
+	python3 tests/test_re_z_curves.py
 	iverilog -g2012 -o $(BUILD)/tests/celxo_ready_tb tests/rtl/celxo_ready_tb.sv rtl/celxo_ready.sv
 	vvp -n $(BUILD)/tests/celxo_ready_tb | tee $(BUILD)/tests/celxo_ready_tb.log
 	@grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/tests/celxo_ready_tb.log
@@ -120,20 +121,48 @@ clean:
 CROSSINGS := sf_cold_low sf_hot_low sf_cold_high sf_hot_high fs_cold_low fs_hot_low fs_cold_high fs_hot_high \
   ff_cold_low ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot ss_cold_high ss_hot_high
 
+CROSSING_RUNS := $(CROSSINGS:%=ac.%) $(CROSSINGS:%=loop.%) \
+  $(addprefix wakeup.,sf_cold_low sf_hot_low fs_cold_low fs_hot_low ss_bcs_cold ff_hot_low) \
+  $(addprefix amp.,sf_cold_low sf_hot_high fs_cold_low fs_hot_high) \
+  $(addprefix reenable.,tt ss_cold ff_hot)
+
+# a missed row or a failed run is listed and the run goes on, so every crossing is recorded
+# signoff sim also runs the ac bench's ten mismatch samples at each crossing: -j 1 runs them in turn
 crossings: all
-	@mkdir -p $(BUILD)/crossings
-	for bench in ac loop; do \
-	  for corner in $(CROSSINGS); do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || exit 1; \
+	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
+	@for run in $(CROSSING_RUNS); do \
+	  bench=$${run%%.*}; corner=$${run#*.}; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 > $(BUILD)/crossings/$$run.log 2>&1 \
+	    || echo $$run >> $(BUILD)/crossings/failed; \
+	done
+	@grep -h '^[a-z]* [a-z_]*: \|^row .*missed' $(BUILD)/crossings/*.log || true
+	@! test -s $(BUILD)/crossings/failed || { echo "failed runs:"; cat $(BUILD)/crossings/failed; exit 1; }
+
+# datasheet curves from benches/curves.toml, outside CI; the plots need matplotlib
+CURVE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+CURVE_RUNS := $(BUILD)/signoff/curves.sim
+
+plots: all
+	@rm -rf $(BUILD)/curves/sweep && mkdir -p $(BUILD)/curves/sweep/extracted $(BUILD)/curves/sweep/schematic
+	@for netlist in extracted schematic; do \
+	  flag=; [ $$netlist = schematic ] && flag=--schematic; \
+	  for corner in $(CURVE_CORNERS); do \
+	    signoff sim benches/curves.toml re_z_sweep --corner $$corner --samples 0 -j 1 $$flag \
+	      > $(BUILD)/curves/sweep/$$netlist/$$corner.log 2>&1 || { tail -5 $(BUILD)/curves/sweep/$$netlist/$$corner.log; exit 1; }; \
+	    cp $(CURVE_RUNS).re_z_sweep/spec/re_z_sweep/$$corner/re_z_sweep.dat $(BUILD)/curves/sweep/$$netlist/$$corner.dat || exit 1; \
 	  done; \
 	done
-	for corner in sf_cold_low sf_hot_low fs_cold_low fs_hot_low ss_bcs_cold ff_hot_low; do \
-	  signoff sim benches/crossings.toml wakeup --corner $$corner > $(BUILD)/crossings/wakeup.$$corner.log 2>&1 || exit 1; \
+	python3 scripts/re_z_curves.py sweep benches/crystal.spice $(BUILD)/curves/sweep > $(BUILD)/curves/sweep/summary.txt
+	cat $(BUILD)/curves/sweep/summary.txt
+	python3 scripts/plot_re_z.py frequency benches/crystal.spice $(BUILD)/curves/sweep doc/re_z_frequency.png
+
+c0: all
+	@rm -rf $(BUILD)/curves/c0 && mkdir -p $(BUILD)/curves/c0
+	@for corner in $(CURVE_CORNERS); do \
+	  signoff sim benches/curves.toml re_z_c0 --corner $$corner --samples 0 -j 1 \
+	    > $(BUILD)/curves/c0/$$corner.log 2>&1 || { tail -5 $(BUILD)/curves/c0/$$corner.log; exit 1; }; \
+	  cp $(CURVE_RUNS).re_z_c0/spec/re_z_c0/$$corner/re_z_c0.dat $(BUILD)/curves/c0/$$corner.dat || exit 1; \
 	done
-	for corner in sf_cold_low sf_hot_high fs_cold_low fs_hot_high; do \
-	  signoff sim benches/crossings.toml amp --corner $$corner > $(BUILD)/crossings/amp.$$corner.log 2>&1 || exit 1; \
-	done
-	for corner in tt ss_cold ff_hot; do \
-	  signoff sim benches/crossings.toml reenable --corner $$corner > $(BUILD)/crossings/reenable.$$corner.log 2>&1 || exit 1; \
-	done
-	@grep -h '^[a-z]* [a-z_]*: ' $(BUILD)/crossings/*.log
+	python3 scripts/re_z_curves.py c0 $(BUILD)/curves/c0 > $(BUILD)/curves/c0/summary.txt
+	cat $(BUILD)/curves/c0/summary.txt
+	python3 scripts/plot_re_z.py c0 $(BUILD)/curves/c0 doc/re_z_c0.png

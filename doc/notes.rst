@@ -441,3 +441,82 @@ clock gating-check end-point with the Liberty setup and hold checks. The hold
 check is the tighter one, with 0.149 ns of slack at the fast view and 0.443 ns at
 the slow view (``make flow``). The cell also lowered the logic current at the fast
 view from 115.9 uA to 110.3 uA.
+Fifth overtone not suppressed
+-----------------------------
+
+With a fifth-overtone branch in the bench crystal (259.2 MHz, R5 of 50 ohm,
+assumed) the project row ``re_z_fifth_overtone`` fails. The ``ac`` bench (``signoff
+sim signoff/celxo.toml ac``, drawn core and bias extracted, commit 4c16c7d) gives
+-54.6 ohm at tt, -68.2 ohm at ff_cold and -61.7 ohm at ff_hot at 259.2 MHz, against
+the -50 ohm that the row requires. ss_cold and ss_hot meet it (-41.3 and -40.7
+ohm). At 13 of the 16 crossings of ``make crossings`` the figure lies below
+-50 ohm as well (doc/crossings.rst).
+
+The cause is the shape of the real part. The high-pass feedback through ``rs``
+only turns it positive below the crossover (64 to 103 MHz over the corners).
+Above the overtone the negative real part falls off slowly, and it stays largest
+where gm is highest, because there the peak of the curve lies at a higher
+frequency. The fast corners, which run past the peak at 155.52 MHz, are
+therefore the worst at 259.2 MHz.
+
+No fix has been made, and the row stands in ``signoff/pending``. The figure
+depends on the assumed R5. A crystal whose Q falls in proportion to frequency
+would have R5 near 69 ohm, 0.8 ohm above the worst corner. The third overtone
+also grows faster from rest, by (|Re Z| - R3) / (|Re Z| - R5) for the same
+motional inductance, which is 4.2 at ff_cold. Whether the running third overtone
+then suppresses the fifth was not simulated. A fix in the core would have to
+roll the negative resistance off above the overtone without losing the -75 ohm
+at ss_hot, for example a lower gm at the fast corners or a pole at ``xout``.
+
+Three changes to the core were tried on its schematic (``signoff sim signoff/celxo.toml
+ac --schematic --samples 0`` with the core's netlist edited, ideal resistors and
+capacitors, Re(Z) at 155.52 and 259.2 MHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ss_hot
+     - tt
+     - ff_cold
+   * - none (schematic)
+     - -96.4 / -41.0
+     - -110.3 / -54.6
+     - -97.1 / -67.2
+   * - 60 ohm and 150 ohm in series with the gate of ``mp``
+     - -98.8 / -40.0, -100.0 / -36.3
+     - -116.1 / -54.6, -122.0 / -51.3
+     - -107.6 / -69.5, -120.8 / -68.3
+   * - 20 ohm and 40 ohm between the drains and ``xout``
+     - -96.4 / -40.6, -96.3 / -40.1
+     - -111.9 / -54.1, -113.1 / -53.6
+     - -102.7 / -67.3, -107.6 / -67.1
+   * - 0.4 pF and 0.8 pF across the pins
+     - -80.6 / -35.4, -68.2 / -30.9
+     - -88.5 / -46.2, -72.5 / -39.5
+     - -74.2 / -55.0, -58.4 / -45.8
+
+A pole in the gate or the drain rotates the core's current and raises the
+overtone's negative resistance, but leaves the fifth overtone's within 3 ohm.
+Capacitance across the pins lowers both, the overtone faster, so the fifth
+overtone reaches -50 ohm only after the overtone has fallen below -75 ohm at
+ff_cold. A passive loss cannot tell the two apart either: a conductance that grows
+as the square of the frequency, the fastest an RC network gives, becomes a series
+resistance across the pins that is the same at both. At ff_cold the core's gm lies
+above the overtone's optimum and below the fifth overtone's, which is what cancels
+the fifth overtone's loss, so the fix is a core current that falls at the fast
+corners, a change of the bias block. It was not made here, and the row stays unmet
+with its best figure, -68.2 ohm at ff_cold (extracted).
+
+Wake-up creep at ss with bcs passives
+-------------------------------------
+
+``make crossings`` (commit 4c16c7d, drawn core and bias extracted) fails the
+``bias_wakeup`` row at ss_bcs_cold (ss, 1.08 V, -40 C, bcs passives). The core
+current enters its 5% band 63 ns after ``en`` in every case, but the cases from
+power-down and after 30 ns off end 1.36% below and 1.06% above the final current
+of the longest case, and the ``wakeup`` bench counts a case that ends more than
+1% away as never settled. The drift is the slow one that the bench describes at
+ss_cold, where the mean of ``xin`` keeps moving the core current after the wake
+pulse, and it is larger at this crossing. Its cause in the circuit was not traced
+further. No fix has been made, and the crossing is listed in ``signoff/pending``.

@@ -154,7 +154,15 @@ and the macro is not released while any row stands there.
 
 `make crossings` runs the shortest benches once at the crossings of the
 specification's ranges and the re-enable into a ringing crystal (`benches/crossings.toml`,
-outside CI). Its results are recorded in `doc/crossings.rst`.
+outside CI). Its results are recorded in `doc/crossings.rst`. A crossing that misses
+a row or fails to run is listed in `build/crossings/failed`, the remaining crossings
+still run, and the target then fails.
+
+`make plots` and `make c0` draw the datasheet's Re(Z) curves (`doc/re_z_frequency.png`,
+`doc/re_z_c0.png`) from the decks in `benches/curves.toml`, outside CI. The plots need
+matplotlib, which CI does not install (`python3 -m pip install matplotlib`). `make
+test` runs the tests of the data reader and needs no matplotlib. The curves are
+described in `doc/curves.rst`.
 
 ## Files
 
@@ -163,7 +171,7 @@ outside CI). Its results are recorded in `doc/crossings.rst`.
 | `xschem/` | leaf cells: `celxo_enable`, `celxo_core`, `celxo_bias`, `celxo_squarer`, `celxo_peak`, `celxo_comparator` |
 | `cells/` | hand-written top (`celxo_analog`, `celxo`) and the estimated wire loads |
 | `layout/` | Magic scripts of the drawn blocks (`celxo_core`, `celxo_bias`) |
-| `scripts/` | resistor markers added to the GDS, the finger merge of the extracted core, layout pictures, the flow's figures, the kit cell models for Icarus |
+| `scripts/` | resistor markers added to the GDS, the finger merge of the extracted core, layout pictures, the flow's figures, the kit cell models for Icarus, the Re(Z) curves and their plots |
 | `rtl/` | `celxo_ready` and its `d_cosim` wrapper |
 | `model/` | real-number model of the oscillator |
 | `flow/` | the ready logic's OpenROAD flow: script, settings, constraints and per-corner report |
