@@ -18,7 +18,7 @@ xmeter meter vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 m=1
 vrun run_src 0 pwl(0 0 20n 0 20.1n {vdd} 220n {vdd} 220.1n 0 250n 0 250.1n {vdd})
 xrun_buf run run_src vdd 0 sg13g2_buf_1
 
-xdut vdd_bias 0 run vbn wake ibias_sq ibias_pk ibias_cmp celxo_bias
+xdut vdd_bias 0 run vbn wake ibias_pk ibias_cmp celxo_bias
 
 * the blocks it feeds, as in the macro, with the crystal at rest
 xcore vdd 0 xin xout vbn run wake celxo_core

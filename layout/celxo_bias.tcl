@@ -197,7 +197,6 @@ foreach u {b c b c b a b c b a b c b c b} {
 lappend pmos [concat MPDUM $unit vdd vdd vdd]
 foreach dev {
     {MPBST sg13_lv_pmos 2 0.3 20 bst_p pg vdd}
-    {MPSQ sg13_lv_pmos 2 0.3 2 ibias_sq pg vdd}
     {MPPK sg13_lv_pmos 2 0.3 2 ibias_pk pg vdd}
     {MPCMP sg13_lv_pmos 2 0.3 2 ibias_cmp pg vdd}
     {MPBSW sg13_lv_pmos 4 0.13 1 vbn boost_b bst_p}
@@ -442,7 +441,7 @@ dict for {net sx} $straps {
 }
 
 # ports on Metal4 at the left end of a track
-foreach {net channel} {vdd pdrain vss ndrain en pgate vbn ndrain wake ndrain ibias_sq pdrain ibias_pk pdrain ibias_cmp pdrain} {
+foreach {net channel} {vdd pdrain vss ndrain en pgate vbn ndrain wake ndrain ibias_pk pdrain ibias_cmp pdrain} {
     set xs $span($channel,$net)
     set x [expr {[tcl::mathfunc::min {*}$xs]}]
     set ty $track_y($channel,$net)

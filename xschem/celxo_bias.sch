@@ -9,9 +9,8 @@ C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=en}
 C {opin.sym} -400 120 0 0 {name=p4 lab=vbn}
 C {opin.sym} -400 160 0 0 {name=p5 lab=wake}
-C {opin.sym} -400 200 0 0 {name=p6 lab=ibias_sq}
-C {opin.sym} -400 240 0 0 {name=p7 lab=ibias_pk}
-C {opin.sym} -400 280 0 0 {name=p8 lab=ibias_cmp}
+C {opin.sym} -400 200 0 0 {name=p7 lab=ibias_pk}
+C {opin.sym} -400 240 0 0 {name=p8 lab=ibias_cmp}
 T {pmos constant-gm loop} 0 -130 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPREF l=0.3u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=pg}
@@ -97,24 +96,18 @@ C {lab_pin.sym} 1620 330 0 1 {name=l45 sig_type=std_logic lab=bst_n}
 C {lab_pin.sym} 1620 300 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {boost switch} 1560 350 0 0 0.2 0.2 {}
 T {bias outputs} 0 470 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPSQ l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l47 sig_type=std_logic lab=ibias_sq}
-C {lab_pin.sym} -20 600 0 0 {name=l48 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 20 570 0 1 {name=l49 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 600 0 1 {name=l50 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPPK l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l51 sig_type=std_logic lab=ibias_pk}
+C {lab_pin.sym} -20 600 0 0 {name=l52 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 20 570 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 600 0 1 {name=l54 sig_type=std_logic lab=vdd}
 T {10 uA} -40 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 600 0 0 {name=MPPK l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 630 0 1 {name=l51 sig_type=std_logic lab=ibias_pk}
-C {lab_pin.sym} 300 600 0 0 {name=l52 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 340 570 0 1 {name=l53 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 600 0 1 {name=l54 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 600 0 0 {name=MPCMP l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 630 0 1 {name=l55 sig_type=std_logic lab=ibias_cmp}
+C {lab_pin.sym} 300 600 0 0 {name=l56 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 340 570 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 600 0 1 {name=l58 sig_type=std_logic lab=vdd}
 T {10 uA} 280 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=MPCMP l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 630 0 1 {name=l55 sig_type=std_logic lab=ibias_cmp}
-C {lab_pin.sym} 620 600 0 0 {name=l56 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 660 570 0 1 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 600 0 1 {name=l58 sig_type=std_logic lab=vdd}
-T {10 uA} 600 650 0 0 0.2 0.2 {}
 T {power-down} 0 770 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l59 sig_type=std_logic lab=pg}
