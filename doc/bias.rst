@@ -28,10 +28,9 @@ density of MPREF. Because the loop does not see ``vbn``, the gate network of
 the core that the wake switch connects to ``vbn`` cannot pull the loop towards
 its zero-current state.
 
-``ibias_sq``, ``ibias_pk`` and ``ibias_cmp`` each come from half a PMOS unit
-(w=4u l=0.3u ng=2) on ``pg``, about 10 uA at tt and 6.0 to 15.1 uA over the
-corners. The squarer is self-biased and no longer takes ``ibias_sq``, which is
-left open in the macro and carries no current.
+``ibias_pk`` and ``ibias_cmp`` each come from half a PMOS unit (w=4u l=0.3u
+ng=2) on ``pg``, about 10 uA at tt and 6.0 to 15.1 uA over the corners. The
+squarer is self-biased and takes no bias current.
 
 Wake-up
 -------
@@ -114,17 +113,17 @@ shorted devices, so the schematic does not list them.
      - two 2 um fingers, l = 0.5 um
      - B A B B A B
 
-The block measures 18,184 um\ :sup:`2` with 793 fF of extracted wiring
+The block measures 17,673 um\ :sup:`2` with 772 fF of extracted wiring
 capacitance (``celxo_bias.area_um2`` and ``celxo_bias.wiring_fF`` of
-``signoff run signoff/bias.toml``). Of that wiring, 99 fF is on ``pg``, 112 fF
-on ``vbn`` and 74 fF on ``src``, because their tracks run along most of a row.
+``signoff run signoff/bias.toml``). Of that wiring, 97 fF is on ``pg``, 109 fF
+on ``vbn`` and 73 fF on ``src``, because their tracks run along most of a row.
 The same run finds no error in the kit's DRC deck and matches the layout to the
 schematic.
 
 Ports
 -----
 
-Subcircuit port order: ``vdd vss en vbn wake ibias_sq ibias_pk ibias_cmp``.
+Subcircuit port order: ``vdd vss en vbn wake ibias_pk ibias_cmp``.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +143,7 @@ Subcircuit port order: ``vdd vss en vbn wake ibias_sq ibias_pk ibias_cmp``.
    * - ``wake``
      - output
      - one-shot after ``en`` rises, CMOS, drives about 50 fF
-   * - ``ibias_sq``, ``ibias_pk``, ``ibias_cmp``
+   * - ``ibias_pk``, ``ibias_cmp``
      - output
      - PMOS mirror outputs of about Iref / 2, for 0.2 V to ``vdd`` - 0.35 V
 
@@ -194,13 +193,13 @@ capacitor, T = 1 - Y(closed) / Y(dead).
      - 1.109
      - 0.490
 
-The wake-up figures below come from the extracted layout of the bias, with the
-other blocks as schematics. The first three columns are from ``signoff sim
-signoff/celxo.toml wakeup --corner CORNER``. The ``wakeup`` testbench enables the
-macro from power-down and again after 30, 60 and 150 ns with ``en`` low, and
-its ``settle_ns`` is the worst case: the last time the core's supply current
-leaves a band of 5% around the final value of the case from power-down, from
-``en`` crossing ``vdd`` / 2. A case counts as unsettled when its own final value
+The wake-up figures below come from the extracted layouts of the core and the
+bias, with the other blocks as schematics. The first three columns are from
+``signoff sim signoff/celxo.toml wakeup --corner CORNER``. The ``wakeup``
+testbench enables the macro from power-down and again after 30, 60 and 150 ns
+with ``en`` low, and its ``settle_ns`` is the worst case: the last time the
+core's supply current leaves a band of 5% around the final value of the case
+from power-down, from ``en`` crossing ``vdd`` / 2. A case counts as unsettled when its own final value
 differs from that by more than 1%, or when the core draws less than 9 or more
 than 19 times the bias rail current.
 The four cases lie within 0.2 ns of each other at every corner. The bias rail
@@ -208,8 +207,8 @@ current and the core to bias ratio are from the last case, 350 ns after enable.
 The last column is ``settle_ns`` of the bias alone (``benches/bias_wakeup.sp`` in
 ``signoff run signoff/bias.toml``, verdict SIGNOFF PASS), loaded by the core,
 squarer, detector and comparator: enable to the ``vbn`` branch current within 5%,
-read through a unit replica of MNVBN on ``vbn``. The bias rail itself takes 84 to
-94 ns in that run, because it also charges the one-shot's RC.
+read through a unit replica of MNVBN on ``vbn``. The bias rail itself takes 87 to
+105 ns in that run, because it also charges the one-shot's RC.
 
 .. list-table::
    :header-rows: 1
@@ -221,29 +220,29 @@ read through a unit replica of MNVBN on ``vbn``. The bias rail itself takes 84 t
      - ``vbn`` branch settles, bias alone (ns)
    * - tt
      - 64.6
-     - 117.6
-     - 13.86
-     - 28.4
+     - 107.6
+     - 15.18
+     - 64.8
    * - ss_cold
-     - 87.1
-     - 72.2
-     - 12.01
+     - 86.8
+     - 66.2
+     - 13.16
      - 87.2
    * - ss_hot
      - 83.0
-     - 113.6
-     - 12.94
-     - 27.8
+     - 104.2
+     - 14.15
+     - 83.0
    * - ff_cold
-     - 50.9
-     - 132.0
-     - 15.01
-     - 50.9
+     - 50.8
+     - 120.5
+     - 16.49
+     - 51.0
    * - ff_hot
      - 53.0
-     - 177.3
-     - 15.02
-     - 28.8
+     - 162.2
+     - 16.48
+     - 53.1
 
 At ss_cold the ``vbn`` branch of the bias-alone run leaves its 5% band for the
 last time when ``wake`` falls. There the extracted bias gives an 84 ns wake
@@ -266,7 +265,8 @@ makes the reference current rise about 15% from 1.08 to 1.32 V. Cascodes in
 the loop would remove most of it; the core's impedance rows are met without
 them.
 
-The block draws about 117 uA at tt while running (37 uA in the loop, 51 uA
-in the ``vbn`` leg and three outputs of 10 uA, from the ac operating point).
+The block draws about 108 uA at tt while running (the bias rail column above).
+Of that, about 37 uA is in the loop, 51 uA in the ``vbn`` leg and 10 uA in each
+of the two outputs (the ac operating point).
 The capacitor bottom plates of CDLY and CBST are on ``vss`` and are not in the
 cap_cmim model.

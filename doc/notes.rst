@@ -365,8 +365,9 @@ Unused squarer bias
 The squarer's M11 sank ``ibias_sq`` (6 to 15 uA over the corners) into a diode
 that biased nothing, because the first stage is deliberately not starved. M11
 and the squarer's ``ibias`` port were removed. The bias block's output for it
-is left open in ``celxo_analog``, so its PMOS sits at ``vdd`` and carries no
-current. That device is to go with the bias block's next change.
+was at first left open in ``celxo_analog``, where its PMOS sat at ``vdd`` and
+carried no current. That PMOS (MPSQ) and the ``ibias_sq`` port were then removed
+from the bias block.
 
 Duty bench load
 ---------------

@@ -17,7 +17,7 @@ a clock pulse short.
    en ──┬──────────────────────────────────────────────────┐
         v                                                  v
    ┌────────┐ run   ┌──────┐ ibias ┌─────────┐ clk_raw ┌─────────────┐
-   │ enable ├──┬───>│ bias ├──────>│ squarer ├────────>│ ready logic ├──> clk_out
+   │ enable ├──┬───>│ bias ├───┐   │ squarer ├────────>│ ready logic ├──> clk_out
    └────────┘  │    └┬──┬──┘   │   └────^────┘         │ celxo_ready ├──> ready
                │  vbn│  │wake  │        │              │             │
                │    ┌v──v─┐    │   ┌────┴─┐   ┌────┐   │             │
