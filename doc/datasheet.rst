@@ -26,7 +26,7 @@ in a low phase and the last pulse of ``clk_out`` is never cut.
    en ──┬──────────────────────────────────────────────────┐
         v                                                  v
    ┌────────┐ run   ┌──────┐ ibias ┌─────────┐ clk_raw ┌─────────────┐
-   │ enable ├──┬───>│ bias ├──────>│ squarer ├────────>│ ready logic ├──> clk_out
+   │ enable ├──┬───>│ bias ├───┐   │ squarer ├────────>│ ready logic ├──> clk_out
    └────────┘  │    └┬──┬──┘   │   └────^────┘         │ celxo_ready ├──> ready
                │  vbn│  │wake  │        │              │             │
                │    ┌v──v─┐    │   ┌────┴─┐   ┌────┐   │             │
