@@ -2,6 +2,7 @@ import os
 import subprocess
 import sys
 import tempfile
+import harness
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "merge_fingers.py")
@@ -55,14 +56,4 @@ def test_garbled_inputs_fail():
 
 
 if __name__ == "__main__":
-    passed = failed = 0
-    for name, test in sorted(globals().items()):
-        if name.startswith("test_") and callable(test):
-            try:
-                test()
-                passed += 1
-            except AssertionError as error:
-                failed += 1
-                print(f"FAIL {name}: {error}")
-    print(f"{passed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+    sys.exit(harness.run(globals()))

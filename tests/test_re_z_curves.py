@@ -10,6 +10,7 @@ CASES = os.path.join(ROOT, "tests", "cases", "re_z")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import re_z_curves as curves
+import harness
 
 
 def case(name):
@@ -156,14 +157,4 @@ def test_garbled_c0_fails():
 
 
 if __name__ == "__main__":
-    passed = failed = 0
-    for name, test in sorted(globals().items()):
-        if name.startswith("test_") and callable(test):
-            try:
-                test()
-                passed += 1
-            except AssertionError as error:
-                failed += 1
-                print(f"FAIL {name}: {error}")
-    print(f"{passed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+    sys.exit(harness.run(globals()))
