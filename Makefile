@@ -9,8 +9,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath $(BUILD)/home)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+PYTHON_PLOT ?= python3
 
-.PHONY: all netlists cosim layout test check clean crossings
+.PHONY: all netlists cosim layout test check clean crossings startup noise
 
 all: netlists cosim layout
 
@@ -62,6 +63,9 @@ doc/celxo_%.png: $(BUILD)/layout/celxo_%.gds scripts/layout_png.py
 test: $(COSIM)
 	@mkdir -p $(BUILD)/tests
 	python3 tests/test_merge_fingers.py
+	python3 tests/test_envelope.py
+	python3 tests/test_phase_noise.py
+	python3 tests/test_startup_model.py
 	iverilog -g2012 -o $(BUILD)/tests/celxo_ready_tb tests/rtl/celxo_ready_tb.sv rtl/celxo_ready.sv
 	vvp -n $(BUILD)/tests/celxo_ready_tb | tee $(BUILD)/tests/celxo_ready_tb.log
 	@grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/tests/celxo_ready_tb.log
@@ -99,3 +103,39 @@ crossings: all
 	  signoff sim benches/crossings.toml reenable --corner $$corner > $(BUILD)/crossings/reenable.$$corner.log 2>&1 || exit 1; \
 	done
 	@grep -h '^[a-z]* [a-z_]*: ' $(BUILD)/crossings/*.log
+
+# long records outside CI (benches/records.toml); every corner runs in a folder of
+# its own, so make -j2 runs two corners at once
+RECORDS := $(BUILD)/records
+STARTUP_CORNERS := tt ss_hot
+NOISE_CORNERS := tt ss_hot
+STARTUP_RUN = $(RECORDS)/startup.$(1)/spec/startup/$(1)
+
+.PHONY: $(STARTUP_CORNERS:%=startup.%) $(STARTUP_CORNERS:%=startup_model.%) $(NOISE_CORNERS:%=noise.%)
+
+startup: $(STARTUP_CORNERS:%=startup_model.%)
+	$(PYTHON_PLOT) scripts/startup_plot.py doc/startup.png \
+	  "make startup at $$(git rev-parse --short HEAD): extracted core and bias against the model" \
+	  $(foreach corner,$(STARTUP_CORNERS),$(corner):$(call STARTUP_RUN,$(corner))/envelope.csv:$(RECORDS)/model.$(corner)/startup/model_envelope.csv)
+	@grep -H ' = ' $(STARTUP_CORNERS:%=$(RECORDS)/startup.%.log) $(STARTUP_CORNERS:%=$(RECORDS)/model.%.startup.log)
+
+$(STARTUP_CORNERS:%=startup.%): startup.%: all
+	@mkdir -p $(RECORDS)
+	signoff sim benches/records.toml startup --corner $* --samples 0 --out $(RECORDS)/startup.$* \
+	  > $(RECORDS)/startup.$*.log 2>&1 || { tail -20 $(RECORDS)/startup.$*.log; exit 1; }
+
+# the model at the same corner and scale, with the model bench's fit for the corner
+$(STARTUP_CORNERS:%=startup_model.%): startup_model.%: startup.%
+	signoff sim benches/records.toml model --corner $* --samples 0 --out $(RECORDS)/model.$* \
+	  > $(RECORDS)/model.$*.log 2>&1 || { tail -20 $(RECORDS)/model.$*.log; exit 1; }
+	python3 scripts/startup_model.py $(RECORDS)/model.$*/spec/model/$*/model_parameters.txt \
+	  $$(sed -n 's/^scale = //p' $(call STARTUP_RUN,$*)/run.log) $(RECORDS)/model.$*/startup \
+	  > $(RECORDS)/model.$*.startup.log
+
+noise: $(NOISE_CORNERS:%=noise.%)
+	@grep -H ' = ' $(NOISE_CORNERS:%=$(RECORDS)/noise.%.log)
+
+$(NOISE_CORNERS:%=noise.%): noise.%: all
+	@mkdir -p $(RECORDS)
+	signoff sim benches/records.toml noise --corner $* --samples 0 --out $(RECORDS)/noise.$* \
+	  > $(RECORDS)/noise.$*.log 2>&1 || { tail -20 $(RECORDS)/noise.$*.log; exit 1; }

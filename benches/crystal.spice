@@ -33,3 +33,20 @@ c0 a b {xtal_c0}
 .subckt crystal_static a b
 c0 a b {xtal_c0}
 .ends crystal_static
+
+* Both motional arms scaled in time for the start-up record: l1 / scale and
+* c * scale keep the frequencies and shorten tau by scale. ipreset circulates
+* through a source across each inductor at the operating point, and the source
+* opens in the first picosecond, so the transient starts from the macro's own
+* operating point with the arms carrying ipreset (no uic needed).
+.subckt crystal_scaled a b ipreset=0 scale=1
+lot a n1 {xtal_l1/scale}
+ipre_ot a n1 pwl(0 {ipreset} 1p 0)
+cot n1 n2 {xtal_c3*scale}
+rot n2 b {xtal_r3}
+lfu a n3 {xtal_l1/scale}
+ipre_fu a n3 pwl(0 {ipreset} 1p 0)
+cfu n3 n4 {xtal_c1*scale}
+rfu n4 b {xtal_r1}
+c0 a b {xtal_c0}
+.ends crystal_scaled

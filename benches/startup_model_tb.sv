@@ -1,0 +1,60 @@
+`timescale 1ps/1fs
+
+module startup_record_tb;
+
+  parameter real SCALE = 150.0;
+  parameter real SPAN_TAU = 7.0;
+  parameter real SAMPLE_NS = 5.0;
+  parameter real TEMP_C = 27.0;
+  parameter real RE_Z_OHM = -100.0;
+  parameter real RE_Z_PASSIVE_OHM = 50.0;
+  parameter real IM_Z_OHM = -560.0;
+  parameter real KNEE_A = 2.0e-3;
+  parameter real ORDER = 2.0;
+  parameter real XIN_PER_A_OHM = 98.0;
+  parameter real THRESHOLD_V = 0.16;
+
+  // the same arm as the transistor record, scaled in time
+  localparam real R3_OHM = 25.0;
+  localparam real L1_H = 1.4961314e-3 / SCALE;
+  localparam real C3_F = 0.7e-15 * SCALE;
+  localparam real TAU_PS = 1.0e12 * 2.0 * L1_H / R3_OHM;
+  localparam real EN_PS = 5000.0;
+
+  logic en = 1'b0;
+  logic clk_raw, amp_ok, clk_out, ready;
+  real  current_a, xin_v;
+  integer samples;
+
+  celxo_model #(
+    .R3_OHM(R3_OHM), .L1_H(L1_H), .C3_F(C3_F), .TEMP_C(TEMP_C),
+    .RE_Z_OHM(RE_Z_OHM), .RE_Z_PASSIVE_OHM(RE_Z_PASSIVE_OHM),
+    .IM_Z_OHM(IM_Z_OHM), .KNEE_A(KNEE_A), .ORDER(ORDER),
+    .XIN_PER_A_OHM(XIN_PER_A_OHM), .THRESHOLD_V(THRESHOLD_V)
+  ) model (.en, .clk_raw, .amp_ok, .current_a, .xin_v);
+
+  celxo_ready ready_logic (.clk_raw, .amp_ok, .en, .clk_out, .ready);
+
+  initial begin
+    $display("tau_us = %0.6f", TAU_PS * 1.0e-6);
+    $display("noise_a = %0.6e", current_a);
+    #(EN_PS) en = 1'b1;
+  end
+
+  always @(posedge amp_ok) $display("amp_ok_tau = %0.5f", ($realtime - EN_PS) / TAU_PS);
+  always @(posedge ready) $display("ready_tau = %0.5f", ($realtime - EN_PS) / TAU_PS);
+
+  // envelope samples between the model's own steps
+  initial begin
+    samples = $fopen("model_envelope.txt", "w");
+    $fwrite(samples, "time_tau current_a xin_v\n");
+    #(EN_PS + 0.5 * SAMPLE_NS * 1.0e3);
+    while ($realtime < EN_PS + SPAN_TAU * TAU_PS) begin
+      $fwrite(samples, "%0.6f %0.6e %0.6e\n", ($realtime - EN_PS) / TAU_PS, current_a, xin_v);
+      #(SAMPLE_NS * 1.0e3);
+    end
+    $fclose(samples);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,84 @@
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "scripts", "phase_noise.py")
+CASES = os.path.join(ROOT, "tests", "cases", "noise")
+
+
+def run(case):
+    folder = tempfile.mkdtemp()
+    source = os.path.join(CASES, case)
+    if os.path.exists(source):
+        shutil.copy(source, os.path.join(folder, "run.log"))
+    result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+def near(figures, name, expected, tolerance):
+    assert name in figures, name
+    assert abs(figures[name] - expected) <= tolerance, f"{name} = {figures[name]}, expected {expected}"
+
+
+# Hand-computed case: 4kT at 300 K is 1.65678e-20 J, so 4kT R3 = 4.14195e-19 V^2/Hz,
+# and pins_nv is its root, giving F = 2. I = 0.3 V / 100 ohm = 3 mA, L1 = 1.5 mH:
+# S_e / (4 L1^2 I^2 (2 pi)^2) = 8.28389e-19 / 3.19775e-9 = 2.59053e-10 Hz.
+# The floor is (3 nV)^2 / (0.3 V)^2 = 1e-16, -160 dBc/Hz.
+def test_known_phase_noise():
+    code, figures = run("known.log")
+    assert code == 0
+    near(figures, "noise_factor", 2.0, 1e-3)
+    near(figures, "motional_ma", 3.0, 1e-4)
+    near(figures, "q_loaded", 58629.7, 1.0)
+    near(figures, "floor_dbc", -160.0, 0.01)
+    # 2.59053e-14 + 1e-16 at 100 Hz, 2.59053e-16 + 1e-16 at 1 kHz
+    near(figures, "pn_100hz_dbc", -135.85, 0.01)
+    near(figures, "pn_1000hz_dbc", -154.45, 0.01)
+    near(figures, "pn_1000000hz_dbc", -160.0, 0.01)
+
+
+def test_known_jitter():
+    code, figures = run("known.log")
+    assert code == 0
+    # 2 (2.59053e-10 (1/12e3 - 1/20e6) + 1e-16 (20e6 - 12e3)) = 3.99764e-9 rad^2
+    near(figures, "jitter_band_fs", 64.705, 0.01)
+    # 500 uV / (10 x 2 pi x 155.52 MHz x 0.3 V)
+    near(figures, "squarer_jitter_fs", 170.562, 0.01)
+    near(figures, "squarer_input_uv", 50.0, 1e-3)
+
+
+def test_resistor_check():
+    code, figures = run("known.log")
+    near(figures, "rppd_noise_ratio", 1.0, 1e-3)
+    near(figures, "rhigh_noise_ratio", 1.0, 1e-3)
+    # silent and weak resistors void the estimate
+    for case in ("silent_rppd.log", "low_rhigh.log"):
+        code, _ = run(case)
+        assert code != 0, case
+
+
+def test_garbled_inputs_fail():
+    for case in ("empty_value.log", "no_gain.log", "missing.log"):
+        code, _ = run(case)
+        assert code != 0, case
+
+
+if __name__ == "__main__":
+    passed = failed = 0
+    for name, test in sorted(globals().items()):
+        if name.startswith("test_") and callable(test):
+            try:
+                test()
+                passed += 1
+            except AssertionError as error:
+                failed += 1
+                print(f"FAIL {name}: {error}")
+    print(f"{passed} passed, {failed} failed")
+    sys.exit(1 if failed else 0)

@@ -122,7 +122,8 @@ The test command is `make check`. It netlists the xschem leaf cells, builds the
 ready logic's Verilator library for ngspice's `d_cosim`, draws the core and the
 bias with Magic (`make layout`), extracts the core and merges its fingers into
 multi-finger devices for the macro's transients, runs the project's own tests (the
-finger merge and the logic's Icarus test), then runs `signoff run` whole on
+finger merge, the measurement scripts of the long records and the logic's Icarus
+test), then runs `signoff run` whole on
 `signoff/core.toml`, `signoff/bias.toml` and `signoff/celxo.toml` and prints
 `signoff/pending`.
 
@@ -139,6 +140,18 @@ and the macro is not released while any row stands there.
 specification's ranges and the re-enable into a ringing crystal (`benches/crossings.toml`,
 outside CI). Its results are recorded in `doc/crossings.rst`.
 
+`make startup` and `make noise` are the long records, outside CI
+(`benches/records.toml`, which includes `signoff/celxo.toml`). `make startup` runs
+the whole macro from the crystal's thermal-noise current to `ready` with the
+crystal's motional arms scaled in time, runs the model at the same corners and
+scale, and draws `doc/startup.png`. `make noise` gives the phase-noise and jitter
+estimates from `.noise`. Each corner runs in a folder of its own under
+`build/records/`, so `make -j2 startup` runs two corners at once. Their results
+are recorded in `doc/records.rst`.
+
+The plot needs matplotlib, which CI does not install (`pip install matplotlib`,
+or set `PYTHON_PLOT` to a Python that has it). `make test` does not need it.
+
 ## Files
 
 | Folder | Contents |
@@ -146,9 +159,9 @@ outside CI). Its results are recorded in `doc/crossings.rst`.
 | `xschem/` | leaf cells: `celxo_enable`, `celxo_core`, `celxo_bias`, `celxo_squarer`, `celxo_peak`, `celxo_comparator` |
 | `cells/` | hand-written top (`celxo_analog`, `celxo`) and the estimated wire loads |
 | `layout/` | Magic scripts of the drawn blocks (`celxo_core`, `celxo_bias`) |
-| `scripts/` | resistor markers added to the GDS, the finger merge of the extracted core, layout pictures |
+| `scripts/` | resistor markers added to the GDS, the finger merge of the extracted core, layout pictures, the start-up envelope, the model's start-up run, the phase-noise estimate and the start-up plot |
 | `rtl/` | `celxo_ready` and its `d_cosim` wrapper |
 | `benches/` | ngspice decks, one for each bench, and the crystal model |
 | `signoff/` | the configurations of the macro and of the drawn core and bias, the locked limits (a copy, never edited) and the pending list |
-| `tests/` | the logic's Icarus test, the finger merge's test and its cases, and the planted faults |
-| `doc/` | design notes, the design review and the failures met on the way |
+| `tests/` | the logic's Icarus test, the tests of the finger merge, the start-up envelope, the model's start-up run and the phase-noise estimate with their cases, and the planted faults |
+| `doc/` | design notes, the design review, the failures met on the way and the long records |
