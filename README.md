@@ -176,14 +176,11 @@ or set `PYTHON_PLOT` to a Python that has it). `make test` does not need it.
 | `xschem/` | leaf cells: `celxo_enable`, `celxo_core`, `celxo_bias`, `celxo_squarer`, `celxo_peak`, `celxo_comparator` |
 | `cells/` | hand-written top (`celxo_analog`, `celxo`) and the estimated wire loads |
 | `layout/` | Magic scripts of the drawn blocks (`celxo_core`, `celxo_bias`) |
-finger merge, the flow's figures, the kit cell models for Icarus, the measurement
-scripts of the long records, and the logic's unit, model and reset tests in
-Icarus), then runs `signoff run` whole on
+| `scripts/` | resistor markers added to the GDS, the finger merge of the extracted core, layout pictures, the flow's figures, the kit cell models for Icarus, the start-up envelope, the model's start-up run, the phase-noise estimate and the start-up plot |
 | `rtl/` | `celxo_ready` and its `d_cosim` wrapper |
 | `model/` | real-number model of the oscillator |
 | `flow/` | the ready logic's OpenROAD flow: script, settings, constraints and per-corner report |
 | `benches/` | ngspice decks, one for each bench, and the crystal model |
 | `signoff/` | the configurations of the macro and of the drawn core and bias, the locked limits (a copy, never edited) and the pending list |
-finger merge, the flow's figures, the kit cell models for Icarus, the measurement
-scripts of the long records, and the logic's unit, model and reset tests in
-Icarus), then runs `signoff run` whole on
+| `tests/` | the logic's Icarus tests (unit, around the model, reset), the script tests and their cases, and the planted faults |
+| `doc/` | design notes, the design review, the failures met on the way and the long records |
