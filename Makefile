@@ -150,19 +150,22 @@ STARTUP_RUN = $(RECORDS)/startup.$(1)/spec/startup/$(1)
 
 .PHONY: $(STARTUP_CORNERS:%=startup.%) $(STARTUP_CORNERS:%=startup_model.%) $(NOISE_CORNERS:%=noise.%)
 
-startup: $(STARTUP_CORNERS:%=startup_model.%)
+startup: $(STARTUP_CORNERS:%=startup.%)
+	$(MAKE) --no-print-directory $(STARTUP_CORNERS:%=startup_model.%)
 	$(PYTHON_PLOT) scripts/startup_plot.py doc/startup.png \
 	  "make startup at $$(git rev-parse --short HEAD): extracted core and bias against the model" \
 	  $(foreach corner,$(STARTUP_CORNERS),$(corner):$(call STARTUP_RUN,$(corner))/envelope.csv:$(RECORDS)/model.$(corner)/startup/model_envelope.csv)
-	@grep -H ' = ' $(STARTUP_CORNERS:%=$(RECORDS)/startup.%.log) $(STARTUP_CORNERS:%=$(RECORDS)/model.%.startup.log)
+	@grep -H ' = ' $(foreach corner,$(STARTUP_CORNERS),$(call STARTUP_RUN,$(corner))/post.log $(RECORDS)/model.$(corner).startup.log)
 
+# signoff sim empties its --out folder, so every run has a folder of its own
 $(STARTUP_CORNERS:%=startup.%): startup.%: all
 	@mkdir -p $(RECORDS)
 	signoff sim benches/records.toml startup --corner $* --samples 0 --out $(RECORDS)/startup.$* \
 	  > $(RECORDS)/startup.$*.log 2>&1 || { tail -20 $(RECORDS)/startup.$*.log; exit 1; }
 
-# the model at the same corner and scale, with the model bench's fit for the corner
-$(STARTUP_CORNERS:%=startup_model.%): startup_model.%: startup.%
+# the model at the same corner and scale as the transistor record, with the
+# model bench's fit for the corner
+$(STARTUP_CORNERS:%=startup_model.%): startup_model.%: all
 	signoff sim benches/records.toml model --corner $* --samples 0 --out $(RECORDS)/model.$* \
 	  > $(RECORDS)/model.$*.log 2>&1 || { tail -20 $(RECORDS)/model.$*.log; exit 1; }
 	python3 scripts/startup_model.py $(RECORDS)/model.$*/spec/model/$*/model_parameters.txt \
@@ -170,7 +173,7 @@ $(STARTUP_CORNERS:%=startup_model.%): startup_model.%: startup.%
 	  > $(RECORDS)/model.$*.startup.log
 
 noise: $(NOISE_CORNERS:%=noise.%)
-	@grep -H ' = ' $(NOISE_CORNERS:%=$(RECORDS)/noise.%.log)
+	@grep -H ' = ' $(foreach corner,$(NOISE_CORNERS),$(RECORDS)/noise.$(corner)/spec/noise/$(corner)/post.log)
 
 $(NOISE_CORNERS:%=noise.%): noise.%: all
 	@mkdir -p $(RECORDS)

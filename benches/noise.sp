@@ -44,7 +44,6 @@ btemp kelvin_node 0 v = temper + 273.15
 rtemp kelvin_node 0 1meg
 
 .control
-save xin xout xdut.xsquarer.b rppd_node rhigh_node kelvin_node
 set numdgt = 6
 op
 let kelvin = v(kelvin_node)
@@ -70,29 +69,35 @@ echo "squarer_gain = $&squarer_gain"
 echo "rppd_ohm = $&rppd_ohm"
 echo "rhigh_ohm = $&rhigh_ohm"
 
-* poly resistors alone
+* poly resistors alone; each noise analysis makes two plots, so the spectra
+* are noise1, noise3, noise5 and noise7
 noise v(rppd_node) irppd_check lin 3 155.50e6 155.54e6
-let rppd_nv = 1e9*onoise_spectrum[1]
+let rppd_nv = 1e9*noise1.onoise_spectrum[1]
 echo "rppd_nv = $&rppd_nv"
 noise v(rhigh_node) irhigh_check lin 3 155.50e6 155.54e6
-let rhigh_nv = 1e9*onoise_spectrum[1]
+let rhigh_nv = 1e9*noise3.onoise_spectrum[1]
 echo "rhigh_nv = $&rhigh_nv"
 
 * open-circuit noise across the pins, and its share from the core's rs, rbp and rbn
 noise v(xout,xin) iac lin 3 155.50e6 155.54e6 1
-let pins_nv = 1e9*onoise_spectrum[1]
+let pins_nv = 1e9*noise5.onoise_spectrum[1]
 echo "pins_nv = $&pins_nv"
-display
+setplot noise5
+set filetype = ascii
+write pins_noise.raw
 
 * noise at xin, the floor far from the carrier
 noise v(xin) iac lin 3 155.50e6 155.54e6
-let xin_nv = 1e9*onoise_spectrum[1]
+let xin_nv = 1e9*noise7.onoise_spectrum[1]
 echo "xin_nv = $&xin_nv"
 
-* noise at the squarer's first inverter, integrated over its whole band
+* noise at the squarer's first inverter, integrated over its whole band and
+* over the part above 10 MHz, which moves edges less than 16 cycles apart
 noise v(xdut.xsquarer.b) iac dec 20 1e5 5e10
-setplot
-let squarer_uv = 1e6*onoise_total
+let squarer_uv = 1e6*noise10.onoise_total
 echo "squarer_uv = $&squarer_uv"
+noise v(xdut.xsquarer.b) iac dec 20 1e7 5e10
+let squarer_fast_uv = 1e6*noise12.onoise_total
+echo "squarer_fast_uv = $&squarer_fast_uv"
 .endc
 .end

@@ -103,35 +103,34 @@ def cycle_amplitudes(time, signals, reference):
     return numpy.array(centres), numpy.array(periods), [numpy.array(values) for values in amplitudes]
 
 
-def growth_per_tau(times_tau, envelope, low, high):
-    """Slope of ln(envelope) in e-folds per tau where it lies between low and high."""
-    chosen = (envelope > low) & (envelope < high)
-    if numpy.count_nonzero(chosen) < 10:
-        fail(f"fewer than 10 cycles between {low:.3g} and {high:.3g}")
-    slope, _ = numpy.polyfit(times_tau[chosen], numpy.log(envelope[chosen]), 1)
-    return slope
-
-
-def startup_figures(times_tau, envelope, start_tau, tail_tau):
-    """Least envelope after start, small-signal growth, final value, drift and settling."""
-    after = times_tau >= start_tau
+def startup_figures(times_tau, envelope, tail_tau):
+    """Small-signal growth, the start it extrapolates to, the final value, drift and settling."""
+    after = times_tau >= 0
     if numpy.count_nonzero(after) < 20:
         fail("fewer than 20 cycles after the start")
-    least_index = numpy.nonzero(after)[0][numpy.argmin(envelope[after])]
-    least = envelope[least_index]
+    times_tau, envelope = times_tau[after], envelope[after]
     tail = times_tau >= times_tau[-1] - tail_tau
     final = numpy.mean(envelope[tail])
-    # small-signal part: from 3x the least value to a tenth of the final one
-    growing = times_tau >= times_tau[least_index]
-    growth = growth_per_tau(times_tau[growing], envelope[growing], 3 * least, 0.1 * final)
+
+    # The small-signal part lies between these fractions of the final value,
+    # above the kick that the enable gives the arm and below compression.
+    low, high = 0.003 * final, 0.1 * final
+    reached = numpy.nonzero(envelope >= high)[0]
+    if not len(reached):
+        fail("the envelope never reaches a tenth of its final value")
+    below = numpy.arange(len(envelope)) < reached[0]
+    chosen = below & (envelope > low)
+    if numpy.count_nonzero(chosen) < 10:
+        fail(f"fewer than 10 cycles between {low:.3g} and {high:.3g}")
+    growth, intercept = numpy.polyfit(times_tau[chosen], numpy.log(envelope[chosen]), 1)
+
     late = times_tau >= times_tau[-1] - 2 * tail_tau
     drift = numpy.polyfit(times_tau[late], envelope[late], 1)[0] / final
     outside = numpy.nonzero(numpy.abs(envelope / final - 1) > SETTLE_BAND)[0]
     settle = times_tau[outside[-1] + 1] if len(outside) and outside[-1] + 1 < len(times_tau) else times_tau[0]
     return {
-        "least": least,
-        "least_tau": times_tau[least_index],
         "growth": growth,
+        "start": math.exp(intercept),
         "final": final,
         "drift": drift,
         "settle_tau": settle,
@@ -167,13 +166,12 @@ def main():
         for row in zip(centres * 1e6, times_tau, motional * 1e3, xin * 1e3):
             out.write("%.6f,%.6f,%.6g,%.6g\n" % row)
 
-    figures = startup_figures(times_tau, motional, 0.0, 0.25)
+    figures = startup_figures(times_tau, motional, 0.25)
     final_xin = numpy.mean(xin[times_tau >= times_tau[-1] - 0.25])
     late = times_tau >= times_tau[-1] - 0.5
 
     print(f"noise_na = {noise * 1e9:.4g}")
-    print(f"least_na = {figures['least'] * 1e9:.4g}")
-    print(f"least_tau = {figures['least_tau']:.4f}")
+    print(f"start_na = {figures['start'] * 1e9:.4g}")
     print(f"growth_per_tau = {figures['growth']:.4f}")
     print(f"final_ma = {figures['final'] * 1e3:.4f}")
     print(f"final_xin_mv = {final_xin * 1e3:.2f}")
@@ -184,23 +182,23 @@ def main():
         fail("amp_ok never rises after en")
     if t_ready is None:
         fail("ready never rises after en")
-    print(f"amp_ok_tau = {(t_amp - t_en) / tau:.4f}")
+    amp_tau = (t_amp - t_en) / tau
+    ready_tau = (t_ready - t_en) / tau
+    print(f"amp_ok_tau = {amp_tau:.4f}")
     print(f"amp_ok_xin_mv = {1e3 * numpy.interp(t_amp, centres, xin):.2f}")
-    print(f"ready_tau = {(t_ready - t_en) / tau:.4f}")
+    print(f"ready_tau = {ready_tau:.4f}")
 
-    # The enable transient leaves the arm above its noise current. A start from
-    # the noise takes ln(least / noise) / growth longer.
-    extra = max(0.0, math.log(figures["least"] / noise)) / figures["growth"]
-    print(f"ready_from_noise_tau = {(t_ready - t_en) / tau + extra:.4f}")
+    # The enable kicks the arm above its noise current, so the growth fit is
+    # extrapolated back to en and a start from the noise takes ln(start / noise)
+    # / growth longer.
+    print(f"ready_from_noise_tau = {ready_tau + math.log(figures['start'] / noise) / figures['growth']:.4f}")
 
     # Unscaled: the growth keeps its e-folds per tau and starts from the real
-    # crystal's noise, sqrt(scale) lower, while the wake-up before the least
-    # value and the count after amp_ok are fixed times that shrink by scale.
-    t_least = t_en + figures["least_tau"] * tau
-    growing = (t_amp - t_least) / tau
-    fixed = (t_least - t_en + t_ready - t_amp) / tau / scale
-    real_extra = math.log(figures["least"] / (noise / math.sqrt(scale))) / figures["growth"]
-    print(f"ready_unscaled_tau = {growing + real_extra + fixed:.4f}")
+    # crystal's noise, sqrt(scale) lower, while the count from amp_ok to ready
+    # is a fixed time that shrinks by scale. The wake-up and the detector's
+    # delay stay in the growth time, so this figure is high by their share.
+    real_start = math.log(figures["start"] * math.sqrt(scale) / noise) / figures["growth"]
+    print(f"ready_unscaled_tau = {amp_tau + real_start + (ready_tau - amp_tau) / scale:.4f}")
 
 
 if __name__ == "__main__":

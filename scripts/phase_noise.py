@@ -13,7 +13,7 @@ import sys
 
 BOLTZMANN = 1.380649e-23
 NAMES = ["kelvin", "xin_amp_v", "xtal_l1", "xtal_r3", "xtal_f3", "xin_per_a_ohm", "squarer_gain",
-         "rppd_ohm", "rhigh_ohm", "rppd_nv", "rhigh_nv", "pins_nv", "xin_nv", "squarer_uv"]
+         "rppd_ohm", "rhigh_ohm", "rppd_nv", "rhigh_nv", "pins_nv", "xin_nv", "squarer_uv", "squarer_fast_uv"]
 OFFSETS_HZ = [100, 1e3, 1e4, 1e5, 1e6]
 BAND_HZ = (12e3, 20e6)
 
@@ -43,6 +43,42 @@ def printed_values(path):
     return found
 
 
+def read_raw(path):
+    """Vectors of an ngspice ascii raw file, as lists over its points."""
+    if not os.path.isfile(path):
+        fail(f"no {path}")
+    lines = open(path).read().split("\n")
+    try:
+        start, values = lines.index("Variables:"), lines.index("Values:")
+        names = [line.split("\t")[2] for line in lines[start + 1:values]]
+        numbers = [float(line.split("\t")[-1]) for line in lines[values + 1:] if line.strip()]
+    except (ValueError, IndexError):
+        fail(f"{path} is not an ngspice ascii raw file")
+    if not names or len(numbers) % len(names):
+        fail(f"{path}: {len(numbers)} values for {len(names)} vectors")
+    points = len(numbers) // len(names)
+    return {name: numbers[index::len(names)] for index, name in enumerate(names)}, points
+
+
+def device_shares(path):
+    """Share of each device in the output noise power at the middle point.
+
+    ngspice lists a device's total and then its parts, each named after the
+    total with a suffix; the totals add up in power to onoise_spectrum.
+    """
+    vectors, points = read_raw(path)
+    if "onoise_spectrum" not in vectors:
+        fail(f"{path} has no onoise_spectrum")
+    middle = points // 2
+    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = [name for name in names if not any(name.startswith(other + "_") for other in names)]
+    power = {name: vectors[name][middle] ** 2 for name in totals}
+    total = vectors["onoise_spectrum"][middle] ** 2
+    if total <= 0 or abs(sum(power.values()) / total - 1) > 0.01:
+        fail(f"{path}: the devices do not add up to onoise_spectrum")
+    return {name[len("onoise_"):]: value / total for name, value in power.items()}
+
+
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -59,6 +95,20 @@ def main():
     for kind, ratio in ratios.items():
         if not 0.5 < ratio < 2.0:
             fail(f"{kind} shows {ratio:.3g} of its thermal noise in .noise")
+
+    # shares of the noise across the pins; the kit's poly resistors are nr1 in their subcircuits
+    shares = device_shares(os.path.join(folder, "pins_noise.raw"))
+    with open(os.path.join(folder, "noise_shares.txt"), "w") as out:
+        for name, share in sorted(shares.items(), key=lambda item: -item[1]):
+            out.write(f"{100 * share:10.3g} %  {name}\n")
+    poly = [share for name, share in shares.items() if name.endswith(".nr1")]
+    core_poly = [share for name, share in shares.items() if name.endswith(".nr1") and ".xcore." in name]
+    mos = [share for name, share in shares.items() if ".nsg13_" in name]
+    print(f"pins_poly_pct = {100 * sum(poly):.2f}")
+    print(f"pins_mos_pct = {100 * sum(mos):.2f}")
+    print(f"core_poly_resistors = {len(core_poly)}")
+    if not core_poly or min(core_poly) <= 0:
+        fail("a poly resistor of the core adds no noise across the pins")
 
     # Noise in the loop of the motional arm: the open-circuit noise across the
     # pins and the arm's own r3. With the amplitude held, the quadrature part
@@ -87,6 +137,7 @@ def main():
     # squarer: output noise over its band against the output slope at the crossing
     edge_slope = v["squarer_gain"] * 2 * math.pi * v["xtal_f3"] * v["xin_amp_v"]
     print(f"squarer_jitter_fs = {1e15 * v['squarer_uv'] * 1e-6 / edge_slope:.3f}")
+    print(f"squarer_fast_jitter_fs = {1e15 * v['squarer_fast_uv'] * 1e-6 / edge_slope:.3f}")
     print(f"squarer_input_uv = {v['squarer_uv'] / v['squarer_gain']:.3f}")
 
 

@@ -88,8 +88,9 @@ def test_known_startup():
     near(figures, "growth_per_tau", GROWTH, 0.02 * GROWTH)
     near(figures, "final_ma", FINAL * 1e3, 0.01 * FINAL * 1e3)
     near(figures, "final_xin_mv", XIN_PER_A * FINAL * 1e3, 0.01 * XIN_PER_A * FINAL * 1e3)
-    near(figures, "least_na", LEAST * 1e9, 0.03 * LEAST * 1e9)
-    near(figures, "least_tau", (T_LEAST - T_EN) / TAU, 0.06)
+    # the growth extrapolated back to en
+    start = LEAST * math.exp(-GROWTH * (T_LEAST - T_EN) / TAU)
+    near(figures, "start_na", start * 1e9, 0.03 * start * 1e9)
     near(figures, "freq_mhz", FREQUENCY / 1e6, 1e-3 * FREQUENCY / 1e6)
     near(figures, "noise_na", NOISE * 1e9, 1e-6)
 
@@ -108,11 +109,12 @@ def test_noise_corrections():
     code, figures = run(good_case())
     assert code == 0
     ready_tau = (T_READY - T_EN) / TAU
-    near(figures, "ready_from_noise_tau", ready_tau + math.log(LEAST / NOISE) / GROWTH, 0.03)
-    growing = (T_AMP - T_LEAST) / TAU
-    fixed = (T_LEAST - T_EN + T_READY - T_AMP) / TAU / SCALE
-    real = math.log(LEAST * math.sqrt(SCALE) / NOISE) / GROWTH
-    near(figures, "ready_unscaled_tau", growing + fixed + real, 0.06)
+    start = LEAST * math.exp(-GROWTH * (T_LEAST - T_EN) / TAU)
+    near(figures, "ready_from_noise_tau", ready_tau + math.log(start / NOISE) / GROWTH, 0.02)
+    amp_tau = (T_AMP - T_EN) / TAU
+    count = (T_READY - T_AMP) / TAU / SCALE
+    real = math.log(start * math.sqrt(SCALE) / NOISE) / GROWTH
+    near(figures, "ready_unscaled_tau", amp_tau + real + count, 0.02)
 
 
 def test_no_ready_fails():

@@ -9,11 +9,12 @@ SCRIPT = os.path.join(ROOT, "scripts", "phase_noise.py")
 CASES = os.path.join(ROOT, "tests", "cases", "noise")
 
 
-def run(case):
+def run(case, raw="pins_noise.raw"):
     folder = tempfile.mkdtemp()
-    source = os.path.join(CASES, case)
-    if os.path.exists(source):
-        shutil.copy(source, os.path.join(folder, "run.log"))
+    for name, target in ((case, "run.log"), (raw, "pins_noise.raw")):
+        source = os.path.join(CASES, name)
+        if os.path.exists(source):
+            shutil.copy(source, os.path.join(folder, target))
     result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
@@ -51,6 +52,8 @@ def test_known_jitter():
     near(figures, "jitter_band_fs", 64.705, 0.01)
     # 500 uV / (10 x 2 pi x 155.52 MHz x 0.3 V)
     near(figures, "squarer_jitter_fs", 170.562, 0.01)
+    # 200 uV above 10 MHz
+    near(figures, "squarer_fast_jitter_fs", 68.225, 0.01)
     near(figures, "squarer_input_uv", 50.0, 1e-3)
 
 
@@ -62,6 +65,18 @@ def test_resistor_check():
     for case in ("silent_rppd.log", "low_rhigh.log"):
         code, _ = run(case)
         assert code != 0, case
+
+
+# pins_noise.raw: a core resistor of 3e-10 and a PMOS of 4e-10 V/rtHz, 5e-10 in all
+def test_device_shares():
+    code, figures = run("known.log")
+    assert code == 0
+    near(figures, "pins_poly_pct", 36.0, 0.01)
+    near(figures, "pins_mos_pct", 64.0, 0.01)
+    near(figures, "core_poly_resistors", 1, 0)
+    for raw in ("pins_silent_core.raw", "pins_not_adding.raw", "pins_garbled.raw", "missing.raw"):
+        code, _ = run("known.log", raw)
+        assert code != 0, raw
 
 
 def test_garbled_inputs_fail():
