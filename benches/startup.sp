@@ -10,6 +10,7 @@ celxo startup: whole circuit from the thermal-noise amplitude to ready, crystal 
 * current sqrt(2 k T / l1) for the scaled l1, which is sqrt(scale) above the real
 * crystal's. The run covers span scaled tau after en rises.
 .param scale=150 span=7 ton=5n
+* --at span=N reaches the run length only where {span} is written out
 .param span_tau={span}
 .param kelvin=300.15 ipreset={sqrt(2*1.380649e-23*kelvin*scale/xtal_l1)}
 .csparam scale={scale}
@@ -19,7 +20,7 @@ celxo startup: whole circuit from the thermal-noise amplitude to ready, crystal 
 .csparam xtal_l1={xtal_l1}
 
 vdd vdd 0 {vdd}
-ilogic vdd 0 50u
+ilogic vdd 0 116u
 
 * ready logic through Verilator, bridges set for a 155 MHz clock
 .model ready_logic d_cosim simulation="$ROOT/build/cosim/celxo_ready_cosim.so"

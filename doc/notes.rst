@@ -433,3 +433,21 @@ test's synthesis) and ``sg13g2_and2_1``, and the stock platform lists
 branches. The routed run shows 0.16 ns of margin at the fast view, read by hand.
 The fix, an instance of ``sg13g2_lgcp_1`` for synthesis behind a gate module that
 simulation models as today, is open in ``signoff/pending``.
+
+Start-up record lost its preset at time zero
+--------------------------------------------
+
+The first start-up deck preset the overtone arm through the inductor's initial
+current and started the transient with ``uic``. The supply step at time zero put
+0.13 V across the arm, which replaced the 33 nA preset (ss_hot, S = 150) by the
+arm's response to the power-up within picoseconds. The deck now starts from the
+operating point with ``en`` low, and the preset circulates through a source
+across each inductor that opens in the first picosecond.
+
+Noise bench read no spectrum
+----------------------------
+
+With ``save`` naming a few nodes, ngspice kept no data of the ``.noise``
+analyses. Without it, ``onoise_spectrum`` was still not found, because after each
+``.noise`` the integrated plot is the current one. The deck now saves everything
+and reads each spectrum from its own plot (``noise1``, ``noise3`` and so on).

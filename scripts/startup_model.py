@@ -88,7 +88,7 @@ def main():
         for row in zip(times_tau, current * 1e3, xin * 1e3):
             out.write("%.6f,%.6g,%.6g\n" % row)
 
-    figures = envelope.startup_figures(times_tau, current, 0.0, 0.25)
+    figures = envelope.startup_figures(times_tau, current, 0.25)
     print(f"noise_na = {printed['noise_a'] * 1e9:.4g}")
     print(f"growth_per_tau = {figures['growth']:.4f}")
     print(f"final_ma = {figures['final'] * 1e3:.4f}")

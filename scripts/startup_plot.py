@@ -22,6 +22,15 @@ def columns(path):
     return {name: [float(row[name]) for row in rows] for name in rows[0]}
 
 
+def last_crossing(times, values, level):
+    """Time after which the envelope stays above level; the enable's swing of xin
+    can show as a few cycles of large amplitude before the growth."""
+    below = [index for index, value in enumerate(values) if value < level]
+    if not below or below[-1] + 1 >= len(values):
+        sys.exit(f"startup_plot: an envelope does not end above {level:.3g} mV")
+    return times[below[-1] + 1]
+
+
 def main():
     if len(sys.argv) < 4:
         sys.exit("usage: startup_plot.py OUT.png TITLE CORNER:ENVELOPE.csv[:MODEL.csv] ...")
@@ -36,7 +45,15 @@ def main():
         if model:
             fit = columns(model[0])
             axis.semilogy(fit["time_tau"], fit["xin_mv"], color="tab:red", linewidth=0.9,
-                          linestyle="--", label="model")
+                          linestyle="--", label="model, from noise")
+            # the transistor run starts from the enable's kick, so the model is also
+            # drawn shifted onto it where both reach 1% of the final amplitude
+            level = 0.01 * record["xin_mv"][-1]
+            shift = last_crossing(record["time_tau"], record["xin_mv"], level) \
+                - last_crossing(fit["time_tau"], fit["xin_mv"], level)
+            axis.semilogy([time + shift for time in fit["time_tau"]], fit["xin_mv"], color="tab:blue",
+                          linewidth=0.8, linestyle=":", label="model, shifted")
+        axis.set_xlim(0, record["time_tau"][-1])
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("time from en (scaled tau)", fontsize=8)
         axis.grid(True, which="major", linewidth=0.3)
