@@ -153,7 +153,7 @@ STARTUP_RUN = $(RECORDS)/startup.$(1)/spec/startup/$(1)
 startup: $(STARTUP_CORNERS:%=startup.%)
 	$(MAKE) --no-print-directory $(STARTUP_CORNERS:%=startup_model.%)
 	$(PYTHON_PLOT) scripts/startup_plot.py doc/startup.png \
-	  "make startup at $$(git rev-parse --short HEAD): extracted core and bias against the model" \
+	  "make startup, S = $$(sed -n 's/^scale = //p' $(call STARTUP_RUN,$(firstword $(STARTUP_CORNERS)))/run.log): extracted core and bias (transistors) against the model" \
 	  $(foreach corner,$(STARTUP_CORNERS),$(corner):$(call STARTUP_RUN,$(corner))/envelope.csv:$(RECORDS)/model.$(corner)/startup/model_envelope.csv)
 	@grep -H ' = ' $(foreach corner,$(STARTUP_CORNERS),$(call STARTUP_RUN,$(corner))/post.log $(RECORDS)/model.$(corner).startup.log)
 
