@@ -9,8 +9,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath $(BUILD)/home)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+PYTHON_PLOT ?= python3
 
-.PHONY: all netlists cosim layout test check clean crossings flow rtl reset plots c0
+.PHONY: all netlists cosim layout test check clean crossings flow rtl reset plots c0 startup noise
 
 all: netlists cosim layout
 
@@ -101,6 +102,9 @@ test: $(COSIM) $(BUILD)/rtl/celxo_model_tb $(BUILD)/reset/celxo_ready_reset_tb
 	vvp -n $(BUILD)/reset/celxo_ready_reset_tb | tee $(BUILD)/tests/celxo_ready_reset_tb.log
 	@grep -q '^unknown_outputs = 0$$' $(BUILD)/tests/celxo_ready_reset_tb.log
 	python3 tests/test_re_z_curves.py
+	python3 tests/test_envelope.py
+	python3 tests/test_phase_noise.py
+	python3 tests/test_startup_model.py
 	iverilog -g2012 -o $(BUILD)/tests/celxo_ready_tb tests/rtl/celxo_ready_tb.sv rtl/celxo_ready.sv
 	vvp -n $(BUILD)/tests/celxo_ready_tb | tee $(BUILD)/tests/celxo_ready_tb.log
 	@grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/tests/celxo_ready_tb.log
@@ -166,3 +170,42 @@ c0: all
 	python3 scripts/re_z_curves.py c0 $(BUILD)/curves/c0 > $(BUILD)/curves/c0/summary.txt
 	cat $(BUILD)/curves/c0/summary.txt
 	python3 scripts/plot_re_z.py c0 $(BUILD)/curves/c0 doc/re_z_c0.png
+
+# long records outside CI (benches/records.toml); every corner runs in a folder of
+# its own, so make -j2 runs two corners at once
+RECORDS := $(BUILD)/records
+STARTUP_CORNERS := tt ss_hot
+NOISE_CORNERS := tt ss_hot
+STARTUP_RUN = $(RECORDS)/startup.$(1)/spec/startup/$(1)
+
+.PHONY: $(STARTUP_CORNERS:%=startup.%) $(STARTUP_CORNERS:%=startup_model.%) $(NOISE_CORNERS:%=noise.%)
+
+startup: $(STARTUP_CORNERS:%=startup.%)
+	$(MAKE) --no-print-directory $(STARTUP_CORNERS:%=startup_model.%)
+	$(PYTHON_PLOT) scripts/startup_plot.py doc/startup.png \
+	  "make startup, S = $$(sed -n 's/^scale = //p' $(call STARTUP_RUN,$(firstword $(STARTUP_CORNERS)))/run.log): extracted core and bias (transistors) against the model" \
+	  $(foreach corner,$(STARTUP_CORNERS),$(corner):$(call STARTUP_RUN,$(corner))/envelope.csv:$(RECORDS)/model.$(corner)/startup/model_envelope.csv)
+	@grep -H ' = ' $(foreach corner,$(STARTUP_CORNERS),$(call STARTUP_RUN,$(corner))/post.log $(RECORDS)/model.$(corner).startup.log)
+
+# signoff sim empties its --out folder, so every run has a folder of its own
+$(STARTUP_CORNERS:%=startup.%): startup.%: all
+	@mkdir -p $(RECORDS)
+	signoff sim benches/records.toml startup --corner $* --samples 0 --out $(RECORDS)/startup.$* \
+	  > $(RECORDS)/startup.$*.log 2>&1 || { tail -20 $(RECORDS)/startup.$*.log; exit 1; }
+
+# the model at the same corner and scale as the transistor record, with the
+# model bench's fit for the corner
+$(STARTUP_CORNERS:%=startup_model.%): startup_model.%: all
+	signoff sim benches/records.toml model --corner $* --samples 0 --out $(RECORDS)/model.$* \
+	  > $(RECORDS)/model.$*.log 2>&1 || { tail -20 $(RECORDS)/model.$*.log; exit 1; }
+	python3 scripts/startup_model.py $(RECORDS)/model.$*/spec/model/$*/model_parameters.txt \
+	  $$(sed -n 's/^scale = //p' $(call STARTUP_RUN,$*)/run.log) $(RECORDS)/model.$*/startup \
+	  > $(RECORDS)/model.$*.startup.log
+
+noise: $(NOISE_CORNERS:%=noise.%)
+	@grep -H ' = ' $(foreach corner,$(NOISE_CORNERS),$(RECORDS)/noise.$(corner)/spec/noise/$(corner)/post.log)
+
+$(NOISE_CORNERS:%=noise.%): noise.%: all
+	@mkdir -p $(RECORDS)
+	signoff sim benches/records.toml noise --corner $* --samples 0 --out $(RECORDS)/noise.$* \
+	  > $(RECORDS)/noise.$*.log 2>&1 || { tail -20 $(RECORDS)/noise.$*.log; exit 1; }
