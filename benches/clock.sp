@@ -61,12 +61,15 @@ save xin xout clk_out ready en vdd#branch l.xcrystal.lot#branch xdut.clk_raw
 
 * Frequency expected from the small-signal reactance across the pins: the
 * overtone arm is taken out of the measured impedance, and what is left (core,
-* pads, c0 and the fundamental arm) must cancel the arm's reactance.
+* pads, c0 and the other arms) must cancel the arm's reactance. The arm's own
+* impedance is taken from its current, because rshunt puts 1 Tohm from each of
+* its inner nodes to ground, which adds about 2.1 ohm to its 25 ohm.
 op
 ac lin 1 155.52e6 155.52e6
-let w3 = 2*pi*xtal_f3
-let zarm = xtal_r3 + j(w3*xtal_l1 - 1/(w3*xtal_c3))
+let zarm = (v(xin) - v(xout))/l.xcrystal.lot#branch
 let zrest = 1/(1/(v(xout) - v(xin)) - 1/zarm)
+let r_arm_ohm = real(zarm)
+echo "r_arm_ohm = $&r_arm_ohm"
 let xrest = imag(zrest)
 let wosc = (-xrest + sqrt(xrest^2 + 4*xtal_l1/xtal_c3))/(2*xtal_l1)
 let freq_ac_mhz = wosc/(2*pi*1e6)

@@ -125,9 +125,10 @@ Crystal requirements
 The macro presents, across the pins at 155.52 MHz with a C0 of 1.5 pF and 1 pF of
 pad on each pin, a real part of -96.7 to -112.6 ohm and a reactance of -236 to
 -368 ohm over the corners (``model`` bench, extracted core). The reactance is that
-of 4.3 to 2.8 pF in series with the motional arm, and the oscillation runs above the
-crystal's series resonance by C3 / (2 C) of it, about 77 ppm at tt. The macro's
-gated clock runs at 155.532 MHz at tt.
+of 4.3 to 2.8 pF in series with the motional arm, which pulls the oscillation above
+the crystal's series resonance by C3 / (2 C), about 100 ppm at tt. The gated clock
+of the whole-circuit transient runs at 155.532 MHz at tt (+77 ppm), with the
+reactance of the running core and the 12 ps integration step (-12 ppm) included.
 
 Re(Z) at the fifth overtone (259.2 MHz) is -41 ohm at the slow corners and -55 to
 -68 ohm at tt and the fast corners. With the bench crystal's assumed R5 of 50 ohm
@@ -154,17 +155,291 @@ larger C0.
 Electrical characteristics
 --------------------------
 
-RESULTS_TABLE
+The table gives every row of the specification and of the project with its limit,
+its worst figure over the five corners (and the mismatch samples where the row has
+them), the corner, the margin and the source. The figures come from the clean-clone
+CI run at the commit "CI installs and checks numpy for the model bench"
+(2026-12-21). "Extracted" means the drawn core and bias as extracted from their
+layouts with the other blocks as schematics with estimated wire loads, "schematic"
+a block simulated from its schematic alone, and "model" the real-number model
+fitted at each corner on the extracted core and bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Corner
+     - Margin
+     - Source
+   * - Re(Z) across the pins at 155.52 MHz
+     - at most -75 ohm
+     - -96.7 ohm
+     - ss_hot
+     - 21.7 ohm
+     - extracted
+   * - the same, 10 mismatch samples a corner
+     - at most -75 ohm
+     - -94.9 ohm
+     - ss_cold, sample 8
+     - 19.9 ohm
+     - extracted
+   * - the same, stretch
+     - at most -100 ohm
+     - -96.7 ohm
+     - ss_hot
+     - missed by 3.3 ohm
+     - extracted
+   * - least Re(Z) from 40 to 62 MHz, at rest
+     - above 0
+     - +32.9 ohm
+     - ss_hot
+     - 32.9 ohm
+     - extracted
+   * - least Re(Z) from 40 to 62 MHz, overtone running
+     - above 0
+     - +92.6 ohm
+     - ss_hot
+     - 92.6 ohm
+     - extracted
+   * - Re(Z) at 259.2 MHz (fifth overtone, R5 of 50 ohm assumed)
+     - at least -50 ohm
+     - -68.2 ohm
+     - ff_cold
+     - missed by 18.2 ohm (open)
+     - extracted
+   * - enable to core current within 5%
+     - at most 100 ns
+     - 86.9 ns
+     - ss_cold
+     - 13.1 ns
+     - extracted
+   * - bias current after enable from zero
+     - at least 1 uA
+     - 66.2 uA
+     - ss_cold
+     - 65.2 uA
+     - extracted
+   * - bias loop gain peak
+     - at most 0.9
+     - 0.518
+     - ss_cold
+     - 0.382
+     - extracted
+   * - squarer duty into 2 pF, 10 mismatch samples a corner
+     - 45 to 55%
+     - 45.96%
+     - ss_hot, sample 4
+     - 0.96%
+     - schematic
+   * - gated clock frequency, typical
+     - 155.47 to 155.63 MHz
+     - 155.532 MHz
+     - tt
+     - 0.062 MHz
+     - extracted
+   * - gated clock frequency, every corner
+     - 155.39 to 155.71 MHz
+     - 155.528 to 155.534 MHz
+     - ss_cold, ff_cold
+     - 0.138 MHz
+     - extracted
+   * - clock against the running core's reactance
+     - within 50 ppm
+     - -23.2 ppm
+     - ss_cold
+     - 26.8 ppm
+     - extracted
+   * - last clk_out pulse when en falls in a high phase
+     - at least 2.89 ns
+     - 3.117 ns
+     - ff_hot
+     - 0.227 ns
+     - extracted
+   * - supply current when enabled
+     - at most 3 mA
+     - 2.56 mA
+     - tt
+     - 0.44 mA
+     - extracted
+   * - core current at rest, 10 mismatch samples
+     - at most 3 mA
+     - 1.73 mA
+     - tt, sample 1
+     - 1.27 mA
+     - extracted
+   * - supply current when disabled, stretch
+     - at most 2 uA
+     - 2.80 uA
+     - ff_hot
+     - missed by 0.80 uA
+     - extracted
+   * - amp_ok threshold at xin
+     - 100 to 250 mV
+     - 125.0 / 175.1 mV
+     - ff_hot / ss_cold
+     - 25.0 mV
+     - schematic
+   * - the same on a 100 mV/us ramp, 10 mismatch samples
+     - 100 to 250 mV
+     - 123.8 / 209.1 mV
+     - ff_hot sample 6 / ss_cold
+     - 23.8 mV
+     - schematic
+   * - amp_ok after a short disable below threshold
+     - never
+     - never
+     - every corner
+     - met
+     - schematic
+   * - start-up from the noise amplitude to ready
+     - at most 15 tau
+     - 4.72 tau
+     - ss_hot
+     - 10.28 tau
+     - model
+   * - model steady amplitude against the transistor core
+     - at most 15%
+     - 8.72%
+     - ff_cold
+     - 6.28%
+     - model, extracted
+   * - logic testbench around the model
+     - 0 failures
+     - 0
+     - Icarus
+     - met
+     - RTL and model
+   * - logic reset test
+     - 0 unknown outputs
+     - 0
+     - Icarus
+     - met
+     - synthesised netlist
+   * - flow violations
+     - 0
+     - 0
+     - slow and fast views
+     - met
+     - routed logic
+   * - flow slack, 5% derate, slow view
+     - at least 0 ns
+     - 0.224 ns
+     - 1.08 V, 125 C
+     - 0.224 ns
+     - routed logic
+   * - flow slack, 5% derate, fast view
+     - at least 0 ns
+     - 0.065 ns
+     - 1.32 V, -40 C
+     - 0.065 ns
+     - routed logic
+   * - logic supply current at 155.52 MHz
+     - at most 116 uA
+     - 110.3 uA
+     - fast view
+     - 5.7 uA
+     - routed logic
+   * - logic leakage
+     - at most 57 nA
+     - 55.5 nA
+     - slow view, 1.35 V, 125 C
+     - 1.5 nA
+     - routed logic
+
+The drawn blocks also meet their own rows alone: the core gives -86.5 ohm at
+155.52 MHz at ss_cold with its bias from a bench reference and one device a finger
+(``signoff/core.toml``), and the bias settles within 5% in 87.2 ns at ss_cold
+(``signoff/bias.toml``).
 
 Enable and ready timing
 -----------------------
 
-TIMING_TEXT
+``en`` starts the macro from power-down. ``run`` follows it at once, the bias
+block's one-shot shorts the core's bias resistors for about 40 ns, and the core
+current is within 5% of its final value after 86.9 ns at worst (ss_cold). The
+crystal then grows from its thermal-noise amplitude. ``amp_ok`` rises once ``xin``
+swings the detector's threshold (125 to 175 mV over the corners), and ``ready``
+rises 130 edges of ``clk_raw`` later, two in the synchroniser and 128 in the
+counter (0.84 us). ``clk_out`` starts with the first whole pulse after ``ready``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typical (tt)
+     - Worst
+     - Source
+   * - ``en`` to core current within 5%
+     - 64.6 ns
+     - 86.9 ns (ss_cold), limit 100 ns
+     - extracted core and bias, ``wakeup`` bench
+   * - ``en`` to ``ready``, crystal from its thermal noise
+     - 3.88 tau (464 us)
+     - 4.72 tau (565 us, ss_hot), limit 15 tau
+     - model, ``model`` bench; tau = 2 L1 / R3 = 119.7 us
+   * - the same on transistors, arm scaled by 150 and referred back
+     - 3.69 tau
+     - 4.52 tau (ss_hot)
+     - extracted core and bias, ``make startup`` (doc/records.rst)
+   * - ``amp_ok`` to ``ready``
+     - 130 periods of ``clk_raw``
+     -
+     - RTL
+   * - ``en`` falling to the last ``clk_out`` edge
+     - within one period
+     - the last pulse is whole: 3.117 ns high at least (limit 2.89 ns)
+     - extracted core and bias, ``clock`` bench
+   * - ``en`` falling to the analog blocks off
+     - 18.4 ns
+     - 14.3 to 23.8 ns
+     - schematic enable extender
+
+``ready`` falls at once when ``en`` falls or when ``amp_ok`` falls. A disable never
+cuts a pulse of ``clk_out``: the latch of the clock gate closes in the low phase
+after ``ready`` falls, and the squarer keeps running until then. After a short
+disable the bias and core come back within the same 100 ns (the ``wakeup`` bench
+re-enables after 30, 60 and 150 ns off), and ``amp_ok`` does not rise on the
+detector's stale charge while the amplitude is below the threshold. The start-up
+figures come from the model, whose steady amplitude agrees with the sine-driven
+transistor core within 8.7% at every corner (``doc/model.rst``).
+
+.. image:: startup.png
+
+Start-up envelope of the overtone's motional current from the thermal noise, the
+whole macro on transistors (extracted core and bias, the crystal's arm scaled by
+S = 150, so tau is 0.798 us) against the model fitted at the same corner and run
+with the same arm. Generated by ``make startup`` (``scripts/startup_plot.py``) at
+tt and ss_hot, from the runs that ``doc/records.rst`` names.
 
 Supply current
 --------------
 
-SUPPLY_TEXT
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Current
+     - Source
+   * - enabled, running, ``clk_out`` into 2 pF, tt
+     - 2.56 mA (limit 3 mA)
+     - extracted core and bias, ``clock`` bench
+   * - core alone at rest, tt, ten mismatch samples
+     - 1.73 mA at most
+     - extracted core, ``ac`` bench
+   * - ready logic at 155.52 MHz
+     - 110.3 uA (fast view)
+     - routed logic, flow power report
+   * - disabled, ff_hot (1.32 V, 125 C)
+     - 2.80 uA (stretch limit 2 uA, missed)
+     - extracted core and bias, ``powerdown`` bench
+
+The supply current when enabled includes the core (about 2.1 mA running at tt),
+the bias, the squarer and ``clk_out``'s buffer driving 2 pF, the detector and the
+logic's allowance of 116 uA from the flow's power report. At ff_hot the macro
+draws about 3.6 mA, where no limit applies. When disabled the core's cascoded NMOS
+stack leaks most of the current.
 
 Changes from the reference design
 ---------------------------------

@@ -130,10 +130,9 @@ the crystal (R0 above -R3) gets no compression fit, and the model then reports t
 Results
 -------
 
-Runs of ``signoff sim signoff/celxo.toml model`` at each corner (drawn core and bias
-extracted, other blocks schematic with wire loads), on the tree of the commit
-"Model bench: harmonic balance of the core's dc surface in its network, the model in
-Icarus, the sine-driven core":
+The ``model`` bench in the clean-clone CI run at the commit "CI installs and checks
+numpy for the model bench" (drawn core and bias extracted, other blocks schematic
+with wire loads):
 
 .. list-table::
    :header-rows: 1

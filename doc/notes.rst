@@ -541,3 +541,21 @@ With ``save`` naming a few nodes, ngspice kept no data of the ``.noise``
 analyses. Without it, ``onoise_spectrum`` was still not found, because after each
 ``.noise`` the integrated plot is the current one. The deck now saves everything
 and reads each spectrum from its own plot (``noise1``, ``noise3`` and so on).
+
+Crystal arm lossier under rshunt
+--------------------------------
+
+The ``clock`` bench predicted the same small-signal frequency, 155.526 MHz, at all
+five corners (CI run at the commit "CI installs and checks numpy for the model
+bench"). Its AC analysis took the overtone arm out of the measured impedance with
+the arm's formula, 25 ohm at series resonance, while the simulated arm presented
+27.14 ohm. ``rshunt=1e12`` puts 1 Tohm from every node to ground, and the node
+between the arm's inductor and capacitor swings 1.46 MV for each ampere of motional
+current, so the shunt dissipates as 2.1 ohm in series with the arm. The deck now
+takes the arm's impedance from its simulated current, and prints it
+(``r_arm_ohm``). The ``clock`` and ``reenable`` benches therefore run a crystal
+about 8% lossier than the bench crystal, which errs towards a slower start. The
+start-up record scales L1 down by 150, so there the shunt adds 0.1 milliohm. A
+shunt of 1e15 ohm removed the loss but lost the wake-up from power-down at ss_cold
+(the case ended 1.15% from the final current), so the option stays at 1e12 ohm.
+

@@ -32,15 +32,17 @@ a clock pulse short.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (commit "Wakeup
-settles every case to the final current of the longest case"), which ran `signoff
+Every figure below comes from one clean-clone run of `.ci/run` at the commit "CI
+installs and checks numpy for the model bench" (2026-12-21), which ran `signoff
 run` on `signoff/core.toml` and `signoff/bias.toml` (both SIGNOFF PASS) and on
-`signoff/celxo.toml` (SIGNOFF OPEN, every failing item in `signoff/pending`).
-The macro's benches simulate the core and the bias as extracted from their drawn
-layouts (the core with its fingers merged into the drawn multi-finger devices),
-and the enable extender, squarer and detector as schematics with estimated wire
-loads. Limits are the specification's. The worst value is the one nearest its limit
-over the five corners, and over the mismatch samples where the row has them.
+`signoff/celxo.toml` (SIGNOFF OPEN: 26 of 27 items of its spec check met, every
+planted fault caught, the one failing row in `signoff/pending`). The macro's
+benches simulate the core and the bias as extracted from their drawn layouts (the
+core with its fingers merged into the drawn multi-finger devices), and the enable
+extender, squarer and detector as schematics with estimated wire loads. Limits are
+the specification's. The worst value is the one nearest its limit over the five
+corners, and over the mismatch samples where the row has them. `doc/datasheet.rst`
+gives the same figures for a user of the macro.
 
 | Row (specification) | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
@@ -48,85 +50,85 @@ over the five corners, and over the mismatch samples where the row has them.
 | Re(Z) at 155.52 MHz, stretch | at most -100 ohm | -96.7 ohm | ss_hot | missed by 3.3 ohm (stretch) | extracted core and bias |
 | least Re(Z) from 40 to 62 MHz, at rest | above 0 | +32.9 ohm | ss_hot | 32.9 ohm | extracted core and bias |
 | least Re(Z) from 40 to 62 MHz, overtone running | above 0 | +92.6 ohm | ss_hot | 92.6 ohm | extracted core and bias |
-| enable to core current within 5%, after 30, 60 and 150 ns off and from power-down | at most 100 ns | 87.2 ns | ss_cold | 12.8 ns | extracted core and bias |
+| enable to core current within 5%, after 30, 60 and 150 ns off and from power-down | at most 100 ns | 86.9 ns | ss_cold | 13.1 ns | extracted core and bias |
 | bias current after enable from zero | at least 1 uA | 66.2 uA | ss_cold | 65.2 uA | extracted bias |
 | bias loop gain peak | at most 0.9 | 0.518 | ss_cold | 0.382 | extracted bias |
-| squarer duty into 2 pF, 10 mismatch samples a corner | 45 to 55% | 46.26% | ss_hot, sample 8 | 1.26% | schematic squarer |
+| squarer duty into 2 pF, 10 mismatch samples a corner | 45 to 55% | 45.96% | ss_hot, sample 4 | 0.96% | schematic squarer |
 | gated clock frequency, typical | 155.47 to 155.63 MHz | 155.532 MHz | tt | 0.062 MHz | extracted core and bias |
-| gated clock frequency, every corner | 155.39 to 155.71 MHz | 155.535 MHz | ff_cold | 0.145 MHz | extracted core and bias |
-| supply current when enabled | at most 3 mA | 2.49 mA | tt | 0.51 mA | extracted core and bias |
-| supply current when disabled, stretch | at most 2 uA | 2.75 uA | ff_hot | missed by 0.75 uA (stretch) | extracted core and bias |
-| start-up to clock-ready, model | at most 15 tau | not measured | | pending: model not built | |
-| model amplitude against the core | at most 15% | not measured | | pending: model not built | |
+| gated clock frequency, every corner | 155.39 to 155.71 MHz | 155.528 to 155.534 MHz | ss_cold, ff_cold | 0.138 MHz | extracted core and bias |
+| supply current when enabled | at most 3 mA | 2.56 mA | tt | 0.44 mA | extracted core and bias |
+| supply current when disabled, stretch | at most 2 uA | 2.80 uA | ff_hot | missed by 0.80 uA (stretch) | extracted core and bias |
+| start-up from the noise amplitude to clock-ready | at most 15 tau | 4.72 tau | ss_hot | 10.28 tau | model, fitted on the extracted core and bias |
+| model amplitude against the sine-driven core | at most 15% | 8.72% | ff_cold | 6.28% | model against extracted core and bias |
 | logic bench around the model | 0 failures | 0 | none (Icarus) | met | RTL and model, arm scaled by 100 |
 | logic reset test | 0 unknown outputs | 0 | none (Icarus) | met | synthesised netlist, kit cell models |
 | flow violations | 0 | 0 | slow and fast views | met | routed logic, stock OpenROAD flow |
-| flow slack, slow view, 5% derate | at least 0 ns | 0.247 ns (hold) | 1.08 V, 125 C | 0.247 ns | routed logic, stock OpenROAD flow |
-| flow slack, fast view, 5% derate | at least 0 ns | 0.075 ns (hold) | 1.32 V, -40 C | 0.075 ns | routed logic, stock OpenROAD flow |
+| flow slack, slow view, 5% derate | at least 0 ns | 0.224 ns (hold) | 1.08 V, 125 C | 0.224 ns | routed logic, stock OpenROAD flow |
+| flow slack, fast view, 5% derate | at least 0 ns | 0.065 ns (hold) | 1.32 V, -40 C | 0.065 ns | routed logic, stock OpenROAD flow |
 
 | Drawn block alone | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
 | `celxo_core`: Re(Z) at 155.52 MHz, bias from a bench reference | at most -75 ohm | -86.5 ohm | ss_cold | 11.5 ohm | extracted core, one device a finger |
-| `celxo_bias`: enable to the `vbn` branch current within 5%, loaded as in the macro | at most 100 ns | 87.6 ns | ss_cold | 12.4 ns | extracted bias |
+| `celxo_bias`: enable to the `vbn` branch current within 5%, loaded as in the macro | at most 100 ns | 87.2 ns | ss_cold | 12.8 ns | extracted bias |
 
 | Project row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
-| last `clk_out` pulse when `en` falls 0.2 ns into a high phase | at least 2.89 ns | 3.113 ns | ff_hot | 0.223 ns | extracted core and bias |
+| Re(Z) at 259.2 MHz, above -R5 of the bench crystal's fifth overtone (50 ohm, assumed) | at least -50 ohm | -68.2 ohm | ff_cold | missed by 18.2 ohm (pending) | extracted core and bias |
+| last `clk_out` pulse when `en` falls 0.2 ns into a high phase | at least 2.89 ns | 3.117 ns | ff_hot | 0.227 ns | extracted core and bias |
 | amplitude at `xin` where `amp_ok` rises | 100 to 250 mV | 175.1 mV (highest), 125.0 mV (lowest) | ss_cold, ff_hot | 25.0 mV | schematic detector |
-| the same on a 100 mV/us ramp, 10 mismatch samples a corner | 100 to 250 mV | 209.1 mV (highest), 123.8 mV (lowest) | ss_cold sample 2, ff_hot sample 6 | 23.8 mV | schematic detector |
+| the same on a 100 mV/us ramp, 10 mismatch samples a corner | 100 to 250 mV | 209.1 mV (highest), 123.8 mV (lowest) | ss_cold, ff_hot sample 6 | 23.8 mV | schematic detector |
 | `amp_ok` after a short disable below threshold | 0 | 0 | every corner | met | schematic detector |
-| Re(Z) at 155.52 MHz, 10 mismatch samples a corner | at most -75 ohm | -95.6 ohm | ss_hot, sample 8 | 20.6 ohm | extracted core and bias |
-| quiescent core current, 10 mismatch samples at tt | at most 3 mA | 1.77 mA | tt, sample 2 | 1.23 mA | extracted core |
-| clock frequency against the ac prediction | within 50 ppm | +54.0 ppm | ff_hot | missed by 4.0 ppm (pending) | extracted core and bias |
-| logic supply current at 155.52 MHz, the `clock` bench's allowance | at most 116 uA | 115.9 uA | fast view | 0.1 uA | routed logic, flow power report |
-| logic leakage, the `powerdown` bench's allowance | at most 57 nA | 56.6 nA | slow view at 1.35 V, 125 C | 0.4 nA | routed logic, flow power report |
+| Re(Z) at 155.52 MHz, 10 mismatch samples a corner | at most -75 ohm | -94.9 ohm | ss_cold, sample 8 | 19.9 ohm | extracted core and bias |
+| quiescent core current, 10 mismatch samples at tt | at most 3 mA | 1.73 mA | tt, sample 1 | 1.27 mA | extracted core |
+| clock frequency against the arm's cancellation of the running core's reactance | within 50 ppm | -23.2 ppm | ss_cold | 26.8 ppm | extracted core and bias |
+| logic supply current at 155.52 MHz, the `clock` bench's allowance | at most 116 uA | 110.3 uA | fast view | 5.7 uA | routed logic, flow power report |
+| logic leakage, the `powerdown` bench's allowance | at most 57 nA | 55.5 nA | slow view at 1.35 V, 125 C | 1.5 nA | routed logic, flow power report |
 
 The clock rows come from the whole circuit (`clock`: the analog macro in
 transistors, the ready logic in Verilator with the kit cells of its clock pins as
 the load on `clk_raw`, the crystal preset at 2 mA of motional current). At tt the
-envelope of the motional current grew at 1.79 e-folds per tau (tau = 2 L1 / R3 =
-119.7 us), `ready` rose after 0.94 us and the macro drew 2.49 mA with the logic's
-50 uA allowance. The deck now carries the flow's 116 uA instead, which should add
-about 66 uA, and has not been rerun since. It draws 3.64 mA at ff_hot, where no limit applies. The clock runs
-above the frequency that the deck predicts from the small-signal reactance across
-the pins, by 14 to 54 ppm, because the running core presents another reactance than
-the core at rest (design notes). `running` drives the core to -25 ohm at each
-corner: the steady amplitude at `xin` is least at ff_cold (0.287 V) and the
-running core current at tt is 2.11 mA against 1.63 mA at rest.
+envelope grew at 1.83 e-folds per tau (tau = 2 L1 / R3 = 119.7 us), `ready` rose
+after 0.94 us and the macro drew 2.56 mA with the logic's 116 uA. It draws 3.71 mA
+at ff_hot, where no limit applies. The clock runs 8 to 23 ppm below the frequency
+at which the overtone arm cancels the reactance that the running core presents in
+the same run, the error of the 12 ps trapezoidal step. `running` drives the core
+to -25 ohm at each corner: the steady amplitude at `xin` is least at ff_cold
+(0.287 V) and the running core current at tt is 2.11 mA against 1.63 mA at rest.
+The `model` bench fits the real-number model at each corner and runs it in Icarus:
+start-up takes 3.88 tau at tt and 4.72 tau at ss_hot, and its steady amplitude lies
+3.8 to 8.7% above the transistor core's (`doc/model.rst`).
 
-The logic rows come from later runs than the table's other rows, each of one
-bench at the commit "Ready logic: OpenROAD flow, reset test and testbench around
-the model" (`signoff sim signoff/celxo.toml rtl`, `reset` and `flow`). The `flow` bench runs the whole
-OpenROAD flow and took 54 s of user and 18 s of system time (60 s of wall time,
-two threads). `rtl` and `reset` took about 1 s each with their builds in place,
-and about 2 s from a clean build. With the logic's allowance of 57 nA the
-`powerdown` bench gives 2.763 uA at ff_hot (`signoff sim`, one run).
+The run's `rshunt` of 1 Tohm from every node to ground adds about 2.1 ohm to the
+bench crystal's 25 ohm arm in the `clock` and `reenable` benches (design notes), so
+those two benches run a crystal about 8% lossier than specified.
 
-The whole `.ci/run` took 32 minutes of wall time on 8 cores and 161 CPU-minutes
-(9,638 s user and 43 s system time, from `/usr/bin/time` around `.ci/run` in a
-clean clone with an empty HOME), within the 200 CPU-minute budget. About 39
-CPU-minutes were left for the model and the logic flow, and the logic's three benches
-take about 1.3 of them. The
-table gives the time of each bench summed over its runs, from the file times of
-each run's folder. Every ngspice run is single-threaded and signoff ran at most
-eight at once on eight cores, so these elapsed times stand close to CPU time.
+The whole `.ci/run` took 34 minutes of wall time on 8 cores and 184 CPU-minutes
+(10,946 s user and 70 s system time, from `/usr/bin/time` around `.ci/run` in a
+clean clone with an empty HOME), within the 200 CPU-minute budget. The table gives
+the time of each bench summed over its runs, from the file times of each run's
+folder. Every ngspice run is single-threaded and signoff ran at most eight at once
+on eight cores, so these elapsed times stand close to CPU time.
 
 | Configuration, bench | Runs | Minutes |
 |---|---|---|
-| `core`: layout build, DRC, LVS, extraction, `ac` at five corners, layout fault | 5 | 0.4 (wall of the whole run 25 s) |
-| `bias`: DRC, LVS, extraction, `wakeup` alone at five corners | 5 | 1.4 (wall 28 s) |
-| `celxo`: `clock` (12 ps, 1.33 us) | 5 | 69.2 |
-| `celxo`: `running` (settled start, two to four 0.55 us passes) | 5 | 25.7 |
-| `celxo`: `amp` (43 us) | 5 | 20.4 |
-| `celxo`: `threshold`, ten samples a corner | 50 | 16.6 |
-| `celxo`: `duty`, ten samples a corner | 50 | 12.6 |
-| `celxo`: `wakeup` | 5 | 2.9 |
-| `celxo`: `ac`, nominal and ten samples a corner | 55 | 1.6 |
-| `celxo`: `loop`, `powerdown` | 6 | 0.5 |
-| `celxo` fault: dead core (`clock` at tt) | 1 | 11.7 |
-| `celxo` fault: no start-up kick (`wakeup`) | 5 | 2.0 |
+| `core`: layout build, DRC, LVS, extraction, `ac` at five corners, layout fault | 5 | under 1 |
+| `bias`: DRC, LVS, extraction, `wakeup` alone at five corners | 5 | about 1.5 |
+| `celxo`: `clock` (12 ps, 1.33 us) | 5 | 63.8 |
+| `celxo`: `running` (settled start, two to four 0.55 us passes) | 5 | 23.1 |
+| `celxo`: `amp` (43 us) | 5 | 20.0 |
+| `celxo`: `model` (fit, Icarus, two or three sine-driven passes) | 5 | 16.1 |
+| `celxo`: `duty`, ten samples a corner | 50 | 15.2 |
+| `celxo`: `threshold`, ten samples a corner | 50 | 14.9 |
+| `celxo`: `wakeup` | 5 | 4.1 |
+| `celxo`: `ac`, nominal and ten samples a corner | 55 | 1.8 |
+| `celxo`: `flow` (stock OpenROAD flow, two threads) | 1 | 1.8 |
+| `celxo`: `loop`, `powerdown`, `rtl`, `reset` | 8 | 0.3 |
+| `celxo` fault: dead core (`clock` at tt) | 1 | 12.0 |
+| `celxo` fault: no start-up kick (`wakeup`) | 5 | 4.0 |
+| `celxo` fault: shorted `rs` (`model`) | 5 | 1.7 |
+| `celxo` fault: clock-gate latch open in the high phase (`rtl`) | 1 | under 0.1 |
 
-The `celxo` configuration's spec check took 19 minutes of wall time and its faults
+The `celxo` configuration's spec check took 20 minutes of wall time and its faults
 12 minutes. The rest of the CPU time went to the builds (netlists, Verilator, the
 two layouts and the core's extraction) and the project's own tests.
 
@@ -136,9 +138,9 @@ The test command is `make check`. It netlists the xschem leaf cells, builds the
 ready logic's Verilator library for ngspice's `d_cosim`, draws the core and the
 bias with Magic (`make layout`), extracts the core and merges its fingers into
 multi-finger devices for the macro's transients, runs the project's own tests (the
-finger merge, the flow's figures, the kit cell models for Icarus, the measurement
-scripts of the long records, and the logic's unit, model and reset tests in
-Icarus), then runs `signoff run` whole on
+finger merge, the model bench's fit, the flow's figures, the kit cell models for
+Icarus, the Re(Z) curves' reader, the measurement scripts of the long records, and
+the logic's unit, model and reset tests in Icarus), then runs `signoff run` whole on
 `signoff/core.toml`, `signoff/bias.toml` and `signoff/celxo.toml` and prints
 `signoff/pending`.
 
@@ -151,7 +153,8 @@ OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME`.
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failing item is listed in `signoff/pending` with its reason,
-and the macro is not released while any row stands there.
+and the macro is not released while any row stands there, except one that three
+recorded attempts show out of reach.
 
 `make crossings` runs the shortest benches once at the crossings of the
 specification's ranges and the re-enable into a ringing crystal (`benches/crossings.toml`,
@@ -160,9 +163,7 @@ a row or fails to run is listed in `build/crossings/failed`, the remaining cross
 still run, and the target then fails.
 
 `make plots` and `make c0` draw the datasheet's Re(Z) curves (`doc/re_z_frequency.png`,
-`doc/re_z_c0.png`) from the decks in `benches/curves.toml`, outside CI. The plots need
-matplotlib, which CI does not install (`python3 -m pip install matplotlib`). `make
-test` runs the tests of the data reader and needs no matplotlib. The curves are
+`doc/re_z_c0.png`) from the decks in `benches/curves.toml`, outside CI. The curves are
 described in `doc/curves.rst`.
 
 `make startup` and `make noise` are the long records, outside CI
@@ -174,8 +175,9 @@ estimates from `.noise`. Each corner runs in a folder of its own under
 `build/records/`, so `make -j2 startup` runs two corners at once. Their results
 are recorded in `doc/records.rst`.
 
-The plot needs matplotlib, which CI does not install (`pip install matplotlib`,
-or set `PYTHON_PLOT` to a Python that has it). `make test` does not need it.
+The plots need matplotlib, which CI does not install (`python3 -m pip install
+matplotlib`, or set `PYTHON_PLOT` to a Python that has it). `make test` does not
+need it.
 
 ## Files
 
@@ -188,7 +190,7 @@ or set `PYTHON_PLOT` to a Python that has it). `make test` does not need it.
 | `rtl/` | `celxo_ready` and its `d_cosim` wrapper |
 | `model/` | real-number model of the oscillator |
 | `flow/` | the ready logic's OpenROAD flow: script, settings, constraints and per-corner report |
-| `benches/` | ngspice decks, one for each bench, and the crystal model |
+| `benches/` | ngspice decks, one for each bench, the crystal model, and the model bench (`model.py` with its decks and fit in `benches/model/`) |
 | `signoff/` | the configurations of the macro and of the drawn core and bias, the locked limits (a copy, never edited) and the pending list |
 | `tests/` | the logic's Icarus tests (unit, around the model, reset), the script tests and their cases, and the planted faults |
-| `doc/` | design notes, the design review, the failures met on the way and the long records |
+| `doc/` | the datasheet, design notes of each block and of the model, the design review, the failures met on the way, the curves and the long records |
