@@ -116,7 +116,7 @@ Crystal requirements
      - near 51.84 MHz, any resistance
      - 10 ohm
    * - fifth overtone R5 (259.2 MHz)
-     - above the macro's negative resistance there (see below)
+     - above 70 ohm (see below)
      - 50 ohm, assumed
    * - board capacitance per pin
      - about 1 pF
@@ -132,10 +132,12 @@ reactance of the running core and the 12 ps integration step (-12 ppm) included.
 
 Re(Z) at the fifth overtone (259.2 MHz) is -41 ohm at the slow corners and -55 to
 -68 ohm at tt and the fast corners. With the bench crystal's assumed R5 of 50 ohm
-the fifth overtone's loss is cancelled at tt, ff_cold and ff_hot, so a crystal for
-celxo needs a fifth-overtone resistance above 69 ohm, or its fifth overtone must be
-suppressed otherwise. This is the one open row of the macro (see the table below).
-A crystal whose Q falls in proportion to frequency has R5 near 69 ohm.
+the fifth overtone's loss is cancelled at tt, ff_cold and ff_hot. A crystal for
+celxo therefore needs a fifth-overtone resistance above 70 ohm (the most negative
+figure, -69.9 ohm, is a mismatch sample at ff_cold), or its fifth overtone must be
+suppressed otherwise. A crystal whose Q falls in proportion to frequency has R5
+near 69 ohm. This is the one open row of the macro (see the table below), and the
+crossings reach -64.2 ohm (``doc/crossings.rst``).
 
 .. image:: re_z_frequency.png
 
