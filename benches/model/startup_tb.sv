@@ -3,13 +3,13 @@
 module startup_tb;
 
   parameter real TEMP_C = 27.0;
-  parameter real RE_Z_OHM = -100.0;
-  parameter real RE_Z_PASSIVE_OHM = 50.0;
-  parameter real IM_Z_OHM = -560.0;
-  parameter real KNEE_A = 2.0e-3;
-  parameter real ORDER = 2.0;
-  parameter real XIN_PER_A_OHM = 98.0;
-  parameter real THRESHOLD_V = 0.16;
+  parameter real RE_Z_OHM = -112.6;
+  parameter real RE_Z_PASSIVE_OHM = 19.2;
+  parameter real IM_Z_OHM = -292.8;
+  parameter real KNEE_A = 3.146e-3;
+  parameter real ORDER = 2.14;
+  parameter real XIN_PER_A_OHM = 98.2;
+  parameter real THRESHOLD_V = 0.154;
   parameter real WAKE_NS = 90.0;
   parameter real LIMIT_TAU = 40.0;
   parameter real SETTLE_TAU = 10.0;
