@@ -359,7 +359,7 @@ Enable and ready timing
 -----------------------
 
 ``en`` starts the macro from power-down. ``run`` follows it at once, the bias
-block's one-shot shorts the core's bias resistors for about 40 ns, and the core
+block's one-shot shorts the core's bias resistors for some tens of nanoseconds, and the core
 current is within 5% of its final value after 86.9 ns at worst (ss_cold). The
 crystal then grows from its thermal-noise amplitude. ``amp_ok`` rises once ``xin``
 swings the detector's threshold (125 to 175 mV over the corners), and ``ready``
@@ -440,7 +440,7 @@ Supply current
 The supply current when enabled includes the core (about 2.1 mA running at tt),
 the bias, the squarer and ``clk_out``'s buffer driving 2 pF, the detector and the
 logic's allowance of 116 uA from the flow's power report. At ff_hot the macro
-draws about 3.6 mA, where no limit applies. When disabled the core's cascoded NMOS
+draws 3.71 mA, where no limit applies. When disabled the core's cascoded NMOS
 stack leaks most of the current.
 
 Changes from the reference design
