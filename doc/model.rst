@@ -206,7 +206,9 @@ Limits of the model
 -------------------
 
 The model has no noise after start-up and no phase. Its clock runs at the
-small-signal frequency, about 65 ppm below the transistor clock, which runs against
-the reactance that the core presents at its steady amplitude (``clock`` bench). It
+small-signal frequency, which the ``clock`` bench predicts at 155.533 to
+155.540 MHz over the corners, while the transistor clock runs at 155.528 to
+155.534 MHz against the reactance that the core presents at its steady amplitude,
+with the simulation step's -12 ppm included. It
 holds no state of the bias or detector other than their delays, so the enable and
 detector timing of the transistor benches stays the reference for them.

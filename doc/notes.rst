@@ -408,6 +408,11 @@ stays well inside both frequency rows (155.535 MHz at ff_cold). The row stays in
 ``signoff/pending`` until the prediction uses the reactance at the running
 amplitude.
 
+The cause given here was later found wrong (Crystal arm lossier under rshunt): the
+prediction took the arm at 25 ohm while the simulated arm presented 27.1 ohm. The
+row now compares the clock with the reactance of the running core, taken in the
+same run, and the small-signal prediction lies above the clock.
+
 Logic supply current above its budget
 -------------------------------------
 
@@ -558,4 +563,9 @@ about 8% lossier than the bench crystal, which errs towards a slower start. The
 start-up record scales L1 down by 150, so there the shunt adds 0.1 milliohm. A
 shunt of 1e15 ohm removed the loss but lost the wake-up from power-down at ss_cold
 (the case ended 1.15% from the final current), so the option stays at 1e12 ohm.
+
+The earlier note on the clock above its small-signal prediction rested on this
+error. With the arm's simulated impedance the prediction is 155.533 to 155.540 MHz
+over the corners, and the gated clock runs 19 to 39 ppm below it, of which the
+12 ps trapezoidal step accounts for about 12 ppm.
 
