@@ -79,9 +79,10 @@ echo "x_pins_ohm = $&xrest"
 echo "re_pins_ohm = $&re_rest"
 
 * The trapezoidal rule lowers the crystal's frequency by about (w h)^2 / 12,
-* 12 ppm at 12 ps, where gear's (w h)^2 / 3 gives 127 ppm at 20 ps.
+* 18 ppm at 15 ps, where gear's (w h)^2 / 3 gives 127 ppm at 20 ps. The step is
+* 15 ps rather than 12 ps to keep CI within its CPU budget.
 option method=trap
-tran 12p 1.33u uic
+tran 15p 1.33u uic
 
 * envelope of the motional current, early and late
 let imot = l.xcrystal.lot#branch
