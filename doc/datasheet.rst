@@ -127,8 +127,9 @@ pad on each pin, a real part of -96.7 to -112.6 ohm and a reactance of -236 to
 -368 ohm over the corners (``model`` bench, extracted core). The reactance is that
 of 4.3 to 2.8 pF in series with the motional arm, which pulls the oscillation above
 the crystal's series resonance by C3 / (2 C), about 100 ppm at tt. The gated clock
-of the whole-circuit transient runs at 155.532 MHz at tt (+77 ppm), with the
-reactance of the running core and the 12 ps integration step (-12 ppm) included.
+of the whole-circuit transient runs at 155.530 MHz at tt (+64 ppm), with the
+reactance of the running core and the 15 ps integration step (about -18 ppm)
+included.
 
 Re(Z) at the fifth overtone (259.2 MHz) is -41 ohm at the slow corners and -55 to
 -68 ohm at tt and the fast corners. With the bench crystal's assumed R5 of 50 ohm
@@ -160,8 +161,8 @@ Electrical characteristics
 The table gives every row of the specification and of the project with its limit,
 its worst figure over the five corners (and the mismatch samples where the row has
 them), the corner, the margin and the source. The figures come from the clean-clone
-CI run at the commit "CI installs and checks numpy for the model bench"
-(2026-12-21). "Extracted" means the drawn core and bias as extracted from their
+CI run at the commit "Clock bench at a 15 ps step, to keep CI within its CPU
+budget" (2026-12-21). "Extracted" means the drawn core and bias as extracted from their
 layouts with the other blocks as schematics with estimated wire loads, "schematic"
 a block simulated from its schematic alone, and "model" the real-number model
 fitted at each corner on the extracted core and bias.
@@ -237,27 +238,27 @@ fitted at each corner on the extracted core and bias.
      - schematic
    * - gated clock frequency, typical
      - 155.47 to 155.63 MHz
-     - 155.532 MHz
+     - 155.530 MHz
      - tt
-     - 0.062 MHz
+     - 0.060 MHz
      - extracted
    * - gated clock frequency, every corner
      - 155.39 to 155.71 MHz
-     - 155.528 to 155.534 MHz
+     - 155.527 to 155.534 MHz
      - ss_cold, ff_cold
-     - 0.138 MHz
+     - 0.137 MHz
      - extracted
    * - clock against the running core's reactance
      - within 50 ppm
-     - -23.2 ppm
+     - -29.7 ppm
      - ss_cold
-     - 26.8 ppm
+     - 20.3 ppm
      - extracted
    * - last clk_out pulse when en falls in a high phase
      - at least 2.89 ns
-     - 3.117 ns
+     - 3.120 ns
      - ff_hot
-     - 0.227 ns
+     - 0.230 ns
      - extracted
    * - supply current when enabled
      - at most 3 mA
@@ -391,7 +392,7 @@ counter (0.84 us). ``clk_out`` starts with the first whole pulse after ``ready``
      - RTL
    * - ``en`` falling to the last ``clk_out`` edge
      - within one period
-     - the last pulse is whole: 3.117 ns high at least (limit 2.89 ns)
+     - the last pulse is whole: 3.120 ns high at least (limit 2.89 ns)
      - extracted core and bias, ``clock`` bench
    * - ``en`` falling to the analog blocks off
      - 18.4 ns

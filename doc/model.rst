@@ -130,8 +130,8 @@ the crystal (R0 above -R3) gets no compression fit, and the model then reports t
 Results
 -------
 
-The ``model`` bench in the clean-clone CI run at the commit "CI installs and checks
-numpy for the model bench" (drawn core and bias extracted, other blocks schematic
+The ``model`` bench in the clean-clone CI run at the commit "Clock bench at a 15 ps
+step, to keep CI within its CPU budget" (drawn core and bias extracted, other blocks schematic
 with wire loads):
 
 .. list-table::
@@ -207,8 +207,8 @@ Limits of the model
 
 The model has no noise after start-up and no phase. Its clock runs at the
 small-signal frequency, which the ``clock`` bench predicts at 155.533 to
-155.540 MHz over the corners, while the transistor clock runs at 155.528 to
+155.540 MHz over the corners, while the transistor clock runs at 155.527 to
 155.534 MHz against the reactance that the core presents at its steady amplitude,
-with the simulation step's -12 ppm included. It
+with the 15 ps simulation step's -18 ppm included. It
 holds no state of the bias or detector other than their delays, so the enable and
 detector timing of the transistor benches stays the reference for them.

@@ -567,5 +567,6 @@ shunt of 1e15 ohm removed the loss but lost the wake-up from power-down at ss_co
 The earlier note on the clock above its small-signal prediction rested on this
 error. With the arm's simulated impedance the prediction is 155.533 to 155.540 MHz
 over the corners, and the gated clock runs 19 to 39 ppm below it, of which the
-12 ps trapezoidal step accounts for about 12 ppm.
+12 ps trapezoidal step accounts for about 12 ppm (CI run at the commit "Datasheet:
+ff_hot supply figure and the wake pulse").
 

@@ -32,8 +32,8 @@ a clock pulse short.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at the commit "CI
-installs and checks numpy for the model bench" (2026-12-21), which ran `signoff
+Every figure below comes from one clean-clone run of `.ci/run` at the commit "Clock
+bench at a 15 ps step, to keep CI within its CPU budget" (2026-12-21), which ran `signoff
 run` on `signoff/core.toml` and `signoff/bias.toml` (both SIGNOFF PASS) and on
 `signoff/celxo.toml` (SIGNOFF OPEN: 26 of 27 items of its spec check met, every
 planted fault caught, the one failing row in `signoff/pending`). The macro's
@@ -54,8 +54,8 @@ gives the same figures for a user of the macro.
 | bias current after enable from zero | at least 1 uA | 66.2 uA | ss_cold | 65.2 uA | extracted bias |
 | bias loop gain peak | at most 0.9 | 0.518 | ss_cold | 0.382 | extracted bias |
 | squarer duty into 2 pF, 10 mismatch samples a corner | 45 to 55% | 45.96% | ss_hot, sample 4 | 0.96% | schematic squarer |
-| gated clock frequency, typical | 155.47 to 155.63 MHz | 155.532 MHz | tt | 0.062 MHz | extracted core and bias |
-| gated clock frequency, every corner | 155.39 to 155.71 MHz | 155.528 to 155.534 MHz | ss_cold, ff_cold | 0.138 MHz | extracted core and bias |
+| gated clock frequency, typical | 155.47 to 155.63 MHz | 155.530 MHz | tt | 0.060 MHz | extracted core and bias |
+| gated clock frequency, every corner | 155.39 to 155.71 MHz | 155.527 to 155.534 MHz | ss_cold, ff_cold | 0.137 MHz | extracted core and bias |
 | supply current when enabled | at most 3 mA | 2.56 mA | tt | 0.44 mA | extracted core and bias |
 | supply current when disabled, stretch | at most 2 uA | 2.80 uA | ff_hot | missed by 0.80 uA (stretch) | extracted core and bias |
 | start-up from the noise amplitude to clock-ready | at most 15 tau | 4.72 tau | ss_hot | 10.28 tau | model, fitted on the extracted core and bias |
@@ -74,13 +74,13 @@ gives the same figures for a user of the macro.
 | Project row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
 | Re(Z) at 259.2 MHz, above -R5 of the bench crystal's fifth overtone (50 ohm, assumed) | at least -50 ohm | -68.2 ohm | ff_cold | missed by 18.2 ohm (pending) | extracted core and bias |
-| last `clk_out` pulse when `en` falls 0.2 ns into a high phase | at least 2.89 ns | 3.117 ns | ff_hot | 0.227 ns | extracted core and bias |
+| last `clk_out` pulse when `en` falls 0.2 ns into a high phase | at least 2.89 ns | 3.120 ns | ff_hot | 0.230 ns | extracted core and bias |
 | amplitude at `xin` where `amp_ok` rises | 100 to 250 mV | 175.1 mV (highest), 125.0 mV (lowest) | ss_cold, ff_hot | 25.0 mV | schematic detector |
 | the same on a 100 mV/us ramp, 10 mismatch samples a corner | 100 to 250 mV | 209.1 mV (highest), 123.8 mV (lowest) | ss_cold, ff_hot sample 6 | 23.8 mV | schematic detector |
 | `amp_ok` after a short disable below threshold | 0 | 0 | every corner | met | schematic detector |
 | Re(Z) at 155.52 MHz, 10 mismatch samples a corner | at most -75 ohm | -94.9 ohm | ss_cold, sample 8 | 19.9 ohm | extracted core and bias |
 | quiescent core current, 10 mismatch samples at tt | at most 3 mA | 1.73 mA | tt, sample 1 | 1.27 mA | extracted core |
-| clock frequency against the arm's cancellation of the running core's reactance | within 50 ppm | -23.2 ppm | ss_cold | 26.8 ppm | extracted core and bias |
+| clock frequency against the arm's cancellation of the running core's reactance | within 50 ppm | -29.7 ppm | ss_cold | 20.3 ppm | extracted core and bias |
 | logic supply current at 155.52 MHz, the `clock` bench's allowance | at most 116 uA | 110.3 uA | fast view | 5.7 uA | routed logic, flow power report |
 | logic leakage, the `powerdown` bench's allowance | at most 57 nA | 55.5 nA | slow view at 1.35 V, 125 C | 1.5 nA | routed logic, flow power report |
 
@@ -89,9 +89,9 @@ transistors, the ready logic in Verilator with the kit cells of its clock pins a
 the load on `clk_raw`, the crystal preset at 2 mA of motional current). At tt the
 envelope grew at 1.83 e-folds per tau (tau = 2 L1 / R3 = 119.7 us), `ready` rose
 after 0.94 us and the macro drew 2.56 mA with the logic's 116 uA. It draws 3.71 mA
-at ff_hot, where no limit applies. The clock runs 8 to 23 ppm below the frequency
+at ff_hot, where no limit applies. The clock runs 8 to 30 ppm below the frequency
 at which the overtone arm cancels the reactance that the running core presents in
-the same run, the error of the 12 ps trapezoidal step. `running` drives the core
+the same run, mostly the error of the 15 ps trapezoidal step (about 18 ppm). `running` drives the core
 to -25 ohm at each corner: the steady amplitude at `xin` is least at ff_cold
 (0.287 V) and the running core current at tt is 2.11 mA against 1.63 mA at rest.
 The `model` bench fits the real-number model at each corner and runs it in Icarus:
@@ -102,9 +102,11 @@ The run's `rshunt` of 1 Tohm from every node to ground adds about 2.1 ohm to the
 bench crystal's 25 ohm arm in the `clock` and `reenable` benches (design notes), so
 those two benches run a crystal about 8% lossier than specified.
 
-The whole `.ci/run` took 34 minutes of wall time on 8 cores and 184 CPU-minutes
-(10,946 s user and 70 s system time, from `/usr/bin/time` around `.ci/run` in a
-clean clone with an empty HOME), within the 200 CPU-minute budget. The table gives
+The whole `.ci/run` took 30 minutes of wall time on 8 cores and 164 CPU-minutes
+(9,791 s user and 67 s system time, from `/usr/bin/time` around `.ci/run` in a
+clean clone with an empty HOME), within the 200 CPU-minute budget. The run before
+it, with the `clock` bench at a 12 ps step and otherwise the same, took 194
+CPU-minutes, too close to the budget, and the step became 15 ps. The table gives
 the time of each bench summed over its runs, from the file times of each run's
 folder. Every ngspice run is single-threaded and signoff ran at most eight at once
 on eight cores, so these elapsed times stand close to CPU time.
@@ -113,23 +115,23 @@ on eight cores, so these elapsed times stand close to CPU time.
 |---|---|---|
 | `core`: layout build, DRC, LVS, extraction, `ac` at five corners, layout fault | 5 | under 1 |
 | `bias`: DRC, LVS, extraction, `wakeup` alone at five corners | 5 | about 1.5 |
-| `celxo`: `clock` (12 ps, 1.33 us) | 5 | 63.8 |
-| `celxo`: `running` (settled start, two to four 0.55 us passes) | 5 | 23.1 |
-| `celxo`: `amp` (43 us) | 5 | 20.0 |
-| `celxo`: `model` (fit, Icarus, two or three sine-driven passes) | 5 | 16.1 |
-| `celxo`: `duty`, ten samples a corner | 50 | 15.2 |
-| `celxo`: `threshold`, ten samples a corner | 50 | 14.9 |
-| `celxo`: `wakeup` | 5 | 4.1 |
-| `celxo`: `ac`, nominal and ten samples a corner | 55 | 1.8 |
-| `celxo`: `flow` (stock OpenROAD flow, two threads) | 1 | 1.8 |
+| `celxo`: `clock` (15 ps, 1.33 us) | 5 | 48.7 |
+| `celxo`: `running` (settled start, two to four 0.55 us passes) | 5 | 24.5 |
+| `celxo`: `amp` (43 us) | 5 | 18.0 |
+| `celxo`: `model` (fit, Icarus, two or three sine-driven passes) | 5 | 14.6 |
+| `celxo`: `duty`, ten samples a corner | 50 | 15.0 |
+| `celxo`: `threshold`, ten samples a corner | 50 | 13.2 |
+| `celxo`: `wakeup` | 5 | 4.5 |
+| `celxo`: `ac`, nominal and ten samples a corner | 55 | 1.6 |
+| `celxo`: `flow` (stock OpenROAD flow, two threads) | 1 | 1.5 |
 | `celxo`: `loop`, `powerdown`, `rtl`, `reset` | 8 | 0.3 |
-| `celxo` fault: dead core (`clock` at tt) | 1 | 12.0 |
-| `celxo` fault: no start-up kick (`wakeup`) | 5 | 4.0 |
-| `celxo` fault: shorted `rs` (`model`) | 5 | 1.7 |
+| `celxo` fault: dead core (`clock` at tt) | 1 | 10.6 |
+| `celxo` fault: no start-up kick (`wakeup`) | 5 | 4.5 |
+| `celxo` fault: shorted `rs` (`model`) | 5 | 2.3 |
 | `celxo` fault: clock-gate latch open in the high phase (`rtl`) | 1 | under 0.1 |
 
-The `celxo` configuration's spec check took 20 minutes of wall time and its faults
-12 minutes. The rest of the CPU time went to the builds (netlists, Verilator, the
+The `celxo` configuration's spec check took 18 minutes of wall time and its faults
+11 minutes. The rest of the CPU time went to the builds (netlists, Verilator, the
 two layouts and the core's extraction) and the project's own tests.
 
 ## Building and testing
