@@ -13,3 +13,17 @@ def run(namespace):
                 print(f"FAIL {name}: {error}")
     print(f"{passed} passed, {failed} failed")
     return 1 if failed else 0
+
+
+def figures(output):
+    """The "name = value" lines a script printed."""
+    found = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        found[name] = float(value)
+    return found
+
+
+def near(found, name, expected, tolerance):
+    assert name in found, name
+    assert abs(found[name] - expected) <= tolerance, f"{name} = {found[name]}, expected {expected}"

@@ -60,17 +60,10 @@ def write_case(folder, ready=True):
 
 def run(folder):
     result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return result.returncode, harness.figures(result.stdout)
 
 
-def near(figures, name, expected, tolerance):
-    assert name in figures, name
-    error = abs(figures[name] - expected)
-    assert error <= tolerance, f"{name} = {figures[name]}, expected {expected}"
+near = harness.near
 
 
 def good_case():

@@ -17,16 +17,10 @@ def run(case, raw="pins_noise.raw"):
         if os.path.exists(source):
             shutil.copy(source, os.path.join(folder, target))
     result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return result.returncode, harness.figures(result.stdout)
 
 
-def near(figures, name, expected, tolerance):
-    assert name in figures, name
-    assert abs(figures[name] - expected) <= tolerance, f"{name} = {figures[name]}, expected {expected}"
+near = harness.near
 
 
 # Hand-computed case: 4kT at 300 K is 1.65678e-20 J, so 4kT R3 = 4.14195e-19 V^2/Hz,

@@ -21,16 +21,10 @@ def run(case, scale=SCALE):
     folder = tempfile.mkdtemp()
     result = subprocess.run([sys.executable, SCRIPT, os.path.join(CASES, case), str(scale), folder],
                             capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return result.returncode, harness.figures(result.stdout)
 
 
-def near(figures, name, expected, tolerance):
-    assert name in figures, name
-    assert abs(figures[name] - expected) <= tolerance, f"{name} = {figures[name]}, expected {expected}"
+near = harness.near
 
 
 def re_z(current):
