@@ -570,3 +570,18 @@ over the corners, and the gated clock runs 19 to 39 ppm below it, of which the
 12 ps trapezoidal step accounts for about 12 ppm (CI run at the commit "Datasheet:
 ff_hot supply figure and the wake pulse").
 
+
+Model compression from the surface alone
+----------------------------------------
+
+The first fit of the model scaled the small-signal Re(Z) by the describing function
+of the DC transfer surface, taken along the pins' ratio at rest (``xout`` 2.6 times
+``xin`` and 105 degrees ahead at tt). It never reached -25 ohm below 1 V at ``xin``,
+where the sine-driven core presents -25 ohm at 0.40 V. Two things were missing. The
+feedback network's own real part (+19 ohm at tt with the core's conduction
+cancelled) does not compress, and the ratio of ``xout`` to ``xin`` changes as the
+core compresses (0.83 at the steady state). A balance at the fundamental alone, with
+the network's answer to the core's current, gave 4.7 mA of motional current at
+-25 ohm at tt against 4.08 mA on transistors (15% high). With the second and third
+harmonics of the core's current in the balance the model lands 3.8 to 8.7% above
+the transistors at the five corners (``doc/model.rst``).
