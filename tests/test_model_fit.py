@@ -11,8 +11,17 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches/model"))
 import fit  # noqa: E402
 
-CASES = ROOT / "tests/cases/model"
 failures = []
+
+# the network's responses at tt with the core's conduction cancelled (the model
+# bench's network.sp, drawn core and bias extracted), typed in
+NETWORK = """\
+response pins 1 xin = -12.4529 107.519 xout = 6.76722 -58.767 gn = -4.8539 41.829
+response output 1 xin = -3.83322 -17.9355 xout = 2.864 -82.3112 gn = -1.36679 -7.68427
+response output 2 xin = -0.919736 -8.82977 xout = 0.746822 -41.3755 gn = -0.318375 -3.80099
+response output 3 xin = -0.397632 -5.88189 xout = 0.335748 -27.6139 gn = -0.132498 -2.53417
+"""
+NETWORK_SHORT = "".join(line + "\n" for line in NETWORK.splitlines() if "output 3" not in line)
 
 
 def check(condition, what):
@@ -76,7 +85,7 @@ with tempfile.TemporaryDirectory() as folder:
     check(abs(harmonics[1]) < 1e-8, "a linear core makes no second harmonic")
 
     # harmonic balance of the linear core gives the linear network's re z at every current
-    pins, output = fit.read_responses((CASES / "network.log").read_text())
+    pins, output = fit.read_responses(NETWORK)
     balance = fit.Balance(core, pins, output, 0.4, 1.2)
     admittance = -numpy.array([0.020, 0.0005, 0.015])
     current = (admittance @ numpy.array(pins)) / (1 - admittance @ numpy.array(output[0]))
@@ -118,7 +127,7 @@ must_fail(lambda: fit.crossing_pair(passes[:1], -25.0), "one pass")
 must_fail(lambda: fit.crossing_pair([(4e-3, -30.0), (4e-3, -30.0)], -25.0), "two equal passes")
 
 # the network must print every response
-must_fail(lambda: fit.read_responses((CASES / "network_short.log").read_text()), "a network without the third harmonic")
+must_fail(lambda: fit.read_responses(NETWORK_SHORT), "a network without the third harmonic")
 must_fail(lambda: fit.read_responses("response pins 1 xin = a b xout = 1 2 gn = 3 4\n"), "a garbled response")
 
 # the bench's reader of ngspice and Icarus lines

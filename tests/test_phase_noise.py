@@ -10,13 +10,44 @@ SCRIPT = os.path.join(ROOT, "scripts", "phase_noise.py")
 CASES = os.path.join(ROOT, "tests", "cases", "noise")
 
 
-def run(case, raw="pins_noise.raw"):
+NOISE_NAMES = ["inoise_spectrum", "onoise_n.xdut.xcore.x1.nr1", "onoise_n.xdut.xcore.x1.nr1_body thermal noise",
+               "onoise_n.xdut.xcore.x2.nsg13_lv_pmos", "onoise_n.xdut.xcore.x2.nsg13_lv_pmos_idid",
+               "onoise_n.xcheck.nr1", "onoise_spectrum"]
+
+
+def raw_text(resistor=3e-10, pmos=4e-10, total=5e-10, values_header="Values:"):
+    """An ngspice ascii noise raw file: a core resistor and a PMOS across the pins,
+    each with its per-source line, a check resistor outside the core and the total."""
+    names = ["frequency", *NOISE_NAMES]
+    lines = ["Title: test case", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 3", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'frequency' if index == 0 else 'voltage-density'}" for index, name in enumerate(names)]
+    lines.append(values_header)
+    for point, frequency in enumerate((155.50e6, 155.52e6, 155.54e6)):
+        row = [frequency, 1e-12, resistor, resistor, pmos, pmos, 0.0, total]
+        lines.append(f" {point}\t{row[0]:.9e}")
+        lines += [f"\t{value:.9e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+RAW_CASES = {
+    "pins_noise": raw_text(),
+    "pins_silent_core": raw_text(resistor=0.0, pmos=5e-10),
+    "pins_not_adding": raw_text(total=7e-10),
+    "pins_garbled": raw_text(values_header="Points:"),
+}
+
+
+def run(case, raw="pins_noise"):
     folder = tempfile.mkdtemp()
-    for name, target in ((case, "run.log"), (raw, "pins_noise.raw")):
-        source = os.path.join(CASES, name)
-        if os.path.exists(source):
-            shutil.copy(source, os.path.join(folder, target))
+    source = os.path.join(CASES, case)
+    if os.path.exists(source):
+        shutil.copy(source, os.path.join(folder, "run.log"))
+    if raw in RAW_CASES:
+        with open(os.path.join(folder, "pins_noise.raw"), "w") as handle:
+            handle.write(RAW_CASES[raw])
     result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
+    shutil.rmtree(folder)
     return result.returncode, harness.figures(result.stdout)
 
 
@@ -62,14 +93,14 @@ def test_resistor_check():
         assert code != 0, case
 
 
-# pins_noise.raw: a core resistor of 3e-10 and a PMOS of 4e-10 V/rtHz, 5e-10 in all
+# a core resistor of 3e-10 and a PMOS of 4e-10 V/rtHz, 5e-10 in all
 def test_device_shares():
     code, figures = run("known.log")
     assert code == 0
     near(figures, "pins_poly_pct", 36.0, 0.01)
     near(figures, "pins_mos_pct", 64.0, 0.01)
     near(figures, "core_poly_resistors", 1, 0)
-    for raw in ("pins_silent_core.raw", "pins_not_adding.raw", "pins_garbled.raw", "missing.raw"):
+    for raw in ("pins_silent_core", "pins_not_adding", "pins_garbled", "missing"):
         code, _ = run("known.log", raw)
         assert code != 0, raw
 
