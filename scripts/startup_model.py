@@ -60,8 +60,8 @@ def main():
     # compile and run in Icarus
     binary = os.path.join(folder, "startup_record")
     command = ["iverilog", "-g2012", "-o", binary,
-               *(f"-Pstartup_record_tb.{name}={value:.9g}" for name, value in settings.items()),
-               os.path.join(ROOT, "benches", "startup_model_tb.sv"),
+               *(f"-Pstartup_tb.{name}={value:.9g}" for name, value in settings.items()),
+               os.path.join(ROOT, "benches", "model", "startup_tb.sv"),
                os.path.join(ROOT, "model", "celxo_model.sv"),
                os.path.join(ROOT, "rtl", "celxo_ready.sv")]
     compiled = subprocess.run(command, capture_output=True, text=True)

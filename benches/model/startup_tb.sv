@@ -11,18 +11,24 @@ module startup_tb;
   parameter real XIN_PER_A_OHM = 98.2;
   parameter real THRESHOLD_V = 0.154;
   parameter real WAKE_NS = 90.0;
+
+  // arm scaled in time by SCALE; SPAN_TAU above 0 records the envelope that long
+  parameter real SCALE = 1.0;
+  parameter real SPAN_TAU = 0.0;
+  parameter real SAMPLE_NS = 5.0;
   parameter real LIMIT_TAU = 40.0;
   parameter real SETTLE_TAU = 10.0;
 
   localparam real R3_OHM = 25.0;
-  localparam real L1_H = 1.4961314e-3;
-  localparam real C3_F = 0.7e-15;
+  localparam real L1_H = 1.4961314e-3 / SCALE;
+  localparam real C3_F = 0.7e-15 * SCALE;
   localparam real TAU_PS = 1.0e12 * 2.0 * L1_H / R3_OHM;
+  localparam real EN_PS = 5000.0;
 
   logic en = 1'b0;
   logic clk_raw, amp_ok, clk_out, ready;
   real  current_a, xin_v;
-  real  ready_tau;
+  integer samples;
 
   celxo_model #(
     .R3_OHM(R3_OHM), .L1_H(L1_H), .C3_F(C3_F), .TEMP_C(TEMP_C),
@@ -33,10 +39,32 @@ module startup_tb;
 
   celxo_ready ready_logic (.clk_raw, .amp_ok, .en, .clk_out, .ready);
 
-  // en from the noise floor; the limit is a count of tau, so a dead core still ends
   initial begin
-    $display("noise_a = %0.4e", current_a);
-    #1000 en = 1'b1;
+    $display("tau_us = %0.6f", TAU_PS * 1.0e-6);
+    $display("noise_a = %0.6e", current_a);
+    #(EN_PS) en = 1'b1;
+  end
+
+  always @(posedge amp_ok) $display("amp_ok_tau = %0.5f", ($realtime - EN_PS) / TAU_PS);
+  always @(posedge ready) $display("ready_tau = %0.5f", ($realtime - EN_PS) / TAU_PS);
+
+  // envelope record, sampled between the model's own steps
+  initial if (SPAN_TAU > 0.0) begin
+    samples = $fopen("model_envelope.txt", "w");
+    $fwrite(samples, "time_tau current_a xin_v\n");
+    #(EN_PS + 0.5 * SAMPLE_NS * 1.0e3);
+    while ($realtime < EN_PS + SPAN_TAU * TAU_PS) begin
+      $fwrite(samples, "%0.6f %0.6e %0.6e\n", ($realtime - EN_PS) / TAU_PS, current_a, xin_v);
+      #(SAMPLE_NS * 1.0e3);
+    end
+    $fclose(samples);
+    $finish;
+  end
+
+  // start-up to ready, then the steady amplitude; the limit is a count of tau,
+  // so a dead core still ends
+  initial if (SPAN_TAU <= 0.0) begin
+    #(EN_PS);
     fork
       @(posedge ready);
       #(LIMIT_TAU * TAU_PS);
@@ -47,8 +75,7 @@ module startup_tb;
       $display("startup_tau = %0.4f", LIMIT_TAU);
       $finish;
     end
-    ready_tau = ($realtime - 1000) / TAU_PS;
-    $display("startup_tau = %0.4f", ready_tau);
+    $display("startup_tau = %0.4f", ($realtime - EN_PS) / TAU_PS);
     $display("ready_xin_v = %0.4f", xin_v);
     #(SETTLE_TAU * TAU_PS);
     $display("steady_a = %0.6e", current_a);
