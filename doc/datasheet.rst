@@ -161,8 +161,8 @@ Electrical characteristics
 The table gives every row of the specification and of the project with its limit,
 its worst figure over the five corners (and the mismatch samples where the row has
 them), the corner, the margin and the source. The figures come from the clean-clone
-CI run at the commit "Clock bench at a 15 ps step, to keep CI within its CPU
-budget" (2026-12-21). "Extracted" means the drawn core and bias as extracted from their
+CI run at the commit "One model start-up testbench for the model bench and the
+start-up record" (2026-12-21). "Extracted" means the drawn core and bias as extracted from their
 layouts with the other blocks as schematics with estimated wire loads, "schematic"
 a block simulated from its schematic alone, and "model" the real-number model
 fitted at each corner on the extracted core and bias.

@@ -130,8 +130,8 @@ the crystal (R0 above -R3) gets no compression fit, and the model then reports t
 Results
 -------
 
-The ``model`` bench in the clean-clone CI run at the commit "Clock bench at a 15 ps
-step, to keep CI within its CPU budget" (drawn core and bias extracted, other blocks schematic
+The ``model`` bench in the clean-clone CI run at the commit "One model start-up
+testbench for the model bench and the start-up record" (drawn core and bias extracted, other blocks schematic
 with wire loads):
 
 .. list-table::

@@ -32,8 +32,8 @@ a clock pulse short.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at the commit "Clock
-bench at a 15 ps step, to keep CI within its CPU budget" (2026-12-21), which ran `signoff
+Every figure below comes from one clean-clone run of `.ci/run` at the commit "One
+model start-up testbench for the model bench and the start-up record" (2026-12-21), which ran `signoff
 run` on `signoff/core.toml` and `signoff/bias.toml` (both SIGNOFF PASS) and on
 `signoff/celxo.toml` (SIGNOFF OPEN: 26 of 27 items of its spec check met, every
 planted fault caught, the one failing row in `signoff/pending`). The macro's
@@ -102,10 +102,11 @@ The run's `rshunt` of 1 Tohm from every node to ground adds about 2.1 ohm to the
 bench crystal's 25 ohm arm in the `clock` and `reenable` benches (design notes), so
 those two benches run a crystal about 8% lossier than specified.
 
-The whole `.ci/run` took 30 minutes of wall time on 8 cores and 164 CPU-minutes
-(9,791 s user and 67 s system time, from `/usr/bin/time` around `.ci/run` in a
-clean clone with an empty HOME), within the 200 CPU-minute budget. The run before
-it, with the `clock` bench at a 12 ps step and otherwise the same, took 194
+The whole `.ci/run` took 30 minutes 37 s of wall time on 8 cores and 173
+CPU-minutes (10,314 s user and 69 s system time, from `/usr/bin/time` around
+`.ci/run` in a clean clone with an empty HOME), within the 200 CPU-minute budget.
+The same checks have taken 164 to 173 CPU-minutes in clean-clone runs on this
+machine. An earlier run with the `clock` bench at a 12 ps step took 194
 CPU-minutes, too close to the budget, and the step became 15 ps. The table gives
 the time of each bench summed over its runs, from the file times of each run's
 folder. Every ngspice run is single-threaded and signoff ran at most eight at once
@@ -115,23 +116,23 @@ on eight cores, so these elapsed times stand close to CPU time.
 |---|---|---|
 | `core`: layout build, DRC, LVS, extraction, `ac` at five corners, layout fault | 5 | under 1 |
 | `bias`: DRC, LVS, extraction, `wakeup` alone at five corners | 5 | about 1.5 |
-| `celxo`: `clock` (15 ps, 1.33 us) | 5 | 48.7 |
-| `celxo`: `running` (settled start, two to four 0.55 us passes) | 5 | 24.5 |
-| `celxo`: `amp` (43 us) | 5 | 18.0 |
-| `celxo`: `model` (fit, Icarus, two or three sine-driven passes) | 5 | 14.6 |
-| `celxo`: `duty`, ten samples a corner | 50 | 15.0 |
-| `celxo`: `threshold`, ten samples a corner | 50 | 13.2 |
-| `celxo`: `wakeup` | 5 | 4.5 |
-| `celxo`: `ac`, nominal and ten samples a corner | 55 | 1.6 |
-| `celxo`: `flow` (stock OpenROAD flow, two threads) | 1 | 1.5 |
+| `celxo`: `clock` (15 ps, 1.33 us) | 5 | 46.9 |
+| `celxo`: `running` (settled start, two to four 0.55 us passes) | 5 | 31.3 |
+| `celxo`: `amp` (43 us) | 5 | 16.6 |
+| `celxo`: `model` (fit, Icarus, two or three sine-driven passes) | 5 | 14.8 |
+| `celxo`: `duty`, ten samples a corner | 50 | 18.9 |
+| `celxo`: `threshold`, ten samples a corner | 50 | 13.5 |
+| `celxo`: `wakeup` | 5 | 6.2 |
+| `celxo`: `ac`, nominal and ten samples a corner | 55 | 1.9 |
+| `celxo`: `flow` (stock OpenROAD flow, two threads) | 1 | 1.6 |
 | `celxo`: `loop`, `powerdown`, `rtl`, `reset` | 8 | 0.3 |
-| `celxo` fault: dead core (`clock` at tt) | 1 | 10.6 |
-| `celxo` fault: no start-up kick (`wakeup`) | 5 | 4.5 |
-| `celxo` fault: shorted `rs` (`model`) | 5 | 2.3 |
+| `celxo` fault: dead core (`clock` at tt) | 1 | 9.3 |
+| `celxo` fault: no start-up kick (`wakeup`) | 5 | 4.4 |
+| `celxo` fault: shorted `rs` (`model`) | 5 | 2.2 |
 | `celxo` fault: clock-gate latch open in the high phase (`rtl`) | 1 | under 0.1 |
 
-The `celxo` configuration's spec check took 18 minutes of wall time and its faults
-11 minutes. The rest of the CPU time went to the builds (netlists, Verilator, the
+The `celxo` configuration's spec check took 19.5 minutes of wall time and its
+faults 9.6 minutes. The rest of the CPU time went to the builds (netlists, Verilator, the
 two layouts and the core's extraction) and the project's own tests.
 
 ## Building and testing
