@@ -137,6 +137,11 @@ two layouts and the core's extraction) and the project's own tests.
 
 ## Building and testing
 
+```
+make          # every view: netlists, the logic's Verilator library, the drawn core and bias, the merged extraction
+make check    # the views, the project's own tests and the whole sign-off
+```
+
 The test command is `make check`. It netlists the xschem leaf cells, builds the
 ready logic's Verilator library for ngspice's `d_cosim`, draws the core and the
 bias with Magic (`make layout`), extracts the core and merges its fingers into
