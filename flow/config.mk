@@ -18,7 +18,9 @@ export HOLD_SLACK_MARGIN = 0.05
 # platform's config.mk appends to it after this file is read.
 override export DONT_USE_CELLS = sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
 
-export CORE_UTILIZATION = 25
+# At 25% the core came out too narrow for the platform's TopMetal2 power straps
+# (PDN-0185), so the utilisation is set lower.
+export CORE_UTILIZATION = 22
 export PLACE_DENSITY = 0.6
 
 # the Liberty's fanout limit of 8 holds on the clock tree too

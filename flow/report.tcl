@@ -23,8 +23,8 @@ puts $report "supply_v $supply"
 # timing
 puts $report "setup_slack_ns [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts $report "hold_slack_ns [sta::format_time [sta::worst_slack_cmd min] 4]"
-report_checks -path_delay min_max -format full_clock_expanded > $output.paths.rpt
-report_checks -path_delay min_max -to [get_pins clock_gate/GATE] -format full_clock_expanded \
+report_checks -path_delay min_max -format full_clock_expanded -digits 3 > $output.paths.rpt
+report_checks -path_delay min_max -to [get_pins clock_gate/GATE] -format full_clock_expanded -digits 3 \
   > $output.gating.rpt
 
 # electrical rules
@@ -34,8 +34,8 @@ puts $report "capacitance_violations [sta::max_capacitance_violation_count]"
 puts $report "fanout_violations [sta::max_fanout_violation_count]"
 
 # Power with ready held high: clk_raw toggles at its SDC period (155.52 MHz)
-# while en and amp_ok stay put, so only the clock tree and clock pins switch.
-set_power_activity -input_ports {amp_ok en} -activity 0
+# while en, run and amp_ok stay put, so only the clock tree and clock pins switch.
+set_power_activity -input_ports {amp_ok en run} -activity 0
 report_power > $output.power.rpt
 lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total
 puts $report "total_power_w $total"

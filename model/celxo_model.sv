@@ -27,6 +27,7 @@ module celxo_model #(
   input  logic en,
   output logic clk_raw,
   output logic amp_ok,
+  output logic run,
   output real  current_a,
   output real  xin_v
 );
@@ -42,7 +43,6 @@ module celxo_model #(
   localparam real HALF_PERIOD_PS = 1.0e12 * PI / OMEGA;
 
   real     amplitude = NOISE_A;
-  logic    run = 1'b0;
   logic    biased = 1'b0;
   logic    phase = 1'b0;
 

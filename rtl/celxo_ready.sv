@@ -2,30 +2,40 @@ module celxo_ready (
   input  logic clk_raw,
   input  logic amp_ok,
   input  logic en,
+  input  logic run,
   output logic clk_out,
   output logic ready
 );
 
-  logic [1:0] amp_sync;
+  logic amp_meta;
+  logic good;
   logic [6:0] count;
+  logic counted;
 
-  // amplitude-good synchroniser
-  always_ff @(posedge clk_raw or negedge en)
-    if (!en) amp_sync <= '0;
-    else     amp_sync <= {amp_sync[0], amp_ok};
+  // Every register clears while run is low. run falls at least 14 ns after en,
+  // when the gate has been shut since the first low phase after en fell, so the
+  // clear never changes the gate's input.
+
+  // Synchroniser. en joins at the second stage, because two stages would hold
+  // the gate open up to 2.5 periods after en falls, past the earliest fall of run.
+  always_ff @(posedge clk_raw or negedge run)
+    if (!run) {good, amp_meta} <= '0;
+    else      {good, amp_meta} <= {amp_meta & en, amp_ok};
 
   // 128 edges of good amplitude before ready
-  always_ff @(posedge clk_raw or negedge en)
-    if (!en) begin
+  always_ff @(posedge clk_raw or negedge run)
+    if (!run) begin
       count <= '0;
-      ready <= 1'b0;
-    end else if (!amp_sync[1]) begin
+      counted <= 1'b0;
+    end else if (!good) begin
       count <= '0;
-      ready <= 1'b0;
-    end else if (!ready) begin
+      counted <= 1'b0;
+    end else if (!counted) begin
       count <= count + 1'b1;
-      if (&count) ready <= 1'b1;
+      if (&count) counted <= 1'b1;
     end
+
+  assign ready = counted & good;
 
   // glitch-free gate
 `ifdef SYNTHESIS
@@ -42,8 +52,6 @@ module celxo_ready (
   always_latch
     if (!clk_raw) gate = ready;
 
-  // The analog blocks keep running for about 15 ns after en falls, so the
-  // latch closes in a low phase before the squarer parks clk_raw.
   assign clk_out = clk_raw & gate;
 `endif
 

@@ -37,7 +37,7 @@ module startup_tb;
     .XIN_PER_A_OHM(XIN_PER_A_OHM), .THRESHOLD_V(THRESHOLD_V), .WAKE_NS(WAKE_NS)
   ) model (.en, .clk_raw, .amp_ok, .current_a, .xin_v);
 
-  celxo_ready ready_logic (.clk_raw, .amp_ok, .en, .clk_out, .ready);
+  celxo_ready ready_logic (.clk_raw, .amp_ok, .en, .run(model.run), .clk_out, .ready);
 
   initial begin
     $display("tau_us = %0.6f", TAU_PS * 1.0e-6);

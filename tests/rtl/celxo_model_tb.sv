@@ -13,7 +13,7 @@ module celxo_model_tb;
   localparam realtime READY_LIMIT = 40.0e6;
 
   logic en;
-  wire  clk_raw, amp_ok, clk_out, ready;
+  wire  clk_raw, amp_ok, run, clk_out, ready;
   real  current_a, xin_v;
   int   failures = 0;
 
@@ -58,6 +58,24 @@ module celxo_model_tb;
   end
   always @(clk_out) check(!$isunknown(clk_out), "clk_out unknown");
 
+  // ready, the gate's input, moves only on rising edges of clk_raw or while
+  // run clears the logic
+  realtime clk_raw_rise = -1.0;
+  always @(posedge clk_raw) clk_raw_rise = $realtime;
+  always @(ready)
+    check(!$isunknown(ready) && ($realtime == clk_raw_rise || run === 1'b0),
+          $sformatf("ready went %b away from an edge of clk_raw", ready));
+
+  // the squarer parks clk_raw when run falls, so the gate must be shut by then
+  logic run_before = 1'bx;
+  always @(run) begin
+    if (run_before === 1'b1 && run === 1'b0)
+      check(clk_out === 1'b0 && dut.gate === 1'b0, "gate still open when run fell");
+    run_before = run;
+  end
+
+  real late_ps[] = '{100.0, 10.0, 1.0};
+
   task automatic await_ready(input string after);
     realtime start = $realtime;
     while (ready !== 1'b1 && $realtime - start < READY_LIMIT) #1000;
@@ -68,15 +86,19 @@ module celxo_model_tb;
     repeat (count) @(posedge clk_raw);
   endtask
 
-  task automatic disable_for(input realtime off, input bit high_phase);
-    if (high_phase) @(posedge clk_raw);
-    else @(negedge clk_raw);
-    #200 en = 1'b0;
+  // Disable at a delay after a rising edge of clk_raw. The gate stays open
+  // until the next rising edge, where ready falls.
+  task automatic disable_at(input realtime delay, input realtime off);
+    realtime fall;
+    @(posedge clk_raw);
+    #(delay) en = 1'b0;
+    fall = $realtime;
     #1;
-    check(ready === 1'b0, $sformatf("ready still high 1 ps after en fell in a %s phase",
-                                    high_phase ? "high" : "low"));
-    check(clk_out === high_phase, "clk_out cut or started by the disable");
-    #(off - 201);
+    check(clk_out === clk_raw, $sformatf("clk_out cut or started by en falling %0.1f ps after an edge", delay));
+    @(posedge clk_raw);
+    #1;
+    check(ready === 1'b0, $sformatf("ready still high after the first edge past en (%0.1f ps)", delay));
+    #(off - ($realtime - fall));
     check(clk_out === 1'b0 && ready === 1'b0, "outputs not low after the disable");
   endtask
 
@@ -95,33 +117,47 @@ module celxo_model_tb;
     await_edges(16);
     check(clk_out_pulses >= 15, "clk_out does not follow clk_raw once ready");
 
-    // amplitude lost: ready falls on the third edge, behind the synchroniser
+    // amplitude lost: ready falls on the second edge, behind the synchroniser
     model.amplitude = model.amplitude / 4.0;
     #1;
     check(amp_ok === 1'b0, "amp_ok still high after the amplitude drop");
-    await_edges(SYNC_EDGES);
+    await_edges(SYNC_EDGES - 1);
     check(ready === 1'b1, "ready fell ahead of the synchroniser");
     await_edges(1);
     #1;
-    check(ready === 1'b0, "ready still high three edges after amp_ok fell");
+    check(ready === 1'b0, "ready still high two edges after amp_ok fell");
     await_ready("after the amplitude returned");
     await_edges(16);
 
     // short disable in a high phase, re-enabled while the crystal still rings
-    disable_for(60000, 1'b1);
+    disable_at(200, 60000);
     check(xin_v >= model.THRESHOLD_V, "amplitude below threshold at the re-enable");
     en = 1'b1;
     await_ready("after a short disable");
     await_edges(16);
 
     // long disable in a low phase
-    disable_for(2.0e6, 1'b0);
+    disable_at(model.HALF_PERIOD_PS + 200, 2.0e6);
     en = 1'b1;
     await_ready("after a long disable");
     await_edges(16);
 
+    // disables across a whole period, up to 1 ps before a rising edge
+    for (int step = 0; step < 16; step++) begin
+      disable_at(1.0 + step * model.HALF_PERIOD_PS / 8.0, 100000);
+      en = 1'b1;
+      await_ready("after a disable");
+      await_edges(16);
+    end
+    foreach (late_ps[index]) begin
+      disable_at(2.0 * model.HALF_PERIOD_PS - late_ps[index], 100000);
+      en = 1'b1;
+      await_ready("after a disable just before an edge");
+      await_edges(16);
+    end
+
     // final disable in a high phase: nothing more on clk_out once run ends
-    disable_for(1.0e6, 1'b1);
+    disable_at(200, 1.0e6);
     check(clk_raw === 1'b0, "clk_raw not parked after the disable");
 
     $display("clk_out pulses checked: %0d", clk_out_pulses);

@@ -3,8 +3,11 @@
 module celxo_ready_tb;
 
   localparam int HALF = 3215;
+  localparam int PERIOD = 2 * HALF;
+  localparam int RUN_HOLD_MIN = 14300;
+  localparam int RUN_HOLD_MAX = 23800;
 
-  logic clk_raw, amp_ok, en;
+  logic en, amp_ok, clk_raw, run;
   logic clk_out, ready;
   int   failures = 0;
   int   checks = 0;
@@ -19,83 +22,202 @@ module celxo_ready_tb;
     end
   endtask
 
-  task automatic cycle();
-    #HALF clk_raw = 1'b1;
-    #HALF clk_raw = 1'b0;
+  // enable extender: run follows en up at once and down run_hold later
+  int run_hold = RUN_HOLD_MIN;
+  int en_changes = 0;
+
+  task automatic release_run(input int change);
+    #(run_hold);
+    if (en_changes == change && en === 1'b0) run = 1'b0;
   endtask
+
+  always @(en) begin
+    en_changes++;
+    if (en === 1'b1) run = 1'b1;
+    else if (en === 1'b0) fork release_run(en_changes); join_none
+  end
+
+  // squarer: parked low without run, resting high with run and no signal,
+  // otherwise the crystal's clock
+  logic swinging = 1'b0;
+
+  always begin
+    if (run !== 1'b1) begin
+      clk_raw = (run === 1'b0) ? 1'b0 : 1'bx;
+      @(run);
+    end else if (!swinging) begin
+      clk_raw = 1'b1;
+      @(run or swinging);
+    end else begin
+      #HALF if (run === 1'b1 && swinging) clk_raw = !clk_raw;
+    end
+  end
+
+  // edges and pulses
+  int      edges = 0;
+  realtime last_edge = -1.0;
+  always @(posedge clk_raw) begin
+    edges++;
+    last_edge = $realtime;
+  end
 
   realtime rise_time;
   realtime shortest_high = 1e9;
-  always @(posedge clk_out) rise_time = $realtime;
-  always @(negedge clk_out)
+  int      pulses = 0;
+  always @(posedge clk_out) begin
+    rise_time = $realtime;
+    check(run === 1'b1, "clk_out rises without run");
+  end
+  always @(negedge clk_out) begin
+    pulses++;
     if ($realtime - rise_time < shortest_high) shortest_high = $realtime - rise_time;
+  end
+
+  // ready, and with it the gate's input, moves only on rising edges of clk_raw
+  // or while run clears the registers
+  bit armed = 1'b0;
+  always @(ready)
+    if (armed)
+      check(ready !== 1'bx && ($realtime == last_edge || run === 1'b0),
+            $sformatf("ready went %b away from an edge of clk_raw", ready));
+  always @(clk_out)
+    if (armed) check(clk_out !== 1'bx, "clk_out unknown");
+
+  // run must not fall before the gate has shut
+  realtime run_fall;
+  realtime closest_run = 1e9;
+  always @(negedge run)
+    if (armed) begin
+      run_fall = $realtime;
+      check(clk_out === 1'b0, "clk_out high when run fell");
+      if ($realtime - rise_time - HALF < closest_run) closest_run = $realtime - rise_time - HALF;
+    end
+
+  task automatic await_ready(input string after);
+    int start = edges;
+    while (ready !== 1'b1 && edges - start < 200) @(posedge clk_raw);
+    #1;
+    check(ready === 1'b1, $sformatf("no ready %s", after));
+  endtask
+
+  task automatic enable();
+    en = 1'b1;
+    #300 swinging = 1'b1;
+  endtask
+
+  // Disable at a given delay after a rising edge of clk_raw, with amp_ok held
+  // high, and follow it until the squarer parks.
+  task automatic disable_at(input int delay, input int hold);
+    int edge_at_fall;
+    run_hold = hold;
+    @(posedge clk_raw);
+    shortest_high = 1e9;
+    #(delay) en = 1'b0;
+    edge_at_fall = edges;
+    #1;
+    check(clk_out === (delay < HALF), $sformatf("clk_out cut or started by en falling %0d ps after an edge", delay));
+    @(posedge clk_raw);
+    #1;
+    check(ready === 1'b0, $sformatf("ready high after the first edge past en (%0d ps)", delay));
+    wait (run === 1'b0);
+    #(2 * PERIOD);
+    check(clk_raw === 1'b0 && clk_out === 1'b0 && ready === 1'b0,
+          $sformatf("outputs not low after a disable %0d ps after an edge", delay));
+    check(shortest_high >= HALF - 1, $sformatf("pulse of %0.0f ps at a disable %0d ps after an edge",
+                                                shortest_high, delay));
+  endtask
+
+  int phases[$] = '{1, 200, 1000, 2000, 3000, 3214, 3215, 3216, 4000, 5000, 6000, 6300, 6420, 6429};
 
   initial begin
-    // power-up: clk_raw unknown, then parked low by the squarer
-    en = 1'b0;
+    // power-up: every input unknown, then en low; run falls after the hold and
+    // the squarer parks clk_raw
+    en = 1'bx;
     amp_ok = 1'bx;
-    clk_raw = 1'bx;
-    #1000;
-    check(ready === 1'b0, "ready known and low with en low");
-    clk_raw = 1'b0;
-    amp_ok = 1'b0;
-    #1000;
-    check(clk_out === 1'b0 && ready === 1'b0, "outputs known and low once clk_raw parks");
-
-    // enable with no signal yet: the squarer rests high, the gate stays shut
-    en = 1'b1;
-    #100 clk_raw = 1'b1;
+    run = 1'bx;
+    #1000 en = 1'b0;
+    wait (run === 1'b0);
+    #10;
+    armed = 1'b1;
+    check(clk_raw === 1'b0 && ready === 1'b0 && clk_out === 1'b0, "outputs known and low once run is low");
     #5000;
-    check(clk_out === 1'b0, "no clock while the squarer rests high");
-    clk_raw = 1'b0;
+    check(ready === 1'b0 && clk_out === 1'b0, "outputs low while disabled with amp_ok unknown");
+    amp_ok = 1'b0;
+
+    // enable with no signal: the squarer rests high, the gate stays shut
+    en = 1'b1;
+    #5000;
+    check(clk_raw === 1'b1 && clk_out === 1'b0, "no clock while the squarer rests high");
 
     // amplitude good: ready after two synchroniser stages and 128 edges
-    amp_ok = 1'b1;
-    repeat (129) cycle();
+    swinging = 1'b1;
+    repeat (4) @(posedge clk_raw);
+    #1000 amp_ok = 1'b1;
+    repeat (129) @(posedge clk_raw);
+    #1;
     check(ready === 1'b0, "ready still low after 129 edges");
-    cycle();
+    @(posedge clk_raw);
+    #1;
     check(ready === 1'b1, "ready after 130 edges");
     check(clk_out === 1'b0, "gate opens in a low phase");
-    repeat (4) cycle();
+    repeat (4) @(posedge clk_raw);
     shortest_high = 1e9;
-    repeat (8) cycle();
-    check(shortest_high > 0.99 * HALF, "gated clock carries full pulses");
+    pulses = 0;
+    repeat (8) @(posedge clk_raw);
+    #1;
+    check(shortest_high >= HALF - 1 && pulses >= 7, "gated clock carries full pulses");
 
-    // amplitude lost: ready falls, no runt on the way
-    amp_ok = 1'b0;
-    repeat (4) cycle();
-    check(ready === 1'b0, "ready falls with the synchronised amp_ok");
+    // amplitude lost: ready falls on the second edge, no runt on the way
+    shortest_high = 1e9;
+    #1000 amp_ok = 1'b0;
+    @(posedge clk_raw);
+    #1;
+    check(ready === 1'b1, "ready falls ahead of the synchroniser");
+    @(posedge clk_raw);
+    #1;
+    check(ready === 1'b0, "ready falls on the second edge after amp_ok");
+    repeat (4) @(posedge clk_raw);
+    check(shortest_high >= HALF - 1, "no runt when the amplitude is lost");
     amp_ok = 1'b1;
-    repeat (140) cycle();
-    check(ready === 1'b1, "ready again after the amplitude returns");
+    await_ready("after the amplitude returns");
 
-    // Disable 0.2 ns into a high phase. The enable extender keeps clk_raw
-    // running for 15 ns, then the squarer parks it low.
+    // Disables at phases across a whole period, with the shortest and the
+    // longest hold of run. The squarer parks clk_raw when run falls, so the
+    // gate must have shut by then.
+    foreach (phases[index]) begin
+      disable_at(phases[index], RUN_HOLD_MIN);
+      enable();
+      await_ready($sformatf("after a disable %0d ps after an edge", phases[index]));
+      disable_at(phases[index], RUN_HOLD_MAX);
+      enable();
+      await_ready($sformatf("after a disable %0d ps after an edge, long hold", phases[index]));
+    end
+
+    // A disable shorter than the hold of run: the gate shuts, and ready waits
+    // for a new count although amp_ok stays high.
+    run_hold = RUN_HOLD_MIN;
+    @(posedge clk_raw);
     shortest_high = 1e9;
-    #HALF clk_raw = 1'b1;
-    #200 en = 1'b0;
-    #100;
-    check(ready === 1'b0, "ready falls with en");
-    check(clk_out === 1'b1, "the pulse in progress is not cut");
-    #(HALF - 300) clk_raw = 1'b0;
-    #HALF clk_raw = 1'b1;
-    #HALF clk_raw = 1'b0;
-    #(15000 - 3 * HALF);
-    check(clk_out === 1'b0, "gate shut after the next low phase");
-    check(shortest_high > 0.99 * HALF, "no runt pulse at the disable");
+    #(HALF + 100) en = 1'b0;
+    #8000 en = 1'b1;
+    #1;
+    check(ready === 1'b0 && run === 1'b1, "ready low and run high during a short disable");
+    repeat (128) @(posedge clk_raw);
+    #1;
+    check(ready === 1'b0, "ready before a new count after a short disable");
+    await_ready("after a short disable");
+    check(shortest_high >= HALF - 1, "no runt at a short disable");
 
-    // disable in a low phase
-    en = 1'b1;
-    amp_ok = 1'b1;
-    repeat (140) cycle();
-    check(ready === 1'b1, "ready after re-enable");
-    #(HALF / 2) en = 1'b0;
-    #10;
-    check(clk_out === 1'b0 && ready === 1'b0, "disable in a low phase stops at once");
+    // a low pulse on en between two edges may be missed, but cuts no pulse
+    @(posedge clk_raw);
     shortest_high = 1e9;
-    cycle();
-    check(clk_out === 1'b0 && shortest_high > 1e8, "no pulse after a disable in a low phase");
+    #100 en = 1'b0;
+    #2000 en = 1'b1;
+    repeat (4) @(posedge clk_raw);
+    check(shortest_high >= HALF - 1, "no runt at a disable between two edges");
+    await_ready("after a disable between two edges");
 
+    $display("least time from the last clk_out pulse to run falling: %0.0f ps", closest_run);
     $display("%0d passed, %0d failed", checks - failures, failures);
     $finish;
   end
