@@ -27,9 +27,5 @@ export PLACE_DENSITY = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# tracks on the cells' own grid
-export MAKE_TRACKS = $(CELXO_ROOT)/flow/make_tracks.tcl
-export FASTROUTE_TCL = $(CELXO_ROOT)/flow/fastroute.tcl
-
 # fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
