@@ -7,12 +7,13 @@ E {}
 T {inverter pair} -20 -160 0 0 0.3 0.3 {}
 T {wide pmos, moderate inversion: most of the overtone gm at the core current} -40 60 0 0 0.2 0.2 {}
 T {32 units of the bias diode (same l, same finger): quiescent current 32 x iref} 160 90 0 0 0.2 0.2 {}
-T {cascode: cuts the output conductance by half and holds the mirror's drain near the diode's} 160 -260 0 0 0.2 0.2 {}
+T {cascode: cuts the output conductance of the nmos stack at xout about tenfold. it does not hold the mirror's drain
+at the diode's voltage, so the mirror ratio still moves with the supply} 160 -260 0 0 0.2 0.2 {}
 T {gate at 0.8 vdd, so both devices stay saturated from 1.08 to 1.32 v; 6k/24k settles in a few ns.
 the switch is at the top so the cascode turns off with mn: 256 um of mn alone leaks about 12 ua at ff_hot} 360 -280 0 0 0.2 0.2 {}
-T {divider k = ccn / (ccn + cgn + cgg of mn) near 0.45: mn adds 0.45 gm_n to gm_p at no current,
-and the mean current rises about 20% at the steady amplitude. ccn, cgn, cc from one 13 um unit} 360 -120 0 0 0.2 0.2 {}
-T {rbn, rbp: rhigh, about 180 kohm, corner far below 40 mhz} 580 60 0 0 0.2 0.2 {}
+T {divider k = ccn / (ccn + cgn + cgg of mn), 0.35 to 0.41 over the corners: mn adds k gm_n to gm_p at no current,
+and the mean current rises about 29% at the steady amplitude (1.63 to 2.11 ma at tt). ccn, cgn, cc from one 13 um unit} 360 -120 0 0 0.2 0.2 {}
+T {rbn, rbp: rhigh, 163 kohm, corner far below 40 mhz} 580 60 0 0 0.2 0.2 {}
 T {rs, co: high-pass feedback, rs 1.65 kohm sets the crossover between the two corner conditions; co 25 um units} 780 60 0 0 0.2 0.2 {}
 T {cin (13 um units), cout (25 um units): pierce loads that put the fast and slow corners level at the overtone} 980 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP l=0.3u w=720u ng=360 m=1 model=sg13_lv_pmos spiceprefix=X}
