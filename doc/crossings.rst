@@ -70,6 +70,18 @@ fifth-overtone row at 13 of the 16 crossings and the bias wake-up at ss_bcs_cold
 so the target listed 14 failed runs and exited with an error. The design was not
 changed for either.
 
+Every table of this section is stale except the ``amp`` table. The diff of the
+schematics, layouts, cells and logic from 4c16c7d to the commit "Results and CI
+time of the clean-clone run at the last code change" (03463c9) shows that the
+bias block has lost its unused squarer output (the PMOS MPSQ and the port
+``ibias_sq``) in its schematic and its layout, which enters the ``ac``, ``loop``,
+``wakeup`` and ``reenable`` runs. ``reenable`` also runs the ready logic, whose
+load on ``clk_raw`` has become the kit's clock gate ``sg13g2_lgcp_1`` since, and
+whose gate takes ``en`` through the synchroniser and clears on ``run`` since
+commit d9505db. The ``amp`` runs simulate the peak detector and the comparator
+alone, which have not changed. The crossings are to be run again on the
+assembled macro.
+
 .. list-table:: ``ac``: Re Z across the crystal pins, nominal and worst of ten mismatch samples
    :header-rows: 1
 

@@ -142,8 +142,9 @@ that covers it. No limit was eased.
      - Taking ``run`` from the latch kept synthesis from mapping the gate to the
        kit's clock-gate cell.
      - glitch-free gate
-     - Gone with D1.
-     - flow (pending)
+     - Gone with D1. The RTL instantiates ``sg13g2_lgcp_1`` in synthesis.
+     - ``make flow``: the routed logic holds ``sg13g2_lgcp_1``, whose ``GATE``
+       checks count in the rows ``flow_slack_slow`` and ``flow_slack_fast``
    * - E1
      - After a disable of 30 or 60 ns (``run`` low for only 6.5 or 36.5 ns) the
        wake one-shot's ``dly`` and ``bdly`` have not discharged through their rppd,

@@ -308,6 +308,7 @@ extraction leaves a few nets at the resistor heads with capacitors only, and wit
 ``en`` low most of the macro floats. ``rshunt=1e12`` in the simulator options gives
 every node a 1 Tohm path to ground, which the run needs and no figure feels (1 pA at
 1 V against nA leakage).
+
 Running bench short of its steady state
 ---------------------------------------
 
@@ -446,7 +447,9 @@ characterised cell, and OpenSTA reports ``ready`` at the cell's ``GATE`` pin as 
 clock gating-check end-point with the Liberty setup and hold checks. The hold
 check is the tighter one, with 0.149 ns of slack at the fast view and 0.443 ns at
 the slow view (``make flow``). The cell also lowered the logic current at the fast
-view from 115.9 uA to 110.3 uA.
+view from 115.9 uA to 110.3 uA. The change was made in the commit "Clock gate on
+the kit's integrated cell sg13g2_lgcp_1 in synthesis", and it is not an open item.
+
 Fifth overtone not suppressed
 -----------------------------
 
@@ -468,7 +471,7 @@ therefore the worst at 259.2 MHz.
 No fix has been made, and the row stands in ``signoff/pending``. The figure
 depends on the assumed R5. A crystal whose Q falls in proportion to frequency
 would have R5 near 69 ohm, 0.8 ohm above the worst corner. The third overtone
-also grows faster from rest, by (|Re Z| - R3) / (|Re Z| - R5) for the same
+also grows faster from rest, by ``(|Re Z| - R3) / (|Re Z| - R5)`` for the same
 motional inductance, which is 4.2 at ff_cold. Whether the running third overtone
 then suppresses the fifth was not simulated. A fix in the core would have to
 roll the negative resistance off above the overtone without losing the -75 ohm
@@ -526,8 +529,6 @@ of the longest case, and the ``wakeup`` bench counts a case that ends more than
 ss_cold, where the mean of ``xin`` keeps moving the core current after the wake
 pulse, and it is larger at this crossing. Its cause in the circuit was not traced
 further. No fix has been made, and the crossing is listed in ``signoff/pending``.
-The fix, an instance of ``sg13g2_lgcp_1`` for synthesis behind a gate module that
-simulation models as today, is open in ``signoff/pending``.
 
 Start-up record lost its preset at time zero
 --------------------------------------------
@@ -585,3 +586,57 @@ the network's answer to the core's current, gave 4.7 mA of motional current at
 -25 ohm at tt against 4.08 mA on transistors (15% high). With the second and third
 harmonics of the core's current in the balance the model lands 3.8 to 8.7% above
 the transistors at the five corners (``doc/model.rst``).
+
+Clock gate's input moved by en between clock edges
+--------------------------------------------------
+
+The ready logic cleared ``ready``, the clock gate's input, asynchronously while
+``en`` was low. ``en`` has no timing relation to ``clk_raw``, so it could fall
+within the setup time of the gate's latch before a rising edge and leave the latch
+metastable for that edge, while the datasheet said that a disable never cuts a
+pulse. The SDC declared ``en`` false because it is released only while
+``clk_raw`` is parked, which holds for its rise but not for its fall. The logic
+now takes ``en`` into the second synchroniser stage and clears its registers on
+``run``, a new input, so ``ready`` changes only just after rising edges of
+``clk_raw``. The last pulse ends at most 1.5 periods after ``en`` falls, 4.6 ns
+before the earliest fall of ``run``. A second stage for ``en`` would have held the
+gate open for up to 2.5 periods (16.1 ns), past that fall (14.3 ns). The unit test
+and the logic testbench now disable at phases over a whole period, down to 1 ps
+before a rising edge, and check that ``ready`` moves only on edges and that the
+gate is shut when ``run`` falls. The earlier logic fails 31 checks of the unit
+test. The ``clock`` bench at tt (``signoff sim signoff/celxo.toml clock --corner
+tt`` at commit d9505db, extracted core and bias, the logic's clear pins on
+``run``) gave a whole last pulse of 3.19 ns after ``en`` fell 0.2 ns into a high
+phase, against the project row's 2.89 ns, with the clock at 155.531 MHz and
+2.558 mA of supply current.
+
+Reset test blind to a synchronous clear
+---------------------------------------
+
+The reset test held ``en`` low and clocked ``clk_raw`` sixteen times, sampling the
+outputs from the second edge. The logic with the clear of its counter and
+``ready`` made synchronous to ``clk_raw`` passed it with no unknown output (a
+scratch run), because those edges cleared the registers. In the macro
+the squarer parks ``clk_raw`` whenever ``run`` is low, so no edge comes and
+``ready`` would stay unknown from power-up until the clock runs. The test now
+brings ``run`` low with ``clk_raw`` parked and checks both outputs at that point
+and at every change after it, through a whole ready cycle and a disable, with the
+inputs driven as the macro drives them. The synchronous clear is a planted fault
+against ``logic_reset``. In a scratch copy with the patch applied, ``make reset``
+printed ``unknown_outputs = 5``.
+
+Power grid too narrow for the smaller logic
+-------------------------------------------
+
+With the new ready logic, 842 um2 of synthesised cells against 865 um2 before,
+the floorplan at 25% utilisation gave a 93.03 um die instead of 93.84 um, and the
+platform's power grid stopped the flow with PDN-0185 (52.92 um too narrow for the
+TopMetal2 straps). The same happened with the flow's own track grid and with the
+platform's. The utilisation is now 22%. The flow had also replaced the platform's
+track grid (``flow/make_tracks.tcl``) and raised the global router's layer
+adjustment from 0.05 to 0.3 (``flow/fastroute.tcl``) with no recorded reason, and
+with them the detailed router carried one violation from its third iteration to
+its twentieth. Both files were dropped for the platform's own. The detailed router
+then reached no violation at its third iteration, with no other violation and
+positive slack in both views (``make flow`` at the commit "Flow uses the
+platform's track grid and global-routing adjustment").

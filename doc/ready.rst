@@ -22,20 +22,24 @@ whenever ``en`` has been low for the delay, also at power-up.
    * - ``run``
      - enable of the core, bias, squarer, peak detector and comparator
 
-The delay must exceed 1.5 clock periods (9.6 ns), so that the clock gate's latch
-sees a low phase of ``clk_raw`` before the squarer parks. Scratch runs of the cell
+The delay must exceed 1.5 clock periods (9.65 ns) with margin, because the clock
+gate shuts only in the low phase after the first rising edge of ``clk_raw`` that
+follows ``en`` falling (Ready logic below). Scratch runs of the cell
 with 60 fF on ``run`` gave 18.4 ns at tt and 14.3 to 23.8 ns over the other four
 corners and the two crossings of transistors against passives.
 
 Ready logic (celxo_ready)
 -------------------------
 
-``amp_ok`` passes a two-stage synchroniser clocked by ``clk_raw``. A 7-bit counter
-counts the rising edges of ``clk_raw`` while the synchronised ``amp_ok`` is high,
-and ``ready`` is set on the 128th. ``ready`` and the counter clear when the
-synchronised ``amp_ok`` falls, and asynchronously while ``en`` is low. ``clk_out``
-is ``clk_raw`` gated by a latch that is transparent while ``clk_raw`` is low, so
-the gate opens and closes only in low phases and never cuts a pulse.
+``amp_ok`` passes a two-stage synchroniser clocked by ``clk_raw``, and ``en``
+joins it at the second stage through an and, so the second stage (``good``) is
+high only while both are. A 7-bit counter counts the rising edges of ``clk_raw``
+while ``good`` is high and sets a flag on the 128th. ``ready`` is that flag and
+``good`` together, so it rises 130 edges after ``amp_ok``, falls on the first
+rising edge after ``en`` falls and on the second after ``amp_ok`` falls. The
+counter and its flag clear while ``good`` is low. Every register clears
+asynchronously while ``run`` is low. ``clk_out`` is ``clk_raw`` gated by a latch
+that is transparent while ``clk_raw`` is low and takes ``ready``.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +55,10 @@ the gate opens and closes only in low phases and never cuts a pulse.
      - comparator output, asynchronous
    * - ``en``
      - input
-     - enable of the macro, asynchronous reset while low
+     - enable of the macro, asynchronous
+   * - ``run``
+     - input
+     - output of the enable extender, clears every register while low
    * - ``clk_out``
      - output
      - gated clock
@@ -59,42 +66,80 @@ the gate opens and closes only in low phases and never cuts a pulse.
      - output
      - high while ``clk_out`` carries the crystal's clock
 
-When ``en`` falls during a high phase, ``ready`` clears at once but the latch is
-opaque, so ``clk_out`` completes its pulse. ``run`` keeps the squarer going, the
-latch takes the cleared ``ready`` in the next low phase and ``clk_out`` stays low
-from then on. ``ready`` can therefore fall up to one clock pulse before the last
-pulse of ``clk_out`` ends. Note that ``en`` falling within the latch's setup time
-before a rising edge of ``clk_raw`` can leave the latch metastable for that edge.
+``ready``, which is also the gate's input, comes from registers clocked by
+``clk_raw`` through one and gate, so it changes only just after a rising edge,
+while the latch is opaque. The latch takes the new value in the following low
+phase and holds it through the next rising edge, so the gate opens and closes
+only in low phases and never cuts a pulse.
+
+A disable runs as follows:
+
+- The second stage takes the low ``en`` on the first rising edge of ``clk_raw``
+  after it, and ``ready`` falls there. The pulse of that edge passes whole,
+  because the latch held the high ``ready`` through the high phase. The latch
+  takes the low ``ready`` in the following low phase, and ``clk_out`` stays low
+  from then on. The last pulse therefore ends at most 1.5 periods (9.65 ns) after
+  ``en`` falls, and ``ready`` falls up to half a period before it ends.
+- ``en`` falling inside the second stage's setup window can leave that flip-flop
+  metastable. Its output reaches the latch through the and only, and the latch
+  closes on the next rising edge, so it has one period less those two delays to
+  settle, as the first stage has for ``amp_ok``. Whichever way it settles, the
+  next edge takes the low ``en``, so the last pulse still ends within 1.5 periods
+  and the setup window after ``en`` falls.
+- ``run`` falls 14.3 ns after ``en`` at the earliest, 4.6 ns after the latest end
+  of the last pulse. The clear then finds ``good``, ``ready`` and the latch
+  already low, and the squarer parks ``clk_raw`` behind a shut gate.
+- A low pulse on ``en`` that spans no rising edge of ``clk_raw`` is not seen. One
+  that spans an edge shuts the gate, and ``ready`` then waits for a new count of
+  128 edges even where ``run``, the detector and ``amp_ok`` stayed up.
+
+At power-up ``run`` is low once ``en`` has been low for the extender's delay. The
+clear then defines every register with ``clk_raw`` parked and no edge, and the
+latch, transparent while ``clk_raw`` is low, passes the low ``ready``. When
+``en`` rises, ``run`` rises at once and releases the clear while ``amp_ok`` is
+still low, so the first edges leave every register cleared whether or not the
+release met the flip-flops' recovery time.
 
 In the whole-circuit transient the RTL runs in ngspice through Verilator and
 ``d_cosim`` (``make cosim``). The wrapper ``celxo_ready_cosim`` gives the
 co-simulation one input and one output vector because ``vlnggen`` reorders
 ports. The bridges switch at half supply with 5 ps of delay and drive 30 ps edges.
+``run`` is a node inside ``celxo_analog``, whose port list the analog benches
+share, so the top cell takes it by its hierarchical name ``xanalog.run``. The
+gate-level load of the logic puts the ten flip-flops' clear pins (51 fF) on
+``run`` and an and on ``en``, besides the clock pins on ``clk_raw``. With ``en``
+falling 0.2 ns into a high phase, the ``clock`` bench at tt gave a whole last
+pulse of 3.19 ns, the pulse of the next rising edge (``signoff sim
+signoff/celxo.toml clock --corner tt`` at commit d9505db, extracted core and
+bias).
 
 Synthesis and flow
 ------------------
 
 ``make flow`` takes ``celxo_ready`` through the stock OpenROAD flow for
 ihp-sg13g2 (``flow/celxo_ready.sh``, settings in ``flow/config.mk``, constraints in
-``flow/celxo_ready.sdc``) and writes every file under ``build/flow``. ``clk_raw`` is
+``flow/celxo_ready.sdc``) and writes every file under ``build/flow``. The flow keeps
+the platform's track grid and global-routing settings. ``clk_raw`` is
 constrained at 6.43 ns with 50 ps of uncertainty and a 5% derate on every cell and
 net, early and late. The flow repairs and times the kit's slow (1.08 V, 125 C) and
-fast (1.32 V, -40 C) Liberty views together. ``amp_ok`` is bounded at 2 ns to the
-first synchroniser stage, and ``en`` has no timing relation to ``clk_raw``, because
-it is released only while the parked squarer holds ``clk_raw`` low.
+fast (1.32 V, -40 C) Liberty views together. ``amp_ok`` and ``en`` are bounded at
+2 ns to the synchroniser stage each enters. ``run`` has no timing relation to
+``clk_raw``: it falls when ``ready`` and the gate's input have been low for more
+than a period, and it rises while ``amp_ok`` is low, so that every register takes
+its cleared value at the first edges. The SDC states both.
 
 After routing, each view is loaded alone, the extracted parasitics are read again
 and the worst setup and hold slacks are reported (``flow/report.tcl``). The power
-figures take ``clk_raw`` at 155.52 MHz with ``en`` and ``amp_ok`` held, the state in
+figures take ``clk_raw`` at 155.52 MHz with ``en``, ``run`` and ``amp_ok`` held, the state in
 which the ``clock`` bench measures the supply, so only the clock tree and the clock
 pins switch. Leakage is also read from the kit's slow view at 1.35 V and 125 C,
 the hottest it has, for the ``powerdown`` bench at ff_hot. The kit has no
 fast-process view at 125 C. ``scripts/flow_figures.py`` turns the reports into the
 ``flow`` bench's figures.
 
-Results of the routed design (``make flow`` at the commit "Clock gate on the kit's
-integrated cell sg13g2_lgcp_1 in synthesis", 54 cells, 956 um2 of cells in a
-3320 um2 core):
+Results of the routed design (``make flow`` at the commit "Flow uses the
+platform's track grid and global-routing adjustment", 56 cells, 940 um2 of cells
+in a 3484 um2 core):
 
 .. list-table::
    :header-rows: 1
@@ -105,27 +150,27 @@ integrated cell sg13g2_lgcp_1 in synthesis", 54 cells, 956 um2 of cells in a
      - Supply current
      - Leakage
    * - slow, 1.08 V, 125 C
-     - 1.720 ns
-     - 0.224 ns
-     - 86.8 uA
-     - 43.6 nA
+     - 1.584 ns
+     - 0.345 ns
+     - 85.9 uA
+     - 42.2 nA
    * - fast, 1.32 V, -40 C
-     - 1.886 ns
-     - 0.065 ns
-     - 110.3 uA
-     - 18.6 nA
+     - 1.829 ns
+     - 0.117 ns
+     - 109.1 uA
+     - 18.3 nA
    * - slow, 1.35 V, 125 C (power only)
-     - 1.834 ns
-     - 0.126 ns
-     - 110.2 uA
-     - 55.5 nA
+     - 1.749 ns
+     - 0.206 ns
+     - 109.0 uA
+     - 53.8 nA
 
 The run has no routing, antenna, slew, capacitance or fanout violation. The
 ``clock`` bench carries 116 uA for the logic and the ``powerdown`` bench 57 nA, and
 the project rows ``logic_supply_current`` and ``logic_leakage`` hold the flow's
-figures to those allowances. Of the 110.3 uA, 46 uW of the 146 uW go to the clock
-tree (seven buffers) and 99 uW to the clock pins of the ten flip-flops and the
-clock gate.
+figures to those allowances. Of the 109.1 uA, 44 uW of the 144 uW go to the clock
+tree (six buffers) and 100 uW to the clock pins of the ten flip-flops and the
+clock gate. The detailed router reached no violation at its third iteration.
 
 The gate is the kit's integrated clock gate ``sg13g2_lgcp_1`` (instance
 ``clock_gate``), which has the latch and the AND of the RTL behind one clock pin.
@@ -145,14 +190,14 @@ clock gating-check end-point and counts it in the worst slacks above.
      - Gate setup slack
      - Gate hold slack
    * - slow, 1.08 V, 125 C
-     - 5.638 ns
-     - 0.443 ns
+     - 5.264 ns
+     - 0.568 ns
    * - fast, 1.32 V, -40 C
-     - 6.071 ns
-     - 0.149 ns
+     - 5.915 ns
+     - 0.203 ns
    * - slow, 1.35 V, 125 C
-     - 5.905 ns
-     - 0.259 ns
+     - 5.662 ns
+     - 0.342 ns
 
 Reset test
 ----------
@@ -165,11 +210,23 @@ only zero delays and timing checks, and drives each cell's ``delayed_*`` inputs
 from the pins. The synthesis defines ``SYNTHESIS`` as the flow does, so the
 netlist contains ``sg13g2_lgcp_1`` and the test runs the kit's model of it.
 
-Every input starts unknown. ``en`` then falls while ``amp_ok`` stays unknown or
-toggles, and ``clk_raw`` runs for 16 rising edges and then parks low. Both outputs
-are sampled in every phase from the second rising edge on, and the test prints the
-number of unknown samples as ``unknown_outputs``, which must be 0. Both outputs were
-known at every sample.
+The test drives the inputs as the macro does. Every input starts unknown. ``en``
+falls, ``run`` follows 15 ns later and the squarer parks ``clk_raw`` low, with no
+edge. This is the reset's defined point. ``amp_ok`` stays unknown while ``run`` is
+low, because the logic must not depend on it then. ``en`` and ``run`` then rise,
+``clk_raw`` rests high for 100 ns as the squarer does before the crystal swings
+and then runs at 155.52 MHz, ``amp_ok`` rises between two edges, and ``ready``
+rises 130 edges later. After 20 gated pulses ``en`` falls 0.2 ns into a high
+phase, ``run`` falls 15 ns later and ``clk_raw`` parks. Both outputs are checked
+at the defined point and at every change after it, and the test prints the number
+of unknown values as ``unknown_outputs``, which must be 0. It prints no figure,
+and so fails, if ``ready`` never rose or ``clk_out`` never pulsed. Both outputs
+were known throughout (21 gated pulses).
+
+The planted fault ``tests/faults/reset_synchronous.patch`` makes the clear
+synchronous to ``clk_raw``. With ``clk_raw`` parked no edge clears the registers,
+and in a scratch copy with the patch applied ``make reset`` printed
+``unknown_outputs = 5``, the first of them ``ready`` at the defined point.
 
 Logic testbench
 ---------------
@@ -177,34 +234,54 @@ Logic testbench
 ``make rtl`` runs ``tests/rtl/celxo_model_tb.sv``, which connects ``celxo_ready``
 to the real-number model (``model/celxo_model.sv``) in Icarus and prints
 ``failures``, which must be 0. The model's motional arm is scaled by 100 (L1 to
-14.96 uH, C3 to 70 fF), so tau falls from 119.7 us to 1.197 us. The model's clock
-then runs at 158.53 MHz instead of 155.55 MHz, because the core's reactance weighs
-more against the smaller arm, and its noise floor is ten times higher. Neither
-changes what the logic sees.
+14.96 uH, C3 to 70 fF), so tau falls from 119.7 us to 1.197 us. With the model's
+typical fit (-292.8 ohm of reactance) the clock then runs at 157.09 MHz instead of
+155.54 MHz, because the core's reactance weighs more against the smaller arm, and
+its noise floor is ten times higher. Neither changes what the logic sees.
 
 The bench starts disabled, enables the model from its noise floor, takes the
 amplitude down to a quarter while running, disables for 60 ns in a high phase and
 re-enables while the amplitude is still above the detector threshold, then
-disables for 2 us in a low phase and finally in a high phase. Throughout, it
-checks that:
+disables for 2 us in a low phase. It then disables for 100 ns at 16 points spread
+over a whole period of ``clk_raw`` and at 100, 10 and 1 ps before a rising edge,
+re-enabling after each, and finally disables in a high phase. The model holds
+``run`` for 18 ns. Throughout, it checks that:
 
 - ``ready`` rises on exactly the 130th rising edge of ``clk_raw`` with ``amp_ok``
   and ``en`` high (two synchroniser stages and 128 counted edges), never earlier;
+- ``ready`` changes only at a rising edge of ``clk_raw`` or while ``run`` is low,
+  and is never unknown;
 - ``clk_out`` rises only while ``ready`` and ``clk_raw`` are high, is never
   unknown, and every ``clk_out`` pulse lasts at least the model's ``clk_raw`` high
-  time, at enable, at ``ready`` and at a disable in either phase;
-- ``ready`` falls on the third rising edge after ``amp_ok`` falls, and within 1 ps
-  of ``en`` falling;
+  time, at enable, at ``ready`` and at every disable;
+- ``ready`` falls on the second rising edge after ``amp_ok`` falls and on the first
+  after ``en`` falls, and ``clk_out`` follows ``clk_raw`` until then;
+- the gate's latch and ``clk_out`` are low when ``run`` falls;
 - ``clk_out`` and ``ready`` are low after each disable and ``clk_raw`` is parked.
 
-The planted fault ``tests/faults/latch_high_phase.patch`` makes the latch of the
-simulation model transparent in the high phase. The bench reports five failures
-on it: a zero-width pulse at ``ready`` and 200 ps pulses at both disables in a
-high phase.
+The bench passed with 414 ``clk_out`` pulses checked. The planted fault
+``tests/faults/latch_high_phase.patch`` makes the latch of the simulation model
+transparent in the high phase. The bench reports 23 failures on it, a zero-width
+pulse at every rise of ``ready``.
 
-``tests/rtl/celxo_ready_tb.sv`` runs in Icarus (``make test``). It powers up with
-``clk_raw`` and ``amp_ok`` unknown, parks ``clk_raw`` low as the squarer does while
-disabled, and checks that every output is known; it then checks the count of 128
-edges, that the gate opens in a low phase, that no pulse is cut when the
-amplitude is lost or when ``en`` falls 0.2 ns into a high phase or in a low phase,
-and that no clock appears while the enabled squarer rests high with no signal.
+``tests/rtl/celxo_ready_tb.sv`` runs in Icarus (``make test``). It models the
+enable extender's hold of ``run`` and the squarer, which parks ``clk_raw`` low
+without ``run`` and rests high with ``run`` and no signal. It powers up with every
+input unknown and checks that both outputs are known and low once ``run`` is low,
+also with ``amp_ok`` unknown, and that no clock appears while the enabled squarer
+rests high. It then checks the count of 128 edges, that the gate opens in a low
+phase, that ``ready`` falls on the second edge after ``amp_ok`` and that no pulse
+is cut when the amplitude is lost. ``en`` then falls at 14 points over a whole
+period, from 1 ps after a rising edge to 1 ps before the next, each with the
+shortest (14.3 ns) and the longest (23.8 ns) hold of ``run``. At each it checks
+that the pulse in progress is not cut, that ``ready`` is low after the first edge,
+that every pulse is whole and that ``clk_out`` is low when ``run`` falls. A
+disable shorter than the hold must wait for a new count of 128 edges, and a low
+pulse on ``en`` between two edges must cut no pulse. Throughout, ``ready`` may
+change only at a rising edge of ``clk_raw`` or while ``run`` is low. The test
+passed 566 checks. The last pulse ended 4.66 ns before ``run`` fell at the
+closest, with ``en`` falling 1 ps after an edge and the shortest hold. The
+earlier logic, which cleared ``ready`` on ``en``, given an unused ``run`` input,
+fails 31 of 475 checks. ``ready`` fell away from an edge of ``clk_raw`` at all 30
+disables (the 28 of the sweep, the short one and the pulse between two edges),
+and it fell on the third edge after ``amp_ok`` instead of the second.
