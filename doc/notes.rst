@@ -608,7 +608,9 @@ test. The ``clock`` bench at tt (``signoff sim signoff/celxo.toml clock --corner
 tt`` at commit d9505db, extracted core and bias, the logic's clear pins on
 ``run``) gave a whole last pulse of 3.19 ns after ``en`` fell 0.2 ns into a high
 phase, against the project row's 2.89 ns, with the clock at 155.531 MHz and
-2.558 mA of supply current.
+2.558 mA of supply current. The same bench on the earlier logic (commit 03463c9,
+in a scratch copy) gave 3.196 ns, for the pulse in progress when ``en`` fell,
+which was then the last.
 
 Reset test blind to a synchronous clear
 ---------------------------------------
