@@ -1,6 +1,7 @@
 celxo wakeup: core and bias supply currents after enable, from power-down and after short disables
 .include cells/celxo_analog.spice
 .include cells/celxo_wires.spice
+.include cells/celxo_logic_load.spice
 .include benches/crystal.spice
 
 vdd vdd 0 {vdd}
@@ -22,9 +23,9 @@ xcrystal xin xout crystal
 cpad_xin xin 0 1p
 cpad_xout xout 0 1p
 
-* ready logic inputs as loads
-xclk_load clk_load_q clk_raw vdd vdd 0 sg13g2_lgcp_1
-xamp_load amp_load_q amp_load_qn clk_raw amp_ok vdd vdd 0 sg13g2_dfrbp_1
+* the ready logic's pins as loads, its clears on run reached by the hierarchical
+* name as in the macro's top
+xlogic_load vdd 0 clk_raw amp_ok en xdut.run 0 load_gated celxo_logic_load_reduced
 
 .control
 save en vcore#branch vbias#branch xdut.vbn xdut.wake
