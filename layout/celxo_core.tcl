@@ -130,6 +130,17 @@ proc strap {device side x_end} {
     return $yc
 }
 
+# metal4 over a strap, with a via3 on every strip, from x1 to x2
+proc lift {device side x1 x2} {
+    set y [dict get $device y]
+    if {$side eq "odd"} {set yc [expr {$y + 0.42}]} else {set yc [expr {$y - 0.42}]}
+    hwire m4 $yc $x1 $x2 0.5
+    foreach xs [dict get $device $side] {
+        rect via3 [expr {$xs - 0.1}] [expr {$yc - 0.1}] [expr {$xs + 0.1}] [expr {$yc + 0.1}]
+    }
+    return $yc
+}
+
 # gate rows out to x_end, where a stack lifts them to metal4
 proc gates {device x_end} {
     set x [dict get $device x]
@@ -253,6 +264,7 @@ set rs_x 111.0
 set shield_x 114.0
 set vssr_x 143.6
 set gn_left_x -4.5
+set vss_left 104.0
 
 # inverter pmos: six equal slices of 60 fingers in one column
 for {set i 0} {$i < 6} {incr i} {
@@ -261,6 +273,8 @@ for {set i 0} {$i < 6} {incr i} {
     stack $xout_x [strap $d odd $xout_x] 3 4
     gates $d $xin_x
     ring_tie $d $vdd_x $ys
+    lift $d even $vdd_x [expr {[lindex [dict get $d even] end] + 0.2}]
+    lift $d odd [expr {[lindex [dict get $d odd] 0] - 0.2}] $xout_x
 }
 
 # nmos mirror and cascode: four slices each, in the order n c c n n c c n
@@ -272,6 +286,8 @@ for {set j 0} {$j < 8} {incr j} {
         stack $nd_x [strap $d odd $nd_x] 3 4
         set ys [strap $d even $vssn_x]
         gates $d $gn_x
+        set yl [lift $d even [expr {[lindex [dict get $d even] 0] - 0.2}] [expr {$nd_x - 0.8}]]
+        rect via4 [expr {$vss_left + 0.3}] [expr {$yl - 0.1}] [expr {$nd_x - 1.2}] [expr {$yl + 0.1}]
     } else {
         set d [mos sg13_lv_nmos mc$j 112.0 $y 2 0.13 32 1]
         stack $xout_x [strap $d odd $xout_x] 3 4
@@ -288,6 +304,26 @@ foreach {x net top} [list $xin_x xin 156.0 $vdd_x vdd 36.0 $xout_x xout 44.0 \
     vwire m4 $x 0.0 $top 1.0
     drop $net $x 0.0
 }
+
+# wide pin and supply buses
+rect m4 24.6 0.0 31.0 58.0
+rect via4 26.7 46.8 28.5 58.0
+rect m4 33.5 0.0 40.0 36.0
+
+# xout: the drain straps end in one plate, lifted through metal5 to a topmetal1 strap
+rect m3 83.2 1.5 92.5 35.0
+rect m4 83.2 0.0 92.5 45.0
+rect m5 83.2 0.2 92.5 43.5
+rect m6 83.2 37.5 141.0 43.0
+rect m6 118.0 37.5 141.0 48.5
+rect via3 83.5 1.8 92.2 34.7
+rect via4 83.5 0.5 92.2 43.2
+rect via5 83.6 37.9 92.1 42.6
+
+# vss sheet over the nmos column, joined to the bottom plate of cout
+rect m5 $vss_left -0.5 133.5 46.0
+rect m5 109.5 40.0 133.5 46.6
+rect via4 132.8 0.5 133.2 40.0
 
 # small switches in one row under the columns
 set row_y -8.0
@@ -351,6 +387,24 @@ stack $rs_x 48.96 2 4
 vwire m4 $rs_x 43.5 48.96 0.6
 stack $rs_x 43.5 3 4
 
+# both ends of rs carry via arrays, because the fundamental margin loses about
+# a quarter of an ohm for every ohm in series with rs; the foot rises to the xout strap
+rect m2 110.07 47.2 111.93 49.145
+rect m2 110.07 61.855 111.93 63.8
+foreach {y1 y2} {47.0 49.4 61.6 64.0} {
+    rect m3 109.8 $y1 112.2 $y2
+    rect m4 109.8 $y1 112.2 $y2
+    rect m5 109.8 $y1 112.2 [expr {$y2 + 0.2}]
+    rect via3 110.0 [expr {$y1 + 0.2}] 112.0 [expr {$y2 - 0.2}]
+    rect via4 110.0 [expr {$y1 + 0.2}] 112.0 [expr {$y2 - 0.2}]
+}
+rect via2 110.15 47.35 111.85 49.05
+rect via2 110.15 62.0 111.85 63.6
+rect m6 109.6 43.0 112.4 49.9
+rect m6 109.6 60.0 112.6 64.6
+rect via5 110.0 47.3 112.0 49.5
+rect via5 110.0 61.6 112.0 64.0
+
 # cout: 2 x 5 units of 25 um, top plate xout, bottom plate vss
 set cout_x {130.0 157.2}
 set cout_y {59.6 86.8 114.0 141.2 168.4}
@@ -361,11 +415,9 @@ join_bottom 130.0 59.6 157.2 168.4 $plate
 foreach y $cout_y {join_top 130.0 $y 157.2 $y}
 foreach x $cout_x {join_top $x 59.6 $x 168.4}
 
-# xout from its bus along the top of the nmos column to cout
-hwire m3 43.5 [expr {$xout_x - 0.5}] 126.0 1.0
+# xout run to the foot of rs
+hwire m3 43.5 [expr {$xout_x - 0.5}] 112.0 1.0
 stack $xout_x 43.5 3 4
-stack 126.0 43.5 3 6
-rect m6 124.0 42.5 128.0 50.0
 
 # grounded shield between the two pin domains, and the vss line under cout
 vwire m4 $shield_x [dict get $track_y vss] 181.0 1.0
@@ -381,6 +433,7 @@ set units {160.0 9.6 160.0 24.8}
 set plate13 [mim_array cc 13 $units]
 join_bottom 160.0 9.6 160.0 24.8 $plate13
 join_top 160.0 9.6 160.0 24.8
+rect m5 152.9 31.0 167.1 46.8
 rect via4 159.0 17.0 161.0 17.4
 hwire m4 17.2 $vssr_x 161.5 1.0
 stack 150.0 25.0 3 6
@@ -410,11 +463,14 @@ join_top 4.8 167.1 35.2 167.1
 join_top 20.0 182.3 20.0 197.5
 
 # xin from the top edge of co up to the cin top plates
-rect m5 0.9 154.0 108.7 157.3
+rect m5 0.9 154.0 108.7 159.3
 foreach x {35.2 50.4 65.6 80.8} {
-    stack $x 156.5 5 6
-    rect m6 [expr {$x - 2.0}] 155.5 [expr {$x + 2.0}] 162.0
+    rect m6 [expr {$x - 3.0}] 155.2 [expr {$x + 3.0}] 162.0
+    rect via5 [expr {$x - 2.6}] 155.55 [expr {$x + 2.6}] 159.2
 }
+
+# bottom plates of cin and cgn joined to that of cout
+rect m5 87.5 160.0 117.5 181.0
 
 # cin and cgn bottom plates to the shield
 foreach x {42.8 58.0 73.2} {rect via4 [expr {$x - 0.2}] 168.0 [expr {$x + 0.2}] 196.0}
@@ -460,7 +516,7 @@ proc port_label {name layer x y} {
     select clear
 }
 foreach {name layer x y} [list \
-        vdd m4 $vdd_x 20.0 vss m4 $vssn_x 20.0 xin m4 $xin_x 20.0 xout m4 $xout_x 20.0 \
+        vdd m4 $vdd_x 20.0 vss m5 120.0 20.0 xin m4 $xin_x 20.0 xout m4 $xout_x 20.0 \
         vbn m3 [lindex [dict get $track_x vbn] 0] [dict get $track_y vbn] \
         en m3 [lindex [dict get $track_x en] 0] [dict get $track_y en] \
         wake m3 [lindex [dict get $track_x wake] 0] [dict get $track_y wake]] {
