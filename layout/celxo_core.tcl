@@ -306,7 +306,10 @@ foreach {x net top} [list $xin_x xin 156.0 $vdd_x vdd 36.0 $xout_x xout 44.0 \
 }
 
 # wide pin and supply buses
+rect m4 9.7 0.0 31.5 47.0
 rect m4 24.6 0.0 31.0 58.0
+rect m5 9.7 44.0 31.8 46.6
+rect via4 10.0 44.3 31.2 46.7
 rect via4 26.7 46.8 28.5 58.0
 rect m4 33.5 0.0 40.0 36.0
 
