@@ -274,7 +274,6 @@ for {set i 0} {$i < 6} {incr i} {
     gates $d $xin_x
     ring_tie $d $vdd_x $ys
     lift $d even $vdd_x [expr {[lindex [dict get $d even] end] + 0.2}]
-    lift $d odd [expr {[lindex [dict get $d odd] 0] - 0.2}] $xout_x
 }
 
 # nmos mirror and cascode: four slices each, in the order n c c n n c c n
@@ -306,10 +305,7 @@ foreach {x net top} [list $xin_x xin 156.0 $vdd_x vdd 36.0 $xout_x xout 44.0 \
 }
 
 # wide pin and supply buses
-rect m4 9.7 0.0 31.5 47.0
 rect m4 24.6 0.0 31.0 58.0
-rect m5 9.7 44.0 31.8 46.6
-rect via4 10.0 44.3 31.2 46.7
 rect via4 26.7 46.8 28.5 58.0
 rect m4 33.5 0.0 40.0 36.0
 
