@@ -306,6 +306,8 @@ foreach {x net top} [list $xin_x xin 156.0 $vdd_x vdd 36.0 $xout_x xout 44.0 \
 
 # wide pin and supply buses
 rect m4 24.6 0.0 31.0 58.0
+rect m5 24.6 0.5 31.0 46.6
+rect via4 24.9 0.8 30.7 46.3
 rect via4 26.7 46.8 28.5 58.0
 rect m4 33.5 0.0 40.0 36.0
 
