@@ -585,3 +585,61 @@ the network's answer to the core's current, gave 4.7 mA of motional current at
 -25 ohm at tt against 4.08 mA on transistors (15% high). With the second and third
 harmonics of the core's current in the balance the model lands 3.8 to 8.7% above
 the transistors at the five corners (``doc/model.rst``).
+
+Thin signal returns
+-------------------
+
+Every figure of the core had come from an extraction of capacitance alone. With
+``parasitics = "rc"`` on the cell, in a copy of ``signoff/core.toml`` kept under
+``build/``, the ``core_ac`` deck at ss_cold gave -19.1 ohm at 155.52 MHz against
+-86.5 ohm without resistance (commit "Results and CI time of the clean-clone run at
+the last code change"). Shorting the extracted resistance of every net but one put
+44.5 ohm of the loss on ``vss`` and 30.5 ohm on ``xout``, under 2 ohm each on
+``xin`` and ``vdd`` and 0.3 ohm on ``nd``. A nodal solve of the extracted netlist
+gave 39 ohm from the bottom plates of ``cout`` to the ``vss`` port, 48 ohm from
+those of ``cin`` and ``cgn``, 34 ohm from those of ``cc``, 35 ohm from the ``xout``
+port to the top plates of ``cout`` and 3.3 ohm from the sources of ``mn``.
+
+The cause was the wiring, not the extraction. Every one of these paths passed
+through stacks of single cuts, at 9 ohm for each Via2 to Via4 in the kit's process
+specification. The return of ``cout`` ran 70 um down a 1 um metal4 line to a
+0.6 um metal3 track, that of ``cin`` and ``cgn`` along 1 um metal4 lines to the
+shield and down it, and ``xout`` reached ``cout`` along a 1 um metal3 line and a
+single-cut stack up to topmetal1. ``cout`` has 109 ohm of reactance at the
+overtone, so these resistances came almost in full off the negative real part.
+
+The bottom plates of ``cout``, ``cin``, ``cgn`` and ``cc`` are now one metal5
+sheet, which also covers the NMOS column and carries the ``vss`` label. The
+sources of ``mn`` reach it through metal4 straps and via rows, ``xout`` rises from
+a plate beside the PMOS column through via arrays to a topmetal1 strap into
+``cout``, and the ``xin`` bus runs in metal4 and metal5 into the foot of ``co``
+(core design notes, Signal returns and pin wiring). The drawn paths have 0.21 to
+0.64 ohm by hand count. The resistance extraction at ss_cold at the commit "Core:
+metal5 over the xin bus into the foot of co" gives -85.4 ohm against -86.2 ohm
+without resistance, and -88.2 ohm against -89.2 ohm at ss_hot. The cell kept its
+outline.
+
+The redraw also showed that the fundamental margin is sensitive to resistance in
+series with ``rs``, by about a quarter of an ohm for each ohm at ss_cold. Its
+single-cut stacks had put about 40 ohm on the ``xout`` side and about 30 ohm on the
+``co`` side. Both ends now have via arrays, and the extraction gives about 7 ohm
+on each. Even so, resistance lowers the least Re Z from 40 to 62 MHz of the
+``core_ac`` deck, which has no row on it and no pin routes, from +3.0 to -8.6 ohm
+at ss_cold and from +15.3 to +3.1 ohm at ss_hot. The macro's fundamental row is
+simulated without resistance (+30.0 ohm at ss_hot), so about 12 ohm of its margin
+stands against wiring resistance that its bench does not carry. The metal added
+to the pins cost 2.9 ohm of that row (from +32.9 ohm), and a metal4 strap over the
+drain straps of ``mp``, which added 36 fF from ``xout`` to ``vdd``, was taken out
+again for that reason.
+
+Two parts of Magic's resistance extraction were checked. Five short pieces at the
+ends of the poly resistors are isolated nodes in both extractions, with 4 to
+16 fF each to their neighbours. The resistance extraction ties each to ground
+through 1e15 ohm, which adds no path. The p-well (3 kohm/sq in the kit's Magic
+rules) and the high-value resistors that the extraction puts in parallel with the
+metal were tested together by shorting every extracted resistor above 1 kohm
+(1963, on every net) in the extracted netlist at ss_cold: the overtone moved from
+-85.4 to -85.5 ohm and the fundamental from -8.6 to -1.7 ohm. The overtone
+figure therefore does not rest on them, while about 7 ohm of the fundamental's
+loss does. Which of those resistors are physical was not settled, and the hand
+count does not include them.
