@@ -311,7 +311,7 @@ rect via4 24.9 0.8 30.7 46.3
 rect via4 26.7 46.8 28.5 58.0
 rect m4 33.5 0.0 40.0 36.0
 
-# xout: the drain straps end in one plate, lifted through metal5 to a topmetal1 strap
+# xout drain plate, lifted through metal5 to a topmetal1 strap into cout
 rect m3 83.2 1.5 92.5 35.0
 rect m4 83.2 0.0 92.5 45.0
 rect m5 83.2 0.2 92.5 43.5
@@ -388,8 +388,8 @@ stack $rs_x 48.96 2 4
 vwire m4 $rs_x 43.5 48.96 0.6
 stack $rs_x 43.5 3 4
 
-# both ends of rs carry via arrays, because the fundamental margin loses about
-# a quarter of an ohm for every ohm in series with rs; the foot rises to the xout strap
+# via arrays at both ends of rs, the foot up to the xout strap
+# the fundamental margin loses about a quarter of an ohm for each ohm in series with rs
 rect m2 110.07 47.2 111.93 49.145
 rect m2 110.07 61.855 111.93 63.8
 foreach {y1 y2} {47.0 49.4 61.6 64.0} {
