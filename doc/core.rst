@@ -306,7 +306,8 @@ The nodal solve of the resistance-extracted netlist below gives lower figures fo
 the plates (0.13 ohm for ``cout``'s bottom plates, 0.25 for ``cin``, 0.38 for
 ``cgn``, 0.28 for ``cc``, 0.29 from ``xout`` to the top plates of ``cout`` and
 0.27 from ``xin`` to those of ``cin``), because it lets current spread where the
-hand count takes the narrowest width. Each end of ``rs`` adds about 2.2 ohm of
+hand count takes the narrowest width. For the sources of ``mn`` it gives 0.55 ohm,
+more than the hand count, and still under 1 ohm. Each end of ``rs`` adds about 2.2 ohm of
 via2 to TopVia1 and 1.8 ohm of the generator's five via1 to the 1.65 kohm
 resistor, and the solve gives 6.8 ohm on the ``xout`` side and 6.7 ohm on the
 ``co`` side, against about 40 ohm and 30 ohm with the single-cut stacks drawn
