@@ -306,12 +306,12 @@ The nodal solve of the resistance-extracted netlist below gives lower figures fo
 the plates (0.13 ohm for ``cout``'s bottom plates, 0.25 for ``cin``, 0.38 for
 ``cgn``, 0.28 for ``cc``, 0.29 from ``xout`` to the top plates of ``cout`` and
 0.27 from ``xin`` to those of ``cin``), because it lets current spread where the
-hand count takes the narrowest width. For the sources of ``mn`` it gives 0.55 ohm,
-more than the hand count, and still under 1 ohm. Each end of ``rs`` adds about 2.2 ohm of
-via2 to TopVia1 and 1.8 ohm of the generator's five via1 to the 1.65 kohm
-resistor, and the solve gives 6.8 ohm on the ``xout`` side and 6.7 ohm on the
-``co`` side, against about 40 ohm and 30 ohm with the single-cut stacks drawn
-before.
+hand count takes the narrowest width. For the sources of ``mn`` it gives
+0.55 ohm, more than the hand count, and still under 1 ohm. Each end of ``rs``
+adds about 2.2 ohm of via2 to TopVia1 and 1.8 ohm of the generator's five via1 to
+the 1.65 kohm resistor. The solve gives 6.8 ohm from the foot of ``rs`` to the
+``xout`` port and 6.7 ohm from its head to the top plates of ``co``, against
+45 ohm and 34 ohm with the single-cut stacks drawn before.
 
 One resistance extraction of the redrawn core was run outside CI at ss_cold,
 where the core alone has the least margin, and one more at ss_hot: a copy of
@@ -354,12 +354,12 @@ The resistance of the redrawn wiring costs 0.9 ohm at the overtone at ss_cold
 and 1.0 ohm at ss_hot. The least Re Z from 40 to 62 MHz, which this deck prints
 without a row and without pin routes, loses about 12 ohm at both corners. It falls
 where gm is least against ``rs``, so source and gate resistance, which lower the
-effective gm, and resistance in series with ``rs`` both cost it. Keeping the extracted
-resistance of one net at a time at ss_cold, with every other net shorted, puts
-0.6 ohm of the overtone's loss on ``vss`` and 0.4 ohm on ``vdd``, and 3.0 ohm of
-the fundamental's loss on ``vss``, about 2 ohm each on ``vdd``, ``gn``, ``xout``
-and ``fb`` (between ``rs`` and ``co``) and 0.4 ohm on ``xin``. The
-macro's fundamental row is simulated without resistance, so about 12 ohm of its
+effective gm, and resistance in series with ``rs`` both cost it. Keeping the
+extracted resistance of one net at a time at ss_cold, with every other net
+shorted, puts 0.6 ohm of the overtone's loss on ``vss`` and 0.4 ohm on ``vdd``,
+and 3.0 ohm of the fundamental's loss on ``vss``, about 2 ohm each on ``vdd``,
+``gn``, ``xout`` and ``fb`` (between ``rs`` and ``co``) and 0.4 ohm on ``xin``.
+The macro's fundamental row is simulated without resistance, so about 12 ohm of its
 margin (+30.0 ohm at ss_hot) stands against this loss. About 7 ohm of the loss
 at ss_cold disappears when every extracted resistor above 1 kohm is shorted (1963
 of them, on every net), and the overtone does not move (design notes, Thin signal
@@ -369,8 +369,8 @@ Results
 -------
 
 The ``ac`` bench of the macro, in the clean-clone CI run recorded in the README
-(before the wide returns), simulates the extracted core with its fingers merged into the drawn multi-finger
-devices (design notes, Extracted core too slow for the transients), the extracted
+(before the wide returns), simulates the extracted core with its fingers merged
+into the drawn multi-finger devices (design notes, Extracted core too slow for the transients), the extracted
 bias and the estimated pin routes. The core current is that of the core rail at
 rest.
 

@@ -621,9 +621,9 @@ outline.
 
 The redraw also showed that the fundamental margin is sensitive to resistance in
 series with ``rs``, by about a quarter of an ohm for each ohm at ss_cold. Its
-single-cut stacks had put about 40 ohm on the ``xout`` side and about 30 ohm on the
-``co`` side. Both ends now have via arrays, and the extraction gives about 7 ohm
-on each. Even so, resistance lowers the least Re Z from 40 to 62 MHz of the
+single-cut stacks had put 45 ohm on the ``xout`` side and 34 ohm on the ``co``
+side. Both ends now have via arrays, and the extraction gives about 7 ohm on
+each. Even so, resistance lowers the least Re Z from 40 to 62 MHz of the
 ``core_ac`` deck, which has no row on it and no pin routes, from +3.0 to -8.6 ohm
 at ss_cold and from +15.3 to +3.1 ohm at ss_hot. The macro's fundamental row is
 simulated without resistance (+30.0 ohm at ss_hot), so about 12 ohm of its margin
