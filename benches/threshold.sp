@@ -3,41 +3,49 @@ celxo threshold: amplitude at xin where amp_ok rises, short ramp for mismatch sa
 vdd vdd 0 {vdd}
 
 * enable from a kit buffer
-ven en_drv 0 pwl(0 0 0.1u 0 0.102u {vdd})
+ven en_drv 0 pwl(0 0 50n 0 52n {vdd})
 xen_buf en en_drv vdd 0 sg13g2_buf_1
 
-* bias block stand-in, off while en is low
-iref pref 0 pwl(0 0 0.1u 0 0.12u 10u)
-xmref pref pref vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
-xmpeak ibias_peak pref vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
-xmcomp ibias_comp pref vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
+* enable extender and bias block wired as in the macro. The core loads only vbn
+* and wake, which carry no detector current, and is left out.
+xenable vdd 0 en run celxo_enable
+xbias vdd 0 run vbn wake ibias_pk ibias_cmp celxo_bias
+cwake wake 0 50f
 
-* xin: 155.52 MHz sine held at 60 mV while the detector settles, then a ramp of
-* 100 mV/us, five times the amp bench's, through 50 ohm into 8 pF
-venv envelope 0 pwl(0 0.06 1u 0.06 3.4u 0.3)
+* xin: 155.52 MHz sine through 50 ohm into 8 pF, at 0.3 V when en rises, near the
+* least steady amplitude of the macro, then held at 80 mV while amp_ok falls, then
+* a ramp of 100 mV/us, twice the amp bench's
+venv envelope 0 pwl(0 0.3 0.2u 0.3 0.25u 0.08 0.7u 0.08 2.5u 0.26)
 bsine source 0 v = 0.6 + v(envelope) * sin(2 * pi * 155.52e6 * time)
 rsource source xin 50
 cxin xin 0 8p
 
-xpeak vdd 0 en xin ibias_peak hold ref celxo_peak
-xcomp vdd 0 en hold ref ibias_comp amp_ok celxo_comparator
+xpeak vdd 0 run xin ibias_pk hold ref celxo_peak
+xcomp vdd 0 run hold ref ibias_cmp amp_ok celxo_comparator
 xsync sync 0 amp_ok vdd vdd 0 sg13g2_dfrbpq_1
 
 .control
-save v(xin) v(amp_ok) v(vdd)
-tran 0.25n 3.3u
-meas tran supply avg v(vdd) from=0.5u to=0.6u
+save v(xin) v(amp_ok) v(vdd) v(en)
+tran 0.25n 2.5u
+meas tran supply avg v(vdd) from=0 to=50n
 let half = 0.5 * supply
 
-meas tran t_rise when v(amp_ok)=$&half rise=1 from=1u
+* detector delay: en to amp_ok with the amplitude above threshold
+meas tran t_en when v(en)=$&half rise=1
+meas tran t_detect when v(amp_ok)=$&half rise=1 to=0.2u
+let detect_ns = 1e9 * (t_detect - t_en)
+echo "detect_ns = $&detect_ns"
+
+* threshold on the ramp
+meas tran t_rise when v(amp_ok)=$&half rise=1 from=0.7u
 let t_start = t_rise - 20n
 meas tran rise_high max v(xin) from=$&t_start to=$&t_rise
 meas tran rise_low min v(xin) from=$&t_start to=$&t_rise
 let threshold_mv = 500 * (rise_high - rise_low)
 echo "threshold_mv = $&threshold_mv"
 
-* amp_ok must stay low while the sine sits below threshold
-meas tran early_max max v(amp_ok) from=0.5u to=1u
+* amp_ok must be low while the sine sits below threshold
+meas tran early_max max v(amp_ok) from=0.6u to=0.7u
 let early_ok = early_max gt half
 echo "early_ok = $&early_ok"
 .endc

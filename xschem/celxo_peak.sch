@@ -63,10 +63,10 @@ C {lab_pin.sym} -20 440 0 0 {name=l32 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 470 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 440 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {reference sink, matches M7} 40 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 320 440 0 0 {name=R2 w=0.5e-6 l=22u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 320 440 0 0 {name=R2 w=0.5e-6 l=29u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 410 0 1 {name=l35 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 320 470 0 1 {name=l36 sig_type=std_logic lab=gate}
-T {1 ua through it sets the threshold, tc tracks the detector} 360 485 0 0 0.2 0.2 {}
+T {its drop sets the threshold, l=29u centres it in 100 to 250 mv on the bias block's 6 to 15 ua} 360 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=M11 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 410 0 1 {name=l37 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 620 440 0 0 {name=l38 sig_type=std_logic lab=bias}
