@@ -22,10 +22,24 @@ vtest test 0 dc 0 ac 1
 cforce test xdut.xbias.ng 1
 chold xdut.xbias.pg 0 1e-18
 
+* reference current through a replica of MPREF, gate and drain on copies of pg so
+* that it loads no node of the loop
+ereplica_gate replica_gate 0 xdut.xbias.pg 0 1
+ereplica_drain replica_drain 0 xdut.xbias.pg 0 1
+xreplica replica_drain replica_gate vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4
+
+* A loop at or near its zero-current state has almost no loop gain and would meet
+* the stability row, so the gain is printed only when the reference current lies
+* between half the least and twice the largest of the corners (11.9 to 28.6 uA).
+.csparam iref_min=6u iref_max=57u
+
 .control
 set num_threads=1
 op
 let vbn_op = v(xdut.vbn)
+let iref = i(ereplica_drain)
+let iref_ua = 1e6*iref
+echo "iref_ua = $&iref_ua"
 ac dec 20 1k 10g
 let y_closed = -i(vtest)
 alter chold 1
@@ -35,7 +49,15 @@ let loop_gain = 1 - ac1.y_closed / y_dead
 let gain = mag(loop_gain)
 meas ac gain_max max gain
 let value = gain_max
-echo "gain_peak = $&value"
 echo "vbn_op = $&op1.vbn_op"
+if op1.iref lt iref_min
+  echo "error: reference current below $&iref_min A, no loop gain printed"
+else
+  if op1.iref gt iref_max
+    echo "error: reference current above $&iref_max A, no loop gain printed"
+  else
+    echo "gain_peak = $&value"
+  end
+end
 .endc
 .end

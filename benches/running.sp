@@ -15,8 +15,10 @@ celxo running: core held at its steady overtone amplitude, small-signal re z fro
 .csparam tstep={tstep}
 .csparam tstart={tstart}
 .csparam tstop={tstart+twindow}
+.csparam supply={vdd}
 
 vdd vdd 0 {vdd}
+bcelsius celsius 0 v = temper
 vcore vdd vdd_core 0
 
 ven en_src 0 {vdd}
@@ -55,7 +57,7 @@ lsettle_gate xdut.vbn settle_gate 100u
 bsettle_gate settle_gate xdut.xcore.gn i = v(settle_gate, xdut.xcore.gn) * 50u * v(fade)
 
 .control
-save xin xout vcore#branch
+save xin xout vcore#branch celsius
 set numdgt = 7
 
 * at rest: small-signal re z at the overtone
@@ -63,13 +65,35 @@ ac lin 1 155.52e6 155.52e6
 let zrest = real(v(xout) - v(xin))
 set z_rest = "$&zrest"
 
-* secant search on the drive until re z is within 0.5 ohm of -rloss
-set drive = 3m
+* The search starts at the steady drive of the model bench at this supply and
+* temperature (CI run at the commit "One model start-up testbench for the model
+* bench and the start-up record"), takes its second pass along a slope of 15 ohm/mA
+* (12.5 to 19 ohm/mA in the model's fits), then secant steps. Figures are printed
+* only once re z is within 0.5 ohm of -rloss.
+op
+let celsius = v(celsius)
+if supply lt 1.1
+  if celsius lt 50
+    set drive = 4.57e-3
+  else
+    set drive = 4.38e-3
+  end
+else
+  if supply gt 1.3
+    if celsius lt 50
+      set drive = 3.15e-3
+    else
+      set drive = 3.19e-3
+    end
+  else
+    set drive = 4.08e-3
+  end
+end
 set drive_last = 0
-set z_last = $z_rest
+set z_last = 0
 set passes = 0
 set settled = 0
-while $passes < 6
+while $passes < 4
   alterparam idrive = $drive
   reset
   tran $&tstep $&tstop $&tstart
@@ -84,13 +108,18 @@ while $passes < 6
   let tw = time[0,last]
   let zot = 2*mean(vw*cos(2*pi*155.52e6*tw))/$drive
   set z_now = "$&zot"
+  echo "pass $passes drive = $drive re_z = $z_now"
   let count = $passes + 1
   set passes = "$&count"
-  let miss = abs(zot + rloss)
-  if miss < 0.5
+  if abs(zot + rloss) < 0.5
+    set settled = 1
     break
   end
-  let next = $drive + (-rloss - zot)*($drive - $drive_last)/(zot - $z_last)
+  if $passes = 1
+    let next = $drive + (-rloss - zot)/15e3
+  else
+    let next = $drive + (-rloss - zot)*($drive - $drive_last)/(zot - $z_last)
+  end
   if next < 0.5m
     let next = 0.5m
   end
@@ -133,17 +162,21 @@ let xin_h3_deg = 180/pi*ph(cos(phase3) + j(sin(phase3)))
 let core_ma = 1000*$core_a
 let drive_ma = 1000*$drive
 let drive_passes = $passes
-echo "re_z_ot_rest_ohm = $z_rest"
-echo "re_z_fund_min_ohm = $&zfund"
-echo "re_z_ot_steady_ohm = $z_now"
-echo "drive_ma = $&drive_ma"
-echo "drive_passes = $&drive_passes"
-echo "xin_amp_v = $&xin_amp_v"
-echo "xin_mean_v = $&xin_mean_v"
-echo "xin_h2_pct = $&xin_h2_pct"
-echo "xin_h2_deg = $&xin_h2_deg"
-echo "xin_h3_pct = $&xin_h3_pct"
-echo "xin_h3_deg = $&xin_h3_deg"
-echo "core_running_ma = $&core_ma"
+if $settled = 1
+  echo "re_z_ot_rest_ohm = $z_rest"
+  echo "re_z_fund_min_ohm = $&zfund"
+  echo "re_z_ot_steady_ohm = $z_now"
+  echo "drive_ma = $&drive_ma"
+  echo "drive_passes = $&drive_passes"
+  echo "xin_amp_v = $&xin_amp_v"
+  echo "xin_mean_v = $&xin_mean_v"
+  echo "xin_h2_pct = $&xin_h2_pct"
+  echo "xin_h2_deg = $&xin_h2_deg"
+  echo "xin_h3_pct = $&xin_h3_pct"
+  echo "xin_h3_deg = $&xin_h3_deg"
+  echo "core_running_ma = $&core_ma"
+else
+  echo "error: re z did not reach -rloss within 0.5 ohm in $passes passes"
+end
 .endc
 .end
