@@ -5,10 +5,18 @@ celxo clock: whole circuit with the ready logic, crystal preset near its amplitu
 .include cells/celxo_logic_load.spice
 .include benches/crystal.spice
 
-* The crystal starts with 2 mA of overtone motional current, below its steady
-* value, so a working core makes the envelope grow. A preset crystal decays only
-* about 1% in 1.3 us, so the frequency is printed only when the envelope has grown.
-.param ipreset=2m toff=1.28u
+* The crystal starts at its steady motional current at each supply, so the supply
+* current is read at the steady amplitude: 4.1 mA at 1.2 V (running gives
+* 4.09 mA at tt at the commit "Results and CI time of the clean-clone run at the
+* last code change"), 4.47 mA at 1.08 V and 3.17 mA at 1.32 V, between the model
+* bench's transistor figures at the cold and hot corners (4.57 and 4.38 mA, 3.15
+* and 3.19 mA, CI run at the commit "One model start-up testbench for the model
+* bench and the start-up record"). Near its steady amplitude the envelope moves by
+* a few hundredths of an e-fold per tau. With a dead core the crystal decays at
+* about 1.1 per tau (R3 and the shunt's loss), so the frequency and the supply are
+* printed only above -0.5 per tau.
+.param ipreset={vdd < 1.1 ? 4.47m : (vdd > 1.3 ? 3.17m : 4.1m)} toff=1.28u
+.csparam ipreset={ipreset}
 .csparam supply={vdd}
 .csparam toff={toff}
 .csparam tau={xtal_tau}
@@ -91,6 +99,8 @@ meas tran ienv_late max imot from=1.15u to=1.25u
 let envelope_gain = ienv_late/ienv_early
 let growth_per_tau = ln(envelope_gain)/0.85u*tau
 let tau_us = tau*1e6
+let ipreset_ma = 1000*ipreset
+echo "ipreset_ma = $&ipreset_ma"
 echo "envelope_gain = $&envelope_gain"
 echo "growth_per_tau = $&growth_per_tau"
 echo "tau_us = $&tau_us"
@@ -118,17 +128,23 @@ meas tran traw2 when v(xdut.clk_raw)=0.5*supply rise=33 from=$&tclk1
 meas tran trawf1 when v(xdut.clk_raw)=0.5*supply fall=1 from=$&tclk1
 meas tran trawf2 when v(xdut.clk_raw)=0.5*supply fall=33 from=$&tclk1
 let freq_mhz = 0
-if envelope_gain > 1
+if growth_per_tau > -0.5
   if tclk2 > trawf2
     let freq_mhz = 64/(traw2 - traw1 + trawf2 - trawf1)/1e6
     echo "freq_mhz = $&freq_mhz"
   end
 end
 
-* supply over 32 cycles after ready, logic allowance included
+* supply over 32 cycles after ready, logic allowance included, and the motional
+* current over the same cycles
 meas tran idd avg vdd#branch from=1.02u to=1.22576u
+meas tran imot_supply max imot from=1.02u to=1.22576u
 let supply_ma = -1000*idd
-echo "supply_ma = $&supply_ma"
+let imot_supply_ma = 1000*imot_supply
+echo "imot_supply_ma = $&imot_supply_ma"
+if growth_per_tau > -0.5
+  echo "supply_ma = $&supply_ma"
+end
 
 * uic starts every node at zero, so the outputs settle in the first nanoseconds
 meas tran tready when v(ready)=0.5*supply rise=1 td=20n
