@@ -3,10 +3,13 @@ celxo core ac: impedance across the crystal pins, core alone with its bias from 
 
 vdd vdd 0 {vdd}
 
-* reference diode of the bias block, fed the current that the bias block gives
-* at each corner (schematic macro, ac bench: the core current over 32)
-.param iref_cold = {vdd < 1.1 ? 25.9u : (vdd > 1.3 ? 60.5u : 49.7u)}
-.param iref_hot = {vdd < 1.1 ? 44.9u : (vdd > 1.3 ? 81.6u : 49.7u)}
+* Unit diode of the bias block's vbn leg, fed the current that the extracted bias
+* gives it at each corner. The currents are from the operating point of the whole
+* macro with the core and bias extracted, read through a unit replica of MNVBN
+* held at the macro's vbn (scratch run of the ac deck at the commit "Results and
+* CI time of the clean-clone run at the last code change").
+.param iref_cold = {vdd < 1.1 ? 30.41u : (vdd > 1.3 ? 57.90u : 50.59u)}
+.param iref_hot = {vdd < 1.1 ? 48.05u : (vdd > 1.3 ? 76.95u : 50.59u)}
 bref vdd vbn i = temper < 50 ? {iref_cold} : {iref_hot}
 xref vbn vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
 
@@ -32,7 +35,7 @@ xsq_en sq_n1 en 0 0 sg13_lv_nmos w=6u l=0.13u ng=4
 
 * detector input on xin: coupling capacitor into the follower gate and its hold node
 xpk_c pk_gate xin cap_cmim w=8e-6 l=8e-6 m=1
-xpk_r pk_bias pk_gate 0 rhigh w=0.5e-6 l=22e-6 m=1 b=0
+xpk_r pk_bias pk_gate 0 rhigh w=0.5e-6 l=29e-6 m=1 b=0
 xpk_m5 vdd pk_gate pk_hold 0 sg13_lv_nmos w=4u l=1u ng=2
 xpk_hold pk_hold 0 cap_cmim w=25e-6 l=25e-6 m=1
 xpk_m7 pk_hold vbn 0 0 sg13_lv_nmos w=1u l=2u ng=1
