@@ -63,9 +63,9 @@ flow:
 	$(PYTHON_EXE) scripts/flow_figures.py $(BUILD)/flow
 
 # ready logic around the model
-$(BUILD)/rtl/celxo_model_tb: tests/rtl/celxo_model_tb.sv model/celxo_model.sv rtl/celxo_ready.sv
+$(BUILD)/rtl/celxo_model_tb: tests/rtl/celxo_model_tb.sv model/celxo_model.sv rtl/celxo_ready.sv benches/crystal.spice scripts/crystal.py
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	crystal=$$(python3 scripts/crystal.py celxo_model_tb) && iverilog -g2012 $$crystal -o $@ $(filter %.sv,$^)
 
 rtl: $(BUILD)/rtl/celxo_model_tb
 	vvp -n $<
@@ -105,6 +105,7 @@ test: $(COSIM) $(BUILD)/rtl/celxo_model_tb $(BUILD)/reset/celxo_ready_reset_tb
 	python3 tests/test_envelope.py
 	python3 tests/test_phase_noise.py
 	python3 tests/test_startup_model.py
+	python3 tests/test_crystal.py
 	iverilog -g2012 -o $(BUILD)/tests/celxo_ready_tb tests/rtl/celxo_ready_tb.sv rtl/celxo_ready.sv
 	vvp -n $(BUILD)/tests/celxo_ready_tb | tee $(BUILD)/tests/celxo_ready_tb.log
 	@grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/tests/celxo_ready_tb.log

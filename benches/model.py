@@ -11,11 +11,14 @@ from pathlib import Path
 
 import numpy
 
-sys.path.insert(0, str(Path(__file__).resolve().parent / "model"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches/model"))
+sys.path.insert(0, str(ROOT / "scripts"))
+import crystal  # noqa: E402
 import fit  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-R3_OHM = 25.0
+ARM = crystal.model()
+R3_OHM = ARM["R3_OHM"]
 VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 
 
@@ -112,11 +115,15 @@ def main():
         print(f"balance_steady_ma = {1000 * steady:.4f}")
         print(f"balance_xin_v = {xin_per_a * steady:.4f}")
 
-    # detector threshold at this corner
-    threshold = values(spice("benches/threshold.sp", folder)).get("threshold_mv")
-    if threshold is None:
-        raise SystemExit("threshold.sp printed no threshold_mv")
+    # detector threshold and delay at this corner
+    threshold, detect = need(values(spice("benches/threshold.sp", folder)), ["threshold_mv", "detect_ns"], "threshold.sp")
     print(f"threshold_mv = {threshold:.2f}")
+    print(f"detect_ns = {detect:.2f}")
+
+    # bias wake-up and the enable extender's hold at this corner
+    wake, hold = need(values(spice("benches/model/enable.sp", folder)), ["wake_ns", "run_hold_ns"], "enable.sp")
+    print(f"wake_ns = {wake:.2f}")
+    print(f"run_hold_ns = {hold:.2f}")
 
     # the model in Icarus
     build = folder / "icarus"
@@ -124,10 +131,12 @@ def main():
     build.mkdir()
     settings = {"TEMP_C": temperature, "RE_Z_OHM": re_z, "RE_Z_PASSIVE_OHM": passive, "IM_Z_OHM": im_z,
                 "KNEE_A": knee, "ORDER": order,
-                "XIN_PER_A_OHM": xin_per_a, "THRESHOLD_V": threshold / 1000}
+                "XIN_PER_A_OHM": xin_per_a, "THRESHOLD_V": threshold / 1000,
+                "WAKE_NS": wake, "RUN_HOLD_NS": hold, "DETECT_NS": detect}
     (folder / "model_parameters.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in settings.items()))
+    arm = {f"CRYSTAL_{name}": value for name, value in ARM.items()}
     compile_line = ["iverilog", "-g2012", "-o", str(build / "startup"),
-                    *(f"-Pstartup_tb.{name}={value:.9g}" for name, value in settings.items()),
+                    *(f"-Pstartup_tb.{name}={value:.9g}" for name, value in {**settings, **arm}.items()),
                     str(ROOT / "benches/model/startup_tb.sv"), str(ROOT / "model/celxo_model.sv"), str(ROOT / "rtl/celxo_ready.sv")]
     subprocess.run(compile_line, check=True)
     run = subprocess.run(["vvp", "-n", str(build / "startup")], capture_output=True, text=True, check=True)
@@ -146,9 +155,9 @@ def main():
     output = spice("benches/model/steady.sp", folder, ("drive.spice", f".param drive_start={model_steady:.6g} slope={slope:.6g}\n"))
     passes = [(float(drive), float(resistance)) for drive, resistance in
               re.findall(r"(?m)^pass \d+ drive = (\S+) re_z = (\S+)\s*$", output)]
-    if not passes or abs(passes[-1][1] + R3_OHM) > 0.5:
-        raise SystemExit("steady.sp did not reach -25 ohm within 0.5 ohm")
-    transistor = fit.crossing_pair(passes, -R3_OHM) if len(passes) > 1 else passes[0][0]
+    if len(passes) < 2 or min(abs(resistance + R3_OHM) for _, resistance in passes) > 0.5:
+        raise SystemExit(f"steady.sp did not come within 0.5 ohm of {-R3_OHM} ohm in two passes or more")
+    transistor = fit.crossing_pair(passes, -R3_OHM)
     print(f"steady_passes = {len(passes)}")
     print(f"model_steady_ma = {1000 * model_steady:.4f}")
     print(f"transistor_steady_ma = {1000 * transistor:.4f}")

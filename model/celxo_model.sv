@@ -1,10 +1,10 @@
 `timescale 1ps/1fs
 
 module celxo_model #(
-  // overtone arm of the crystal
-  parameter real R3_OHM = 25.0,
-  parameter real L1_H = 1.4961314e-3,
-  parameter real C3_F = 0.7e-15,
+  // overtone arm of the crystal, given by the testbench from benches/crystal.spice
+  parameter real R3_OHM = 0.0,
+  parameter real L1_H = 0.0,
+  parameter real C3_F = 0.0,
   parameter real TEMP_C = 27.0,
 
   // core across the pins, the model bench's fit at tt by default
@@ -15,12 +15,16 @@ module celxo_model #(
   parameter real ORDER = 2.14,
   parameter real XIN_PER_A_OHM = 98.2,
 
-  // detector, squarer and enable
+  // detector and enable, the model bench's figures at tt by default
   parameter real THRESHOLD_V = 0.154,
-  parameter real SQUARER_MIN_V = 0.05,
   parameter real WAKE_NS = 90.0,
   parameter real RUN_HOLD_NS = 18.0,
   parameter real DETECT_NS = 250.0,
+
+  // The squarer follows a sine above about 50 mV (squarer design notes). It is
+  // not measured, because the detector's threshold lies well above it and holds
+  // the clock back until then.
+  parameter real SQUARER_MIN_V = 0.05,
 
   parameter real STEP_NS = 5.0
 ) (
@@ -40,6 +44,9 @@ module celxo_model #(
   // oscillation where the arm's reactance cancels the core's
   localparam real OMEGA = (-IM_Z_OHM + $sqrt(IM_Z_OHM * IM_Z_OHM + 4.0 * L1_H / C3_F)) / (2.0 * L1_H);
   localparam real HALF_PERIOD_PS = 1.0e12 * PI / OMEGA;
+
+  initial if (R3_OHM <= 0.0 || L1_H <= 0.0 || C3_F <= 0.0)
+    $fatal(1, "celxo_model: the crystal's R3_OHM, L1_H and C3_F must be given");
 
   real     amplitude = NOISE_A;
   logic    run = 1'b0;

@@ -13,10 +13,11 @@ import numpy
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import crystal  # noqa: E402
 import envelope  # noqa: E402
 
 PARAMETERS = ["TEMP_C", "RE_Z_OHM", "RE_Z_PASSIVE_OHM", "IM_Z_OHM", "KNEE_A", "ORDER",
-              "XIN_PER_A_OHM", "THRESHOLD_V"]
+              "XIN_PER_A_OHM", "THRESHOLD_V", "WAKE_NS", "RUN_HOLD_NS", "DETECT_NS"]
 
 
 def fail(message):
@@ -56,6 +57,10 @@ def main():
     span = float(sys.argv[4]) if len(sys.argv) == 5 else 7.0
     os.makedirs(folder, exist_ok=True)
     settings.update({"SCALE": scale, "SPAN_TAU": span})
+    try:
+        settings.update({f"CRYSTAL_{name}": value for name, value in crystal.model().items()})
+    except (OSError, ValueError) as error:
+        fail(str(error))
 
     # compile and run in Icarus
     binary = os.path.join(folder, "startup_record")

@@ -9,12 +9,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "startup_model.py")
 CASES = os.path.join(ROOT, "tests", "cases", "startup_model")
 
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import crystal  # noqa: E402
+
+ARM = crystal.model()
 SCALE = 150
-L1 = 1.4961314e-3 / SCALE
-R3 = 25.0
+L1 = ARM["L1_H"] / SCALE
+R3 = ARM["R3_OHM"]
 TAU = 2 * L1 / R3
-WAKE = 90e-9
-DETECT = 250e-9
+
+# WAKE_NS and DETECT_NS of parameters.txt
+WAKE = 80e-9
+DETECT = 300e-9
 
 
 def run(case, scale=SCALE):
@@ -60,7 +66,7 @@ def test_ready_after_130_edges():
     code, figures = run("parameters.txt")
     assert code == 0
     # oscillation pulled above 155.52 MHz by the -560 ohm reactance of the core
-    omega = (560 + math.sqrt(560 ** 2 + 4 * L1 / (0.7e-15 * SCALE))) / (2 * L1)
+    omega = (560 + math.sqrt(560 ** 2 + 4 * L1 / (ARM["C3_F"] * SCALE))) / (2 * L1)
     period = 2 * math.pi / omega
     edges = (figures["ready_tau"] - figures["amp_ok_tau"]) * TAU / period
     assert 128.5 <= edges <= 131.5, edges

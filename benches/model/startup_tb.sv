@@ -11,6 +11,13 @@ module startup_tb;
   parameter real XIN_PER_A_OHM = 98.2;
   parameter real THRESHOLD_V = 0.154;
   parameter real WAKE_NS = 90.0;
+  parameter real RUN_HOLD_NS = 18.0;
+  parameter real DETECT_NS = 250.0;
+
+  // overtone arm, from benches/crystal.spice
+  parameter real CRYSTAL_R3_OHM = 0.0;
+  parameter real CRYSTAL_L1_H = 0.0;
+  parameter real CRYSTAL_C3_F = 0.0;
 
   // arm scaled in time by SCALE; SPAN_TAU above 0 records the envelope that long
   parameter real SCALE = 1.0;
@@ -19,9 +26,9 @@ module startup_tb;
   parameter real LIMIT_TAU = 40.0;
   parameter real SETTLE_TAU = 10.0;
 
-  localparam real R3_OHM = 25.0;
-  localparam real L1_H = 1.4961314e-3 / SCALE;
-  localparam real C3_F = 0.7e-15 * SCALE;
+  localparam real R3_OHM = CRYSTAL_R3_OHM;
+  localparam real L1_H = CRYSTAL_L1_H / SCALE;
+  localparam real C3_F = CRYSTAL_C3_F * SCALE;
   localparam real TAU_PS = 1.0e12 * 2.0 * L1_H / R3_OHM;
   localparam real EN_PS = 5000.0;
 
@@ -34,7 +41,8 @@ module startup_tb;
     .R3_OHM(R3_OHM), .L1_H(L1_H), .C3_F(C3_F), .TEMP_C(TEMP_C),
     .RE_Z_OHM(RE_Z_OHM), .RE_Z_PASSIVE_OHM(RE_Z_PASSIVE_OHM),
     .IM_Z_OHM(IM_Z_OHM), .KNEE_A(KNEE_A), .ORDER(ORDER),
-    .XIN_PER_A_OHM(XIN_PER_A_OHM), .THRESHOLD_V(THRESHOLD_V), .WAKE_NS(WAKE_NS)
+    .XIN_PER_A_OHM(XIN_PER_A_OHM), .THRESHOLD_V(THRESHOLD_V), .WAKE_NS(WAKE_NS),
+    .RUN_HOLD_NS(RUN_HOLD_NS), .DETECT_NS(DETECT_NS)
   ) model (.en, .clk_raw, .amp_ok, .current_a, .xin_v);
 
   celxo_ready ready_logic (.clk_raw, .amp_ok, .en, .clk_out, .ready);

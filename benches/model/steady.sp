@@ -50,7 +50,8 @@ save xin xout
 set numdgt = 7
 
 * a step along the model's slope, then secant steps, until re z is within
-* 0.5 ohm of -rloss
+* 0.5 ohm of -rloss. The drive is read between two passes, so a first pass that
+* lands is followed by one aimed 1 ohm beyond -rloss on the other side.
 set drive = "$&drive_start"
 set drive_last = 0
 set z_last = 0
@@ -69,11 +70,17 @@ while $passes < 6
   echo "pass $passes drive = $drive re_z = $z_now"
   let count = $passes + 1
   set passes = "$&count"
-  if abs(zot + rloss) < 0.5
-    break
+  let miss = zot + rloss
+  if abs(miss) < 0.5
+    if $passes > 1
+      break
+    end
   end
   if $passes = 1
     let next = $drive + (-rloss - zot)/slope
+    if abs(miss) < 0.5
+      let next = $drive + (-miss - miss/abs(miss + 1e-9))/slope
+    end
   else
     let next = $drive + (-rloss - zot)*($drive - $drive_last)/(zot - $z_last)
   end

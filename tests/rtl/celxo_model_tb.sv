@@ -4,10 +4,14 @@ module celxo_model_tb;
 
   // The motional arm is scaled by 100 (L1 down, C3 up) to cut tau from 120 us
   // to 1.2 us. L1 C3 stays put, but the clock moves from 155.55 to 158.53 MHz
-  // because the core's reactance weighs more against the smaller arm.
+  // because the core's reactance weighs more against the smaller arm. The arm's
+  // values come from benches/crystal.spice through the Makefile.
+  parameter real CRYSTAL_R3_OHM = 0.0;
+  parameter real CRYSTAL_L1_H = 0.0;
+  parameter real CRYSTAL_C3_F = 0.0;
   localparam real SCALE = 100.0;
-  localparam real L1_H = 1.4961314e-3 / SCALE;
-  localparam real C3_F = 0.7e-15 * SCALE;
+  localparam real L1_H = CRYSTAL_L1_H / SCALE;
+  localparam real C3_F = CRYSTAL_C3_F * SCALE;
   localparam int SYNC_EDGES = 2;
   localparam int COUNT_EDGES = 128;
   localparam realtime READY_LIMIT = 40.0e6;
@@ -17,7 +21,7 @@ module celxo_model_tb;
   real  current_a, xin_v;
   int   failures = 0;
 
-  celxo_model #(.L1_H(L1_H), .C3_F(C3_F)) model (.*);
+  celxo_model #(.R3_OHM(CRYSTAL_R3_OHM), .L1_H(L1_H), .C3_F(C3_F)) model (.*);
   celxo_ready dut (.*);
 
   task automatic check(input bit ok, input string what);
