@@ -8,18 +8,18 @@ module celxo_model #(
   parameter real TEMP_C = 27.0,
 
   // core across the pins, the model bench's fit at tt by default
-  parameter real RE_Z_OHM = -112.6,
+  parameter real RE_Z_OHM = -112.7,
   parameter real RE_Z_PASSIVE_OHM = 19.2,
   parameter real IM_Z_OHM = -292.8,
   parameter real KNEE_A = 3.146e-3,
   parameter real ORDER = 2.14,
-  parameter real XIN_PER_A_OHM = 98.2,
+  parameter real XIN_PER_A_OHM = 98.3,
 
   // detector and enable, the model bench's figures at tt by default
-  parameter real THRESHOLD_V = 0.154,
-  parameter real WAKE_NS = 90.0,
-  parameter real RUN_HOLD_NS = 18.0,
-  parameter real DETECT_NS = 250.0,
+  parameter real THRESHOLD_V = 0.183,
+  parameter real WAKE_NS = 64.6,
+  parameter real RUN_HOLD_NS = 18.3,
+  parameter real DETECT_NS = 67.3,
 
   // The squarer follows a sine above about 50 mV (squarer design notes). It is
   // not measured, because the detector's threshold lies well above it and holds

@@ -3,16 +3,16 @@
 module startup_tb;
 
   parameter real TEMP_C = 27.0;
-  parameter real RE_Z_OHM = -112.6;
+  parameter real RE_Z_OHM = -112.7;
   parameter real RE_Z_PASSIVE_OHM = 19.2;
   parameter real IM_Z_OHM = -292.8;
   parameter real KNEE_A = 3.146e-3;
   parameter real ORDER = 2.14;
-  parameter real XIN_PER_A_OHM = 98.2;
-  parameter real THRESHOLD_V = 0.154;
-  parameter real WAKE_NS = 90.0;
-  parameter real RUN_HOLD_NS = 18.0;
-  parameter real DETECT_NS = 250.0;
+  parameter real XIN_PER_A_OHM = 98.3;
+  parameter real THRESHOLD_V = 0.183;
+  parameter real WAKE_NS = 64.6;
+  parameter real RUN_HOLD_NS = 18.3;
+  parameter real DETECT_NS = 67.3;
 
   // overtone arm, from benches/crystal.spice
   parameter real CRYSTAL_R3_OHM = 0.0;
