@@ -3,7 +3,7 @@ celxo amplitude detector: threshold, release and re-enable
 vdd vdd 0 {vdd}
 
 * enable from a kit buffer, off for 1 us near the end
-ven en_drv 0 pwl(0 0 0.3u 0 0.302u {vdd} 9.4u {vdd} 9.402u 0 10.4u 0 10.402u {vdd})
+ven en_drv 0 pwl(0 0 0.3u 0 0.302u {vdd} 8u {vdd} 8.002u 0 9u 0 9.002u {vdd})
 xen_buf en en_drv vdd 0 sg13g2_buf_1
 
 * enable extender and bias block wired as in the macro. The core loads only vbn
@@ -13,9 +13,10 @@ xbias vdd 0 run vbn wake ibias_pk ibias_cmp celxo_bias
 cwake wake 0 50f
 
 * xin: 155.52 MHz sine through 50 ohm into 8 pF. The envelope rises at 50 mV/us
-* from 50 to 300 mV, falls back at 100 mV/us, then sits at 0.4 V until en falls
-* and drops to 50 mV while en is low.
-venv envelope 0 pwl(0 0.05 0.5u 0.05 5.5u 0.3 5.7u 0.3 8.2u 0.05 8.3u 0.05 8.4u 0.4 9.6u 0.4 9.65u 0.05 12.4u 0.05)
+* from 100 to 300 mV, the least threshold of the project row to above the largest
+* seen, falls to 50 mV at 100 mV/us, then sits at 0.4 V until en falls and drops
+* to 50 mV while en is low.
+venv envelope 0 pwl(0 0.1 0.5u 0.1 4.5u 0.3 4.7u 0.3 7.2u 0.05 7.3u 0.05 7.4u 0.4 8.2u 0.4 8.25u 0.05 10.5u 0.05)
 bsine source 0 v = 0.6 + v(envelope) * sin(2 * pi * 155.52e6 * time)
 rsource source xin 50
 cxin xin 0 8p
@@ -26,12 +27,12 @@ xsync sync sync_n 0 amp_ok vdd vdd 0 sg13g2_dfrbp_1
 
 .control
 save v(xin) v(amp_ok) v(vdd)
-tran 0.25n 12.4u
+tran 0.25n 10.5u
 meas tran supply avg v(vdd) from=0 to=0.3u
 let half = 0.5 * supply
 
 * threshold on the rising ramp
-meas tran t_rise when v(amp_ok)=$&half rise=1 from=0.5u to=5.7u
+meas tran t_rise when v(amp_ok)=$&half rise=1 from=0.5u to=4.7u
 let t_start = t_rise - 20n
 meas tran rise_high max v(xin) from=$&t_start to=$&t_rise
 meas tran rise_low min v(xin) from=$&t_start to=$&t_rise
@@ -39,7 +40,7 @@ let threshold_mv = 500 * (rise_high - rise_low)
 echo "threshold_mv = $&threshold_mv"
 
 * release on the falling ramp
-meas tran t_fall when v(amp_ok)=$&half fall=1 from=5.7u to=8.3u
+meas tran t_fall when v(amp_ok)=$&half fall=1 from=4.7u to=7.3u
 let t_start = t_fall - 20n
 meas tran fall_high max v(xin) from=$&t_start to=$&t_fall
 meas tran fall_low min v(xin) from=$&t_start to=$&t_fall
@@ -47,7 +48,7 @@ let release_mv = 500 * (fall_high - fall_low)
 echo "release_mv = $&release_mv"
 
 * amp_ok after a short power-down with the sine below threshold
-meas tran stale_max max v(amp_ok) from=10.4u to=12.4u
+meas tran stale_max max v(amp_ok) from=9u to=10.5u
 let stale_ok = stale_max gt half
 echo "stale_ok = $&stale_ok"
 .endc
