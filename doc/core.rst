@@ -221,9 +221,15 @@ signoff's own netlist, one device a finger, which carries about 10% more
 gate-drain capacitance on ``mp`` than the drawn device. The bench holds the
 crystal's 1.5 pF, 1 pF pads, the squarer's and detector's input stages on
 ``xin``, and the reference diode of the bias block fed with the current that the
-bias block gives at each corner (25.9 uA at ss_cold to 81.6 uA at ff_hot, 49.7 uA
-at tt). It has no pin-route estimate. Its row (at most -75 ohm at 155.52 MHz)
-gives:
+extracted bias block gives it in the macro at each corner (30.4 uA at ss_cold to
+77.0 uA at ff_hot, 50.6 uA at tt, read through a unit replica of MNVBN at the
+operating point of the whole macro with the core and bias extracted, scratch run at
+the commit "Results and CI time of the clean-clone run at the last code change").
+With these currents the bench's ``vbn`` matches the macro's to 0.1 mV. It has no
+pin-route estimate. Its row (at most -75 ohm at 155.52 MHz) gives the figures
+below, from ``signoff sim signoff/core.toml ac`` at each corner at the commit
+"Model defaults from the model bench's fit at tt with the detector on the extracted
+bias", with the detector's input stage at the 29 um R2:
 
 .. list-table::
    :header-rows: 1
@@ -231,12 +237,12 @@ gives:
    * - Corner
      - Re Z at 155.52 MHz (ohm)
    * - tt
-     - -104.9
+     - -105.3
    * - ss_cold
-     - -86.5
+     - -93.4
    * - ss_hot
-     - -89.4
+     - -92.2
    * - ff_cold
-     - -92.1
+     - -93.2
    * - ff_hot
-     - -94.4
+     - -95.1

@@ -19,11 +19,19 @@ of ``hold`` a smooth function of the amplitude.
 The reference follower M6 is drawn as M5 and carries the same 1 uA through M8,
 but its gate sits directly on the bias node ``ibias``. The gate of M5 is fed
 from the same node through R2, and M11 pulls 1 uA through R2, so at rest
-``hold`` lies one resistor drop (about 60 mV) below ``ref``. ``hold`` crosses
-``ref`` when the amplitude at ``xin`` reaches about 0.15 V. R2 is rhigh, whose
-negative temperature coefficient follows the fall of the detector's gain with
-temperature. R2 and C1 also set the high-pass corner of the coupling near
-25 MHz.
+``hold`` lies one resistor drop (about 80 mV at tt) below ``ref``. ``hold``
+crosses ``ref`` when the amplitude at ``xin`` reaches about 0.18 V. R2 is rhigh,
+whose negative temperature coefficient follows the fall of the detector's gain
+with temperature. R2 and C1 also set the high-pass corner of the coupling near
+20 MHz.
+
+The current through R2 is a tenth of ``ibias``, which the bias block takes from
+its reference and which runs from 6.0 uA at ss_cold to 15.1 uA at ff_hot (bias
+block notes, Design). The drop across R2, and with it the threshold, therefore
+rises from ss_cold to ff_hot, where the cold, wcs rhigh no longer makes up for
+the smaller current. R2 is 29 um long, which places the lowest threshold of the
+mismatch samples at ss_cold and the highest at ff_hot about equally far inside
+the 100 to 250 mV of the project row.
 
 The bias node is ``ibias`` itself: 10 uA through R1 (rppd, about 26 kohm) and
 the diode M3 (ten units of M7) lift the follower gates by 0.26 V above the sink
@@ -38,8 +46,8 @@ the PMOS diode M6. The high level of ``out`` is bounded by the tail node, so
 the next stage is a NAND with ``en`` whose NMOS side is strong and whose PMOS
 pull-up M14 is weak, which puts its trip point below that level at every
 corner. The inverter M16, M17 drives ``amp_ok``. The comparator has no
-hysteresis. The ripple on ``hold`` gives a release about 3 mV below the
-threshold.
+hysteresis. On a slow ramp the ripple on ``hold`` gives a release about 3 mV
+below the threshold.
 
 Power-down
 ----------
@@ -75,7 +83,7 @@ Port         Direction Use
 ``vss``      inout     ground
 ``en``       input     enable, low for power-down
 ``xin``      input     crystal input pin, through C1
-``ibias``    input     10 uA sourced by the bias block while ``en`` is high
+``ibias``    input     bias block's ``ibias_pk``, 10 uA at tt, while ``en`` is high
 ``hold``     output    peak-detector output, to ``inp`` of the comparator
 ``ref``      output    reference, to ``inn`` of the comparator
 ============ ========= =====================================================
@@ -90,7 +98,7 @@ Port         Direction Use
 ``en``       input     enable, low for power-down
 ``inp``      input     ``hold``
 ``inn``      input     ``ref``
-``ibias``    input     10 uA sourced by the bias block while ``en`` is high
+``ibias``    input     bias block's ``ibias_cmp``, 10 uA at tt, while ``en`` is high
 ``amp_ok``   output    high while the amplitude at ``xin`` is above threshold
 ============ ========= =====================================================
 
@@ -114,45 +122,53 @@ ff_hot     17.5               63
 Results
 -------
 
-The testbench ``amp`` drives ``xin`` with a 155.52 MHz sine around 0.6 V
-through 50 ohm into 8 pF, takes ``en`` from a kit buffer and ``ibias`` from a
-PMOS mirror that stands for the bias block, and loads ``amp_ok`` with a kit
-flip-flop. The amplitude ramps from 0 to 0.4 V peak in 20 us and back down to
-0.05 V in 12 us. The amplitude at ``xin`` is read over the 20 ns before each
-edge of ``amp_ok``. ``stale_ok`` is 1 if ``amp_ok`` rises within 3 us after a
-1 us power-down during which the amplitude falls from 0.4 to 0.05 V.
+The testbenches ``amp`` and ``threshold`` drive ``xin`` with a 155.52 MHz sine
+around 0.6 V through 50 ohm into 8 pF, take ``en`` from a kit buffer and load
+``amp_ok`` with a kit flip-flop. Both cells run on ``run`` from
+``celxo_enable`` and take ``ibias_pk`` and ``ibias_cmp`` from ``celxo_bias``
+extracted from its layout, wired as in the macro. The core loads only ``vbn``
+and ``wake`` of the bias block, which carry no detector current, so it is left
+out. An operating point of the whole macro next to a bias block that feeds the
+detector alone gave the same ``ibias_pk``, ``ibias_cmp`` and ``ref`` to six
+digits at all five corners (scratch run at the commit "Results and CI time of the
+clean-clone run at the last code change", extracted core and bias).
 
-The figures below come from the testbench ``amp`` on the schematic, without
-wire loads, with the kit models at each corner (seed 1, no mismatch).
+In ``amp`` the amplitude rises from 100 to 300 mV at 50 mV/us and falls to 50 mV
+at 100 mV/us. The amplitude at ``xin`` is read over the 20 ns before each edge of
+``amp_ok``. ``stale_ok`` is 1 if ``amp_ok`` rises within 1.5 us after a 1 us
+power-down during which the amplitude falls from 0.4 to 0.05 V. ``threshold``
+enables the detector with 0.3 V at ``xin`` and reads the delay from ``en`` to
+``amp_ok`` (``detect_ns``), drops to 80 mV until ``amp_ok`` has fallen and then
+ramps the amplitude at 100 mV/us. It carries the row's mismatch samples, and the
+model bench takes its threshold and delay at each corner.
 
-========= ==================== ================== ============
-Corner    Threshold (mV peak)  Release (mV peak)  ``stale_ok``
-========= ==================== ================== ============
-tt        149                  147                0
-ss_cold   175                  172                0
-ss_hot    158                  154                0
-ff_cold   133                  130                0
-ff_hot    125                  122                0
-========= ==================== ================== ============
+The figures below come from ``threshold`` without mismatch at each corner
+(scratch runs of the deck at the commit "Detector benches biased by the extracted
+bias block; longer R2 centres the threshold; threshold mismatch at ss_cold and
+ff_hot; shorter amp transient", schematic detector and enable extender,
+extracted bias).
 
-The same testbench was run at the crossings of the ranges. The threshold
-follows the rhigh corner of R2 more than the transistor corner, because the
-testbench feeds an exact 10 uA.
+========= ==================== ==========================
+Corner    Threshold (mV peak)  ``en`` to ``amp_ok`` (ns)
+========= ==================== ==========================
+tt        182.7                67.3
+ss_cold   148.8                73.7
+ss_hot    187.6                116.1
+ff_cold   176.8                37.7
+ff_hot    198.9                58.3
+========= ==================== ==========================
 
-============================== ==================== ================== ============
-Crossing                       Threshold (mV peak)  Release (mV peak)  ``stale_ok``
-============================== ==================== ================== ============
-ff, 125 C, 1.08 V, bcs         120                  118                0
-ss, -40 C, 1.08 V, bcs         126                  124                0
-ff, -40 C, 1.32 V, wcs         182                  179                0
-ff, 125 C, 1.32 V, wcs         164                  161                0
-============================== ==================== ================== ============
+With ten mismatch samples (``signoff sim signoff/celxo.toml threshold -j 1`` at
+the same commit) the threshold spans 122.6 to 167.8 mV at ss_cold (standard
+deviation 13.4 mV) and 178.9 to 221.1 mV at ff_hot (11.3 mV). The lowest sample
+is 22.6 mV above the 100 mV limit and the highest 28.9 mV below the 250 mV limit.
+``amp`` at tt (at the commit "Amp bench ramps from 100 mV and checks the re-enable
+for 1.5 us, to pay for the bias block in its transient") gives a threshold of
+179.6 mV on the 50 mV/us rise, a release of 171.3 mV on the 100 mV/us fall and
+``stale_ok`` 0. It has not been run at the other corners since.
 
-A few transistor mismatch samples (kit mismatch models, seeds 11 to 13) gave
-123 to 136 mV at ff_hot and 176 to 185 mV at ss_cold, which suggests a
-standard deviation near 10 mV. The release lies 2 to 4 mV below the
-threshold at every corner, so ``amp_ok`` follows the envelope within about
-0.1 us on a 29 mV/us ramp.
+The crossings of the ranges and the loading table above have not been rerun with
+the bias block and the 29 um R2.
 
 With ``en`` low and the bias block off, both cells together draw 41 nA at
 ff_hot in a 3 us transient, with ``xin`` at rest and with a 0.4 V sine still

@@ -57,7 +57,7 @@ falls and the envelope decays with R3 alone.
      - Source
    * - ``R3_OHM``, ``L1_H``, ``C3_F``
      - overtone arm of the crystal
-     - bench crystal
+     - ``benches/crystal.spice``, read by ``scripts/crystal.py`` for every testbench
    * - ``TEMP_C``
      - temperature of the noise amplitude
      - corner
@@ -75,19 +75,19 @@ falls and the envelope decays with R3 alone.
      - harmonic balance
    * - ``THRESHOLD_V``
      - detector threshold at ``xin``
-     - threshold deck at the corner
-   * - ``WAKE_NS``
-     - bias wake-up, 90 ns
-     - ``wakeup`` bench (87.2 ns at ss_cold)
-   * - ``RUN_HOLD_NS``
-     - enable hold, 18 ns
-     - enable extender at tt (18.4 ns)
+     - ``threshold.sp`` at the corner
    * - ``DETECT_NS``
-     - detector delay, 250 ns
-     - assumed; it is 0.002 tau and cannot move the start-up
+     - ``en`` to ``amp_ok`` with 0.3 V at ``xin``
+     - ``threshold.sp`` at the corner
+   * - ``WAKE_NS``
+     - ``en`` to the core current within 5% of its final value, from power-down
+     - ``enable.sp`` at the corner
+   * - ``RUN_HOLD_NS``
+     - ``en`` falling to ``run`` falling
+     - ``enable.sp`` at the corner
    * - ``SQUARER_MIN_V``
      - least ``xin`` amplitude that the squarer follows, 50 mV
-     - squarer design
+     - squarer design notes, not simulated
 
 Fit at each corner
 ------------------
@@ -113,14 +113,19 @@ netlists as the transistor benches, the drawn core and bias extracted:
    that the network imposes, which a curve with ``xout`` held never gives. A_k is
    where Re Z(A) is halfway between R0 and Rn, and n puts the steady point of the
    model on the balance's.
-5. ``benches/threshold.sp`` gives the detector's threshold at the corner.
+5. ``benches/threshold.sp`` gives the detector's threshold and its delay from
+   ``en`` at the corner, with the detector biased by the extracted bias block.
+   ``enable.sp`` enables the macro from power-down, as the ``wakeup`` bench does in
+   its first case, and gives the wake-up and the enable extender's hold.
 6. Icarus runs the model with ``rtl/celxo_ready.sv`` from ``en`` rising at the noise
    amplitude. ``startup_tau`` is the time to ``ready`` in tau = 2 L1 / R3, and the
    steady amplitude is read 10 tau later.
 7. ``steady.sp`` drives the transistor core across the pins with a sine of motional
    current, as the ``running`` bench does, starting at the model's steady amplitude
    and stepping along the model's slope, until the core presents -25 ohm within
-   0.5 ohm. ``amplitude_error_pct`` compares the model's steady amplitude with that
+   0.5 ohm. A first pass that lands is followed by one aimed 1 ohm beyond -25 ohm
+   on the other side, so that the drive is always read between two transistor
+   passes. ``amplitude_error_pct`` compares the model's steady amplitude with that
    drive.
 
 The bench writes ``model_parameters.txt`` in its run folder. A core that cannot start
@@ -197,6 +202,16 @@ with wire loads):
      - 3.34
      - 3.19
      - 4.4
+
+With the detector on the extracted bias block and the model's delays taken from
+benches, the ``model`` bench at tt (``signoff sim signoff/celxo.toml model --corner
+tt`` at the commit "Model takes the crystal from the bench crystal deck and its
+wake-up, hold and detector delay from benches at the corner; steady drive always
+read between two passes") gives a threshold of 182.7 mV, a detector delay of
+67.3 ns, a wake-up of 64.6 ns, a hold of 18.3 ns, start-up in 3.95 tau and an
+amplitude error of 6.14% (4.33 mA against 4.08 mA, two passes). The other corners
+have not been rerun since. The macro's own wake-up is 86.9 ns at ss_cold
+(``wakeup``), and ``enable.sp`` gave 86.9 ns there in a scratch run.
 
 The model reads 4 to 9% above the transistors at every corner. The surface is
 static, so the core's capacitances stay at their values at rest, and harmonics above

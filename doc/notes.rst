@@ -585,3 +585,35 @@ the network's answer to the core's current, gave 4.7 mA of motional current at
 -25 ohm at tt against 4.08 mA on transistors (15% high). With the second and third
 harmonics of the core's current in the balance the model lands 3.8 to 8.7% above
 the transistors at the five corners (``doc/model.rst``).
+
+
+Detector threshold on an ideal bias current
+-------------------------------------------
+
+The ``amp`` and ``threshold`` benches fed the detector an exact 10 uA from a bench
+mirror at every corner, while the bias block gives ``ibias_pk`` 6.0 uA at ss_cold
+and 15.1 uA at ff_hot. The drop across R2 follows that current, so on the real
+bias the threshold is lowest at ss_cold and highest at ff_hot, the reverse of the
+bench's order. With the detector on the extracted bias block and R2 at 22 um, ten
+mismatch samples at ss_cold gave 101.4 to 143.5 mV (scratch run of the
+``threshold`` deck at the commit "Results and CI time of the clean-clone run at the
+last code change", schematic detector), 1.4 mV inside the project row's 100 mV.
+Both benches now take ``run`` from ``celxo_enable`` and the detector's currents
+from the extracted ``celxo_bias``, wired as in the macro, and R2 is 29 um long. The
+mismatch samples then span 122.6 to 167.8 mV at ss_cold and 178.9 to 221.1 mV at
+ff_hot (detector notes, Results).
+
+Supply current read below the steady amplitude
+----------------------------------------------
+
+The ``clock`` bench preset the crystal at 2 mA of motional current and read the
+supply current at about half the steady amplitude, while ``running`` finds 4.09 mA
+at tt. The bench now presets the crystal at the steady current for its supply
+(4.1 mA at 1.2 V) and prints the motional current over the supply window.
+Because the envelope no longer grows, the guard against a dead core is a growth
+above -0.5 e-folds per tau instead of a growing envelope. At tt the motional
+current over the window is 4.09 mA, the envelope moves by -0.006 e-folds per tau
+and the macro draws 2.67 mA with the logic's allowance, against 2.56 mA at the
+2 mA preset (``clock`` at tt at the commit "Clock bench presets the crystal at its
+steady motional current and prints frequency and supply only while the envelope
+holds", extracted core and bias).
