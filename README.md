@@ -142,8 +142,9 @@ ready logic's Verilator library for ngspice's `d_cosim`, draws the core and the
 bias with Magic (`make layout`), extracts the core and merges its fingers into
 multi-finger devices for the macro's transients, runs the project's own tests (the
 finger merge, the model bench's fit, the flow's figures, the kit cell models for
-Icarus, the Re(Z) curves' reader, the measurement scripts of the long records, and
-the logic's unit, model and reset tests in Icarus), then runs `signoff run` whole on
+Icarus, the Re(Z) curves' reader, the bench crystal's reader, the measurement
+scripts of the long records, and the logic's unit, model and reset tests in
+Icarus), then runs `signoff run` whole on
 `signoff/core.toml`, `signoff/bias.toml` and `signoff/celxo.toml` and prints
 `signoff/pending`.
 
@@ -189,7 +190,7 @@ need it.
 | `xschem/` | leaf cells: `celxo_enable`, `celxo_core`, `celxo_bias`, `celxo_squarer`, `celxo_peak`, `celxo_comparator` |
 | `cells/` | hand-written top (`celxo_analog`, `celxo`) and the estimated wire loads |
 | `layout/` | Magic scripts of the drawn blocks (`celxo_core`, `celxo_bias`) |
-| `scripts/` | resistor markers added to the GDS, the finger merge of the extracted core, layout pictures, the flow's figures, the kit cell models for Icarus, the Re(Z) curves and their plots, the start-up envelope, the model's start-up run, the phase-noise estimate and the start-up plot |
+| `scripts/` | resistor markers added to the GDS, the finger merge of the extracted core, layout pictures, the flow's figures, the kit cell models for Icarus, the Re(Z) curves and their plots, the start-up envelope, the model's start-up run, the phase-noise estimate, the start-up plot and the reader of the bench crystal's values |
 | `rtl/` | `celxo_ready` and its `d_cosim` wrapper |
 | `model/` | real-number model of the oscillator |
 | `flow/` | the ready logic's OpenROAD flow: script, settings, constraints and per-corner report |
