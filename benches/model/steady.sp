@@ -49,13 +49,14 @@ bsettle_gate settle_gate xdut.xcore.gn i = v(settle_gate, xdut.xcore.gn) * 50u *
 save xin xout
 set numdgt = 7
 
-* a step along the model's slope, then secant steps, until re z is within
+* a step along the model's slope, then secant steps, until a pass comes within
 * 0.5 ohm of -rloss. The drive is read between two passes, so a first pass that
 * lands is followed by one aimed 1 ohm beyond -rloss on the other side.
 set drive = "$&drive_start"
 set drive_last = 0
 set z_last = 0
 set passes = 0
+set landed = 0
 while $passes < 6
   alterparam drive_start = $drive
   reset
@@ -72,6 +73,9 @@ while $passes < 6
   set passes = "$&count"
   let miss = zot + rloss
   if abs(miss) < 0.5
+    set landed = 1
+  end
+  if $landed = 1
     if $passes > 1
       break
     end
