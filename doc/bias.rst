@@ -157,7 +157,14 @@ across RSRC divided by its current. The loop gain comes
 from ``benches/loop.sp`` (``signoff sim signoff/celxo.toml loop``), which loads
 the bias with the whole analog macro. The loop is measured by the
 driving-point admittance at ``ng`` with ``pg`` free and then held by a large
-capacitor, T = 1 - Y(closed) / Y(dead).
+capacitor, T = 1 - Y(closed) / Y(dead). A loop near its zero-current state has
+almost no loop gain, so the bench reads Iref through a replica of MPREF whose gate
+and drain follow ``pg`` through ideal buffers, and prints the gain only for an
+Iref between 6 and 57 uA, half the least and twice the largest of the corners.
+With the extracted bias it reads 11.9 uA at ss_cold to 28.6 uA at ff_hot, and the
+gain peaks are those of the table (``signoff sim signoff/celxo.toml loop`` at each
+corner at the commit "Steady drive search stops after the pass that follows a
+landed one").
 
 .. list-table::
    :header-rows: 1

@@ -209,9 +209,11 @@ tt`` at the commit "Model takes the crystal from the bench crystal deck and its
 wake-up, hold and detector delay from benches at the corner; steady drive always
 read between two passes") gives a threshold of 182.7 mV, a detector delay of
 67.3 ns, a wake-up of 64.6 ns, a hold of 18.3 ns, start-up in 3.95 tau and an
-amplitude error of 6.14% (4.33 mA against 4.08 mA, two passes). The other corners
-have not been rerun since. The macro's own wake-up is 86.9 ns at ss_cold
-(``wakeup``), and ``enable.sp`` gave 86.9 ns there in a scratch run.
+amplitude error of 6.14% (4.33 mA against 4.08 mA, two passes). At ss_cold, at the
+commit "Steady drive search stops after the pass that follows a landed one", it
+gives 148.8 mV, 73.7 ns, 86.9 ns (the macro's own ``bias_wakeup`` figure there),
+23.8 ns, start-up in 4.63 tau and 6.00% (4.85 mA against 4.58 mA, two passes).
+The other three corners have not been rerun since.
 
 The model reads 4 to 9% above the transistors at every corner. The surface is
 static, so the core's capacitances stay at their values at rest, and harmonics above
