@@ -162,10 +162,18 @@ With ten mismatch samples (``signoff sim signoff/celxo.toml threshold -j 1`` at
 the same commit) the threshold spans 122.6 to 167.8 mV at ss_cold (standard
 deviation 13.4 mV) and 178.9 to 221.1 mV at ff_hot (11.3 mV). The lowest sample
 is 22.6 mV above the 100 mV limit and the highest 28.9 mV below the 250 mV limit.
-``amp`` at tt (at the commit "Amp bench ramps from 100 mV and checks the re-enable
-for 1.5 us, to pay for the bias block in its transient") gives a threshold of
-179.6 mV on the 50 mV/us rise, a release of 171.3 mV on the 100 mV/us fall and
-``stale_ok`` 0. It has not been run at the other corners since.
+``amp`` (at the commit "Amp bench ramps from 100 mV and checks the re-enable for
+1.5 us, to pay for the bias block in its transient") gives the figures below on
+the 50 mV/us rise and the 100 mV/us fall. It has not been run at ss_hot and
+ff_cold since.
+
+========= ==================== ================== ============
+Corner    Threshold (mV peak)  Release (mV peak)  ``stale_ok``
+========= ==================== ================== ============
+tt        179.6                171.3              0
+ss_cold   144.8                132.3              0
+ff_hot    196.9                190.9              0
+========= ==================== ================== ============
 
 The crossings of the ranges and the loading table above have not been rerun with
 the bias block and the 29 um R2.
