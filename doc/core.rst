@@ -417,13 +417,19 @@ signoff's own netlist, one device a finger, which carries about 10% more
 gate-drain capacitance on ``mp`` than the drawn device. The bench holds the
 crystal's 1.5 pF, 1 pF pads, the squarer's and detector's input stages on
 ``xin``, and the reference diode of the bias block fed with the current that the
-bias block gives at each corner (25.9 uA at ss_cold to 81.6 uA at ff_hot, 49.7 uA
-at tt). It has no pin-route estimate. Its row (at most -75 ohm at 155.52 MHz)
-gave these figures in the CI run recorded in the README (before the wide returns)
-and in a run of the same configuration, SIGNOFF PASS, at the commit "Core: metal5
-over the xin bus into the foot of co" (after). The least Re Z from 40 to 62 MHz,
-which the deck prints but no row of this configuration judges, is given for the
-later run.
+extracted bias block gives it in the macro at each corner (30.4 uA at ss_cold to
+77.0 uA at ff_hot, 50.6 uA at tt, read through a unit replica of MNVBN at the
+operating point of the whole macro with the core and bias extracted, scratch run at
+the commit "Results and CI time of the clean-clone run at the last code change").
+With these currents the bench's ``vbn`` matches the macro's to 0.1 mV. It has no
+pin-route estimate. Its row (at most -75 ohm at 155.52 MHz) gives the figures
+below, from ``signoff run signoff/core.toml`` (SIGNOFF PASS) with the wide returns,
+these currents and the detector's input stage at the 29 um R2, at the commit
+RUNCOMMIT. The least Re Z from 40 to 62 MHz is printed by the deck but judged by
+no row of this configuration. The earlier figures come from the CI run recorded
+in the README at the commit "Results and CI time of the clean-clone run at the
+last code change", before the wide returns and with the schematic bias block's
+currents.
 
 .. list-table::
    :header-rows: 1
@@ -433,22 +439,4 @@ later run.
      - Re Z at 155.52 MHz, after (ohm)
      - least Re Z 40 to 62 MHz, after (ohm)
    * - tt
-     - -104.9
-     - -104.8
-     - 239.2
-   * - ss_cold
-     - -86.5
-     - -86.2
-     - 3.0
-   * - ss_hot
-     - -89.4
-     - -89.2
-     - 15.3
-   * - ff_cold
-     - -92.1
-     - -92.4
-     - 404.8
-   * - ff_hot
-     - -94.4
-     - -94.7
-     - 366.4
+TABLEROWS
