@@ -8,8 +8,10 @@ during the first design (a cascode on the core's NMOS, a PMOS-referenced bias lo
 and the way the analog blocks stay on after a disable) were reviewed in the same way
 by a reviewer who had no part in them, with schematic simulations of single blocks,
 and gave D1 to D5. A review of the landed circuit, with scratch runs of its benches,
-gave E1 to E7. The table keeps each finding with the fix taken and the test or run
-that covers it. No limit was eased.
+gave E1 to E7. A review of the macro as landed at commit 03463c9, with scratch runs
+of its benches, among them one extraction of the core with resistance, gave F1 to
+F10. The table keeps each finding with the fix taken and the test or run that
+covers it. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -236,3 +238,129 @@ that covers it. No limit was eased.
        The duty crossings were rerun with the ``running`` waveform.
      - ``duty`` at five corners; ``powerdown`` at ff_hot (2.74 uA, stretch row); the
        crossings table
+   * - F1
+     - The core's signal returns had never been simulated with their resistance.
+       An extraction with resistance gave -19.1 ohm at 155.52 MHz at ss_cold
+       against -86.5 ohm with capacitance alone, most of it in ``vss`` (39 to
+       48 ohm from the bottom plates of ``cout`` and ``cin`` to the port) and
+       ``xout`` (35 ohm to the top plates of ``cout``), through single-cut via
+       stacks and thin metal3 and metal4 runs.
+     - binding rows
+     - The bottom plates of ``cout``, ``cin``, ``cgn`` and ``cc`` and the sources of
+       ``mn`` share one metal5 sheet with metal4 straps and via arrays. ``xout`` is
+       lifted through via arrays to a TopMetal1 strap into ``cout``, ``xin`` runs
+       in metal4 and metal5 into ``co``, and both ends of ``rs`` have via arrays.
+       Each path is 0.21 to 0.64 ohm by hand count (core notes, Signal returns and
+       pin wiring).
+     - ``core_ac`` with resistance extracted, outside CI: -85.4 against -86.2 ohm
+       at ss_cold, 0.9 ohm lost. The fundamental loses about 12 ohm with
+       resistance (design notes, Thin signal returns), which no CI row sees.
+       The capacitance-only ``ac`` rows of ``core`` and ``celxo`` in CI
+   * - F2
+     - The detector benches fed an ideal 10 uA, while the bias block delivers 6.0
+       to 15.2 uA on ``ibias_pk`` over the corners. With the real current the
+       corner order of the threshold reverses and its mismatch spread at ss_cold
+       comes within 14 mV of the 100 mV limit.
+     - project rows
+     - ``threshold`` and ``amp`` run the detector on ``run`` from ``celxo_enable``
+       and on ``ibias_pk`` and ``ibias_cmp`` from the extracted ``celxo_bias``,
+       wired as in the macro. R2 of the peak detector is lengthened from 22 to
+       29 um to centre the threshold (detector notes). The model takes its
+       threshold and its detector delay from the same deck. The mismatch samples
+       run at ss_cold and ff_hot, where the threshold is lowest and highest.
+     - ``threshold`` with ten samples at ss_cold and ff_hot; ``amp`` and ``model``
+       at every corner
+   * - F3
+     - The supply current was read with the crystal preset at 2 mA, half of the
+       steady motional current (4.1 to 4.25 mA at tt); at the steady amplitude it
+       is 2.670 mA, not 2.56 mA.
+     - binding row
+     - The crystal is preset at its steady motional current for the supply
+       (4.1 mA at 1.2 V) and the bench prints the motional current over the
+       supply window. Frequency and supply are printed only while the envelope
+       grows faster than -0.5 e-folds per tau. A dead core falls at about -1.1 or
+       faster.
+     - ``supply_current`` on ``clock`` at tt; the planted fault
+       ``mn_gate_grounded`` against ``clock_typical`` (-1.89 per tau, no
+       frequency printed)
+   * - F4
+     - ``loop`` passed a loop at zero current, ``model`` could report an amplitude
+       error of zero by construction when its first sine-driven pass landed, and
+       ``running`` printed its figures without a convergence flag.
+     - coverage
+     - ``loop`` reads the loop's reference current through a copy of MPREF and
+       prints its gain only between 6 and 57 uA (half the lowest and twice the
+       highest corner's current). ``steady.sp`` always makes a second pass, 1 ohm
+       past -25 ohm, and the drive is interpolated between two transistor passes.
+       ``running`` starts at the steady drive for its supply and temperature, takes
+       at most four passes and prints nothing unless it lands within 0.5 ohm.
+     - ``loop``, ``model`` and ``running`` at five corners; scratch runs with the
+       window moved and with the model started on its answer
+   * - F5
+     - The reset test clocked ``clk_raw`` with ``en`` low, so a counter and
+       ``ready`` cleared synchronously passed it with no unknown output, although
+       ``ready`` is then unknown at power-up in the macro.
+     - logic reset
+     - The test starts the synthesised netlist from unknown inputs, takes ``run``
+       low with ``clk_raw`` parked as the defined point, then runs a whole ready
+       cycle and a disable as the macro drives them and checks both outputs at
+       every change. Without a ready cycle it prints no figure.
+     - ``logic_reset``; planted fault ``reset_synchronous`` against it
+   * - F6
+     - ``en`` cleared ``ready``, the clock gate's input, asynchronously, so a
+       disable just before a rising edge of ``clk_raw`` could leave the gate's
+       latch metastable, while the datasheet said a disable never cuts a pulse
+       and the SDC said ``en`` changes only while ``clk_raw`` is parked.
+     - main function
+     - ``en`` enters the synchroniser's second stage and every register clears on
+       ``run``, a new input of the logic, so ``ready`` and the gate's input change
+       only just after rising edges. The last pulse ends within 1.5 periods of
+       ``en`` falling, 4.6 ns before the earliest fall of ``run``. The SDC, the
+       ready logic's notes and the datasheet state exactly that.
+     - unit test (``en`` falling at 14 phases, two ``run`` holds, short disables);
+       ``rtl`` (16 phases and 100, 10 and 1 ps before an edge);
+       ``disable_last_pulse`` on ``clock``; the flow's checks on the gate cell
+   * - F7
+     - The long records, the start-up plot, the Re(Z) curves, the C0 edge and the
+       crossings were made on earlier commits, and the start-up record said that
+       the circuit had not changed since.
+     - records
+     - Each record, curve and crossing table names its commit and, read from the
+       diff, what has changed in the circuit since, so stale figures are marked.
+       They are to be run again on the assembled macro.
+     - the records, curves, crossings and datasheet as written; nothing was rerun
+   * - F8
+     - The flow replaced the platform's track grid and routing-layer adjustment
+       with no written reason, and the detailed router carried a violation to its
+       20th iteration.
+     - logic flow
+     - The platform's settings are used. The smaller logic needed 22% utilisation
+       to pass the platform's power grid (design notes, Power grid too narrow for
+       the smaller logic).
+     - ``make flow``: no violation from the third iteration; ``flow_*`` rows
+   * - F9
+     - The model's wake-up, run hold, detector delay and squarer threshold were
+       typed in, and the crystal's values were typed into four files.
+     - model rows
+     - ``scripts/crystal.py`` reads ``benches/crystal.spice`` for the model bench,
+       the start-up record and the logic's testbench, and the model stops unless
+       the crystal is given. The model bench takes the wake-up and the run hold
+       from ``enable.sp`` and the detector delay from ``threshold.sp`` at each
+       corner. The squarer's 50 mV names its source, the squarer notes.
+     - ``model`` at five corners; ``tests/test_crystal.py``; ``rtl``
+   * - F10
+     - Comments in the core schematic contradicted the simulation (the cascode's
+       reason, k, the rise of the mean current, ``rbn`` and ``rbp``). The core
+       bench took ``iref`` from the schematic bias. Two empty decks sat at the
+       root, the notes called a closed item pending, D5 said the flow was pending,
+       the model notes quoted the bias block's wake-up as the macro's, and the
+       README named no command to build.
+     - documentation
+     - The comments give k of 0.35 to 0.41, a 29% rise of the mean current (1.63
+       to 2.11 mA), 163 kohm and the cascode's reason as D2 has it. The core
+       bench feeds its ``vbn`` diode the current of the extracted bias block at
+       each corner (30.4 uA at ss_cold), read at the macro's operating point. The
+       empty decks are removed, the notes and D5 corrected, the model notes quote
+       the macro's 86.9 ns, and the README opens its build section with ``make``
+       and ``make check``.
+     - review of the files; ``ac`` of ``core``
