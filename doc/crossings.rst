@@ -70,7 +70,7 @@ fifth-overtone row at 13 of the 16 crossings and the bias wake-up at ss_bcs_cold
 so the target listed 14 failed runs and exited with an error. The design was not
 changed for either.
 
-Every table of this section is stale except the ``amp`` table. The diff of the
+Every table of this section is stale. The diff of the
 schematics, layouts, cells and logic from 4c16c7d to the commit "Results and CI
 time of the clean-clone run at the last code change" (03463c9) shows that the
 bias block has lost its unused squarer output (the PMOS MPSQ and the port
@@ -78,8 +78,9 @@ bias block has lost its unused squarer output (the PMOS MPSQ and the port
 ``wakeup`` and ``reenable`` runs. ``reenable`` also runs the ready logic, whose
 load on ``clk_raw`` has become the kit's clock gate ``sg13g2_lgcp_1`` since, and
 whose gate takes ``en`` through the synchroniser and clears on ``run`` since
-commit d9505db. The ``amp`` runs simulate the peak detector and the comparator
-alone, which have not changed. The crossings are to be run again on the
+commit d9505db. The core's wiring was redrawn afterwards with wide signal returns (commit "Core: metal5 over the xin bus into the foot of co"), which moved its Re(Z) at 155.52 MHz by under 0.5 ohm and its least Re(Z) from 40 to 62 MHz by about -3 ohm at ss_hot (Oscillator core, Signal returns and pin wiring), and R2 of the peak detector went from 22 to 29 um, which moves the detector's threshold. The ``amp`` runs of that commit fed the detector an ideal
+10 uA, and the bench now takes its bias from the extracted bias block, so the
+``amp`` table is stale as well. The crossings are to be run again on the
 assembled macro.
 
 .. list-table:: ``ac``: Re Z across the crystal pins, nominal and worst of ten mismatch samples

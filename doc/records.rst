@@ -122,8 +122,7 @@ last code change" (03463c9) shows these changes:
 
 A later change (commit d9505db) makes the ready logic take ``en`` into its
 synchroniser and clear on ``run``, and puts the logic's clear pins (51 fF) on
-``run``. ``ready`` still rises 130 edges after ``amp_ok``. The record is to be run
-again on the assembled macro.
+``run``. ``ready`` still rises 130 edges after ``amp_ok``. The core's wiring was redrawn afterwards with wide signal returns (commit "Core: metal5 over the xin bus into the foot of co"), which moved its Re(Z) at 155.52 MHz by under 0.5 ohm and its least Re(Z) from 40 to 62 MHz by about -3 ohm at ss_hot (Oscillator core, Signal returns and pin wiring), and R2 of the peak detector went from 22 to 29 um, which moves the detector's threshold. The record is to be run again on the assembled macro.
 
 .. list-table:: Transistor start-up, S = 150, extracted core and bias
    :header-rows: 1
@@ -309,6 +308,7 @@ commit ea97c3c. These figures are stale, because the bias block has lost its
 unused squarer output since, in its schematic and its layout (Start-up from
 noise, Results). The other changes listed there do not enter this deck, which
 carries no ready logic and has the kit's clock gate among its own input loads.
+The redrawn wiring of the core enters it too.
 
 .. list-table:: Noise estimates, extracted core and bias, xin amplitude 0.2872 V
    :header-rows: 1
