@@ -425,10 +425,11 @@ With these currents the bench's ``vbn`` matches the macro's to 0.1 mV. It has no
 pin-route estimate. Its row (at most -75 ohm at 155.52 MHz) gives the figures
 below, from ``signoff run signoff/core.toml`` (SIGNOFF PASS) with the wide returns,
 these currents and the detector's input stage at the 29 um R2, at the commit
-RUNCOMMIT. The least Re Z from 40 to 62 MHz is printed by the deck but judged by
-no row of this configuration. The earlier figures come from the CI run recorded
-in the README at the commit "Results and CI time of the clean-clone run at the
-last code change", before the wide returns and with the schematic bias block's
+"Merge branch 'wt-benches'" (4d51249), in the clean-clone CI run that the README
+records. The least Re Z from 40 to 62 MHz is printed by the deck but judged by no
+row of this configuration. The earlier figures come from the clean-clone CI run at
+the commit "One model start-up testbench for the model bench and the start-up
+record", before the wide returns and with the schematic bias block's
 currents.
 
 .. list-table::
@@ -439,4 +440,22 @@ currents.
      - Re Z at 155.52 MHz, after (ohm)
      - least Re Z 40 to 62 MHz, after (ohm)
    * - tt
-TABLEROWS
+     - -104.9
+     - -105.2
+     - 243.1
+   * - ss_cold
+     - -86.5
+     - -93.2
+     - 40.8
+   * - ss_hot
+     - -89.4
+     - -91.9
+     - 30.6
+   * - ff_cold
+     - -92.1
+     - -93.5
+     - 400.1
+   * - ff_hot
+     - -94.4
+     - -95.3
+     - 358.7
