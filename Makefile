@@ -19,7 +19,7 @@ netlists: $(NETLISTS)
 
 cosim: $(COSIM)
 
-layout: $(LAYOUTS) $(BUILD)/merged/celxo_core.spice
+layout: $(LAYOUTS) $(BUILD)/merged/celxo_core.spice $(BUILD)/merged/celxo_bias.spice
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 $(BUILD)/netlist/%.spice: xschem/%.sch
@@ -51,11 +51,16 @@ $(BUILD)/layout/celxo_bias.gds: layout/celxo_bias.tcl scripts/resistor_marks.py
 	$(PYTHON_EXE) scripts/resistor_marks.py $(BUILD)/layout/bias/celxo_bias.gds
 	cp $(BUILD)/layout/bias/celxo_bias.gds $@
 
-# the macro's transients simulate the drawn core with its fingers merged
+# the macro's transients simulate the drawn core and bias with their fingers merged
 $(BUILD)/merged/celxo_core.spice: $(BUILD)/layout/celxo_core.gds $(BUILD)/netlist/celxo_core.spice scripts/merge_fingers.py
 	@mkdir -p $(@D)
 	signoff extract signoff/core.toml celxo_core
 	python3 scripts/merge_fingers.py $(BUILD)/extracted/celxo_core.spice $@
+
+$(BUILD)/merged/celxo_bias.spice: $(BUILD)/layout/celxo_bias.gds $(BUILD)/netlist/celxo_bias.spice scripts/merge_fingers.py
+	@mkdir -p $(@D)
+	signoff extract signoff/bias.toml celxo_bias
+	python3 scripts/merge_fingers.py $(BUILD)/extracted/celxo_bias.spice $@
 
 # ready logic through the stock OpenROAD flow, then its figures
 flow:

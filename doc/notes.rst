@@ -732,3 +732,17 @@ and the macro draws 2.67 mA with the logic's allowance, against 2.56 mA at the
 2 mA preset (``clock`` at tt at the commit "Clock bench presets the crystal at its
 steady motional current and prints frequency and supply only while the envelope
 holds", extracted core and bias).
+
+CI over its CPU budget with the bias block one device a finger
+---------------------------------------------------------------
+
+Once the detector benches took their bias from the extracted bias block and the
+``clock`` bench ran at the steady amplitude, the clean-clone run of ``.ci/run``
+at the commit "Merge branch 'wt-benches'" took 200.9 CPU-minutes and 35 min 27 s
+on 8 cores, past the 200 CPU-minute budget. The macro's transients simulated the
+bias block from signoff's own extraction, in which Magic writes every finger as
+a device of its own: 133 devices against 53 in the schematic. The macro now
+takes the bias block, like the core, from the extraction with its parallel
+fingers merged (``scripts/merge_fingers.py``, 65 devices). ``wakeup`` at ss_cold
+then took 69 CPU-seconds against 138 and gave 86.93 ns and 66.21 uA against
+87.01 ns and 66.22 uA (``signoff sim`` at one corner, before and after).
