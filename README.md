@@ -138,13 +138,13 @@ two layouts and the core's extraction) and the project's own tests.
 ## Building and testing
 
 ```
-make          # every view: netlists, the logic's Verilator library, the drawn core and bias, the merged extraction
+make          # every view: netlists, the logic's Verilator library, the drawn core and bias, their merged extractions
 make check    # the views, the project's own tests and the whole sign-off
 ```
 
 The test command is `make check`. It netlists the xschem leaf cells, builds the
 ready logic's Verilator library for ngspice's `d_cosim`, draws the core and the
-bias with Magic (`make layout`), extracts the core and merges its fingers into
+bias with Magic (`make layout`), extracts both and merges their fingers into
 multi-finger devices for the macro's transients, runs the project's own tests (the
 finger merge, the model bench's fit, the flow's figures, the kit cell models for
 Icarus, the Re(Z) curves' reader, the bench crystal's reader, the measurement
