@@ -15,7 +15,7 @@ celxo clock: whole circuit with the ready logic, crystal preset near its amplitu
 * a few hundredths of an e-fold per tau. With a dead core the crystal decays at
 * about 1.1 per tau (R3 and the shunt's loss), so the frequency and the supply are
 * printed only above -0.5 per tau.
-.param ipreset={vdd < 1.1 ? 4.47m : (vdd > 1.3 ? 3.17m : 4.1m)} toff=1.28u
+.param ipreset={vdd < 1.1 ? 4.47m : (vdd > 1.3 ? 3.17m : 4.1m)} toff=1.18u
 .csparam ipreset={ipreset}
 .csparam supply={vdd}
 .csparam toff={toff}
@@ -90,14 +90,14 @@ echo "re_pins_ohm = $&re_rest"
 * 18 ppm at 15 ps, where gear's (w h)^2 / 3 gives 127 ppm at 20 ps. The step is
 * 15 ps rather than 12 ps to keep CI within its CPU budget.
 option method=trap
-tran 15p 1.33u uic
+tran 15p 1.23u uic
 
 * envelope of the motional current, early and late
 let imot = l.xcrystal.lot#branch
 meas tran ienv_early max imot from=0.3u to=0.4u
-meas tran ienv_late max imot from=1.15u to=1.25u
+meas tran ienv_late max imot from=1.07u to=1.17u
 let envelope_gain = ienv_late/ienv_early
-let growth_per_tau = ln(envelope_gain)/0.85u*tau
+let growth_per_tau = ln(envelope_gain)/0.77u*tau
 let tau_us = tau*1e6
 let ipreset_ma = 1000*ipreset
 echo "ipreset_ma = $&ipreset_ma"
@@ -135,15 +135,19 @@ if growth_per_tau > -0.5
   end
 end
 
-* supply over 32 cycles after ready, logic allowance included, and the motional
-* current over the same cycles
-meas tran idd avg vdd#branch from=1.02u to=1.22576u
-meas tran imot_supply max imot from=1.02u to=1.22576u
+* supply over the 33 whole cycles of the frequency window, logic allowance
+* included, and the motional current over the same cycles
+let idd = 0
+let imot_supply = 0
+meas tran idd avg vdd#branch from=$&tclk1 to=$&tclk2
+meas tran imot_supply max imot from=$&tclk1 to=$&tclk2
 let supply_ma = -1000*idd
 let imot_supply_ma = 1000*imot_supply
 echo "imot_supply_ma = $&imot_supply_ma"
 if growth_per_tau > -0.5
-  echo "supply_ma = $&supply_ma"
+  if tclk2 > tclk1
+    echo "supply_ma = $&supply_ma"
+  end
 end
 
 * uic starts every node at zero, so the outputs settle in the first nanoseconds

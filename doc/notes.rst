@@ -746,3 +746,10 @@ takes the bias block, like the core, from the extraction with its parallel
 fingers merged (``scripts/merge_fingers.py``, 65 devices). ``wakeup`` at ss_cold
 then took 69 CPU-seconds against 138 and gave 86.93 ns and 66.21 uA against
 87.01 ns and 66.22 uA (``signoff sim`` at one corner, before and after).
+
+The ``clock`` bench also lost 0.1 us of its transient: the supply is now read
+over the same 33 whole cycles as the frequency, the late envelope reading moved
+to 1.07 to 1.17 us and the disable to 1.18 us, 29 ns after the frequency window
+ends at ss_hot, the latest corner (``signoff sim`` at ss_hot: 523 CPU-seconds,
+-24.49 ppm and a 3.143 ns last pulse, against -24.49 ppm and 3.135 ns in the CI
+run named above).
