@@ -125,23 +125,23 @@ Crystal requirements
      - 1 pF
 
 The macro presents, across the pins at 155.52 MHz with a C0 of 1.5 pF and 1 pF of
-pad on each pin, a real part of -96.7 to -112.6 ohm and a reactance of -236 to
+pad on each pin, a real part of -96.4 to -112.5 ohm and a reactance of -236 to
 -368 ohm over the corners (``model`` bench, extracted core). The reactance is that
 of 4.3 to 2.8 pF in series with the motional arm, which pulls the oscillation above
 the crystal's series resonance by C3 / (2 C), about 100 ppm at tt. The gated clock
-of the whole-circuit transient runs at 155.530 MHz at tt (+64 ppm), with the
+of the whole-circuit transient runs at 155.531 MHz at tt, with the
 reactance of the running core and the 15 ps integration step (about -18 ppm)
 included.
 
-Re(Z) at the fifth overtone (259.2 MHz) is -41 ohm at the slow corners and -55 to
--68 ohm at tt and the fast corners. With the bench crystal's assumed R5 of 50 ohm
+Re(Z) at the fifth overtone (259.2 MHz) is -40 to -41 ohm at the slow corners and
+-54 to -68 ohm at tt and the fast corners. With the bench crystal's assumed R5 of 50 ohm
 the fifth overtone's loss is cancelled at tt, ff_cold and ff_hot. A crystal for
 celxo therefore needs a fifth-overtone resistance above 70 ohm (the most negative
-figure, -69.9 ohm, is a mismatch sample at ff_cold), or its fifth overtone must be
+figure, -69.8 ohm, is a mismatch sample at ff_cold in the CI run named below), or its fifth overtone must be
 suppressed otherwise. A crystal whose Q falls in proportion to frequency has R5
 near 69 ohm. This is the one open row of the macro (see the table below), and the
 crossings reach -64.2 ohm (Crossings, run at commit 4c16c7d, before the bias block
-lost its squarer output).
+lost its squarer output and before the core's wiring was redrawn).
 
 .. image:: re_z_frequency.png
 
@@ -167,9 +167,10 @@ Electrical characteristics
 The table gives every row of the specification and of the project with its limit,
 its worst figure over the five corners (and the mismatch samples where the row has
 them), the corner, the margin and the source. The figures come from the clean-clone
-CI run at the commit "One model start-up testbench for the model bench and the
-start-up record" (2026-12-21). "Extracted" means the drawn core and bias as extracted from their
-layouts with the other blocks as schematics with estimated wire loads, "schematic"
+CI run at the commit "Clock bench reads the supply over the frequency window and
+disables at 1.18 us, 0.1 us shorter" (4104460, 2026-12-21). "Extracted" means the
+drawn core and bias as extracted from their layouts, capacitance only, with the
+other blocks as schematics with estimated wire loads, "schematic"
 a block simulated from its schematic alone, and "model" the real-number model
 fitted at each corner on the extracted core and bias.
 
@@ -184,39 +185,39 @@ fitted at each corner on the extracted core and bias.
      - Source
    * - Re(Z) across the pins at 155.52 MHz
      - at most -75 ohm
-     - -96.7 ohm
+     - -96.4 ohm
      - ss_hot
-     - 21.7 ohm
+     - 21.4 ohm
      - extracted
    * - the same, 10 mismatch samples a corner
      - at most -75 ohm
-     - -94.9 ohm
-     - ss_cold, sample 8
-     - 19.9 ohm
+     - -93.8 ohm
+     - ss_cold sample 6
+     - 18.8 ohm
      - extracted
    * - the same, stretch
      - at most -100 ohm
-     - -96.7 ohm
+     - -96.4 ohm
      - ss_hot
-     - missed by 3.3 ohm
+     - missed by 3.6 ohm (stretch)
      - extracted
    * - least Re(Z) from 40 to 62 MHz, at rest
      - above 0
-     - +32.9 ohm
+     - +30.1 ohm
      - ss_hot
-     - 32.9 ohm
+     - 30.1 ohm
      - extracted
    * - least Re(Z) from 40 to 62 MHz, overtone running
      - above 0
-     - +92.6 ohm
+     - +92.2 ohm
      - ss_hot
-     - 92.6 ohm
+     - 92.2 ohm
      - extracted
    * - Re(Z) at 259.2 MHz (fifth overtone, R5 of 50 ohm assumed)
      - at least -50 ohm
-     - -68.2 ohm
+     - -68.0 ohm
      - ff_cold
-     - missed by 18.2 ohm (open)
+     - missed by 18.0 ohm (open)
      - extracted
    * - enable to core current within 5%
      - at most 100 ns
@@ -238,81 +239,81 @@ fitted at each corner on the extracted core and bias.
      - extracted
    * - squarer duty into 2 pF, 10 mismatch samples a corner
      - 45 to 55%
-     - 45.96%
-     - ss_hot, sample 4
-     - 0.96%
+     - 45.53%
+     - ss_hot sample 8
+     - 0.53%
      - schematic
    * - gated clock frequency, typical
      - 155.47 to 155.63 MHz
-     - 155.530 MHz
+     - 155.531 MHz
      - tt
-     - 0.060 MHz
+     - 0.061 MHz
      - extracted
    * - gated clock frequency, every corner
      - 155.39 to 155.71 MHz
-     - 155.527 to 155.534 MHz
-     - ss_cold, ff_cold
+     - 155.527 to 155.533 MHz
+     - ss_hot, ff_cold
      - 0.137 MHz
      - extracted
    * - clock against the running core's reactance
      - within 50 ppm
-     - -29.7 ppm
-     - ss_cold
-     - 20.3 ppm
+     - -24.5 ppm
+     - ss_hot
+     - 25.5 ppm
      - extracted
    * - last clk_out pulse when en falls in a high phase
      - at least 2.89 ns
-     - 3.120 ns
+     - 3.077 ns
      - ff_hot
-     - 0.230 ns
+     - 0.187 ns
      - extracted
-   * - supply current when enabled
+   * - supply current when enabled, steady amplitude
      - at most 3 mA
-     - 2.56 mA
+     - 2.67 mA
      - tt
-     - 0.44 mA
+     - 0.33 mA
      - extracted
-   * - core current at rest, 10 mismatch samples
+   * - core current at rest, 10 mismatch samples at tt
      - at most 3 mA
      - 1.73 mA
-     - tt, sample 1
+     - tt sample 2
      - 1.27 mA
      - extracted
    * - supply current when disabled, stretch
      - at most 2 uA
-     - 2.80 uA
+     - 2.81 uA
      - ff_hot
-     - missed by 0.80 uA
+     - missed by 0.81 uA (stretch)
      - extracted
    * - amp_ok threshold at xin
      - 100 to 250 mV
-     - 125.0 / 175.1 mV
-     - ff_hot / ss_cold
-     - 25.0 mV
-     - schematic
-   * - the same on a 100 mV/us ramp, 10 mismatch samples
+     - 144.8 / 196.9 mV
+     - ss_cold / ff_hot
+     - 44.8 mV
+     - schematic detector, extracted bias
+   * - the same on a 100 mV/us ramp, 10 mismatch samples at ss_cold and ff_hot
      - 100 to 250 mV
-     - 123.8 / 209.1 mV
-     - ff_hot sample 6 / ss_cold
-     - 23.8 mV
-     - schematic
+     - 125.8 / 206.5 mV
+     - ss_cold sample 3 / ff_hot sample 6
+     - 25.8 mV
+     - schematic detector, extracted bias
    * - amp_ok after a short disable below threshold
      - never
      - never
      - every corner
      - met
-     - schematic
+     - schematic detector, extracted bias
    * - start-up from the noise amplitude to ready
      - at most 15 tau
-     - 4.72 tau
+     - 4.80 tau
      - ss_hot
-     - 10.28 tau
+     - 10.20 tau
      - model
    * - model steady amplitude against the transistor core
      - at most 15%
-     - 8.72%
+     - 8.81%
      - ff_cold
-     - 6.28%
+     - 6.19%
      - model, extracted
    * - logic testbench around the model
      - 0 failures
@@ -320,7 +321,7 @@ fitted at each corner on the extracted core and bias.
      - Icarus
      - met
      - RTL and model
-   * - logic reset test
+   * - logic reset test from power-up
      - 0 unknown outputs
      - 0
      - Icarus
@@ -334,33 +335,36 @@ fitted at each corner on the extracted core and bias.
      - routed logic
    * - flow slack, 5% derate, slow view
      - at least 0 ns
-     - 0.224 ns
+     - 0.345 ns
      - 1.08 V, 125 C
-     - 0.224 ns
+     - 0.345 ns
      - routed logic
    * - flow slack, 5% derate, fast view
      - at least 0 ns
-     - 0.065 ns
+     - 0.117 ns
      - 1.32 V, -40 C
-     - 0.065 ns
+     - 0.117 ns
      - routed logic
    * - logic supply current at 155.52 MHz
      - at most 116 uA
-     - 110.3 uA
+     - 109.1 uA
      - fast view
-     - 5.7 uA
+     - 6.9 uA
      - routed logic
    * - logic leakage
      - at most 57 nA
-     - 55.5 nA
+     - 53.8 nA
      - slow view, 1.35 V, 125 C
-     - 1.5 nA
+     - 3.2 nA
      - routed logic
 
-The drawn blocks also meet their own rows alone: the core gives -86.5 ohm at
-155.52 MHz at ss_cold with its bias from a bench reference and one device a finger
-(``signoff/core.toml``), and the bias settles within 5% in 87.2 ns at ss_cold
-(``signoff/bias.toml``).
+The drawn blocks also meet their own rows alone: the core gives -91.9 ohm at
+155.52 MHz at ss_hot with its bias diode fed the extracted bias block's current and
+one device a finger (``signoff/core.toml``), and the bias settles within 5% in
+87.2 ns at ss_cold (``signoff/bias.toml``). One extraction of the core with the
+wiring's resistance, outside CI, loses 0.9 ohm at 155.52 MHz and about 12 ohm of
+the least Re(Z) from 40 to 62 MHz against the capacitance-only one (design notes,
+Thin signal returns).
 
 Enable and ready timing
 -----------------------
@@ -369,7 +373,7 @@ Enable and ready timing
 block's one-shot shorts the core's bias resistors for some tens of nanoseconds, and the core
 current is within 5% of its final value after 86.9 ns at worst (ss_cold). The
 crystal then grows from its thermal-noise amplitude. ``amp_ok`` rises once ``xin``
-swings the detector's threshold (125 to 175 mV over the corners), and ``ready``
+swings the detector's threshold (145 to 197 mV over the corners), and ``ready``
 rises 130 edges of ``clk_raw`` later, two in the synchroniser and 128 in the
 counter (0.84 us). ``clk_out`` starts with the first whole pulse after ``ready``.
 
@@ -385,8 +389,8 @@ counter (0.84 us). ``clk_out`` starts with the first whole pulse after ``ready``
      - 86.9 ns (ss_cold), limit 100 ns
      - extracted core and bias, ``wakeup`` bench
    * - ``en`` to ``ready``, crystal from its thermal noise
-     - 3.88 tau (464 us)
-     - 4.72 tau (565 us, ss_hot), limit 15 tau
+     - 3.96 tau (474 us)
+     - 4.80 tau (575 us, ss_hot), limit 15 tau
      - model, ``model`` bench; tau = 2 L1 / R3 = 119.7 us
    * - the same on transistors, arm scaled by 150 and referred back
      - 3.69 tau
@@ -400,8 +404,7 @@ counter (0.84 us). ``clk_out`` starts with the first whole pulse after ``ready``
      - RTL
    * - ``en`` falling to the last ``clk_out`` edge
      - within 1.5 periods (9.65 ns)
-     - the last pulse is whole: 3.120 ns high at least (limit 2.89 ns) in the CI
-       run before the gate change, 3.19 ns at tt after it (commit d9505db)
+     - the last pulse is whole: 3.077 ns high at least (ff_hot, limit 2.89 ns)
      - extracted core and bias, ``clock`` bench
    * - ``en`` falling to the analog blocks off
      - 18.4 ns
@@ -417,7 +420,7 @@ disable the bias and core come back within the same 100 ns (the ``wakeup`` bench
 re-enables after 30, 60 and 150 ns off), and ``amp_ok`` does not rise on the
 detector's stale charge while the amplitude is below the threshold. The start-up
 figures come from the model, whose steady amplitude agrees with the sine-driven
-transistor core within 8.7% at every corner (``doc/model.rst``).
+transistor core within 8.8% at every corner (``doc/model.rst``).
 
 .. image:: startup.png
 
@@ -437,17 +440,17 @@ Supply current
    * - Condition
      - Current
      - Source
-   * - enabled, running, ``clk_out`` into 2 pF, tt
-     - 2.56 mA (limit 3 mA)
+   * - enabled, running at the steady amplitude, ``clk_out`` into 2 pF, tt
+     - 2.67 mA (limit 3 mA)
      - extracted core and bias, ``clock`` bench
    * - core alone at rest, tt, ten mismatch samples
      - 1.73 mA at most
      - extracted core, ``ac`` bench
    * - ready logic at 155.52 MHz
-     - 110.3 uA (fast view)
+     - 109.1 uA (fast view)
      - routed logic, flow power report
    * - disabled, ff_hot (1.32 V, 125 C)
-     - 2.80 uA (stretch limit 2 uA, missed)
+     - 2.81 uA (stretch limit 2 uA, missed)
      - extracted core and bias, ``powerdown`` bench
 
 The supply current when enabled includes the core (about 2.1 mA running at tt),

@@ -32,108 +32,124 @@ a clock pulse short.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at the commit "One
-model start-up testbench for the model bench and the start-up record" (2026-12-21), which ran `signoff
-run` on `signoff/core.toml` and `signoff/bias.toml` (both SIGNOFF PASS) and on
-`signoff/celxo.toml` (SIGNOFF OPEN: 26 of 27 items of its spec check met, every
-planted fault caught, the one failing row in `signoff/pending`). The macro's
-benches simulate the core and the bias as extracted from their drawn layouts (the
-core with its fingers merged into the drawn multi-finger devices), and the enable
-extender, squarer and detector as schematics with estimated wire loads. Limits are
+Every figure below comes from one clean-clone run of `.ci/run` at the commit "Clock
+bench reads the supply over the frequency window and disables at 1.18 us, 0.1 us
+shorter" (4104460, 2026-12-21), which ran `signoff run` on `signoff/core.toml` and
+`signoff/bias.toml` (both SIGNOFF PASS) and on `signoff/celxo.toml` (SIGNOFF OPEN:
+26 of 27 items of its spec check met, all five planted faults caught, the one
+failing row in `signoff/pending`). The macro's benches simulate the core and the
+bias as extracted from their drawn layouts, capacitance only, with their fingers
+merged into the drawn multi-finger devices, and the enable extender, squarer,
+peak detector and comparator as schematics with estimated wire loads. Limits are
 the specification's. The worst value is the one nearest its limit over the five
-corners, and over the mismatch samples where the row has them. `doc/datasheet.rst`
-gives the same figures for a user of the macro.
+corners, and over the mismatch samples where the row has them (both ends where a
+row has two limits). `doc/datasheet.rst` gives the same figures for a user of the
+macro.
 
 | Row (specification) | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
-| Re(Z) at 155.52 MHz | at most -75 ohm | -96.7 ohm | ss_hot | 21.7 ohm | extracted core and bias |
-| Re(Z) at 155.52 MHz, stretch | at most -100 ohm | -96.7 ohm | ss_hot | missed by 3.3 ohm (stretch) | extracted core and bias |
-| least Re(Z) from 40 to 62 MHz, at rest | above 0 | +32.9 ohm | ss_hot | 32.9 ohm | extracted core and bias |
-| least Re(Z) from 40 to 62 MHz, overtone running | above 0 | +92.6 ohm | ss_hot | 92.6 ohm | extracted core and bias |
-| enable to core current within 5%, after 30, 60 and 150 ns off and from power-down | at most 100 ns | 86.9 ns | ss_cold | 13.1 ns | extracted core and bias |
-| bias current after enable from zero | at least 1 uA | 66.2 uA | ss_cold | 65.2 uA | extracted bias |
-| bias loop gain peak | at most 0.9 | 0.518 | ss_cold | 0.382 | extracted bias |
-| squarer duty into 2 pF, 10 mismatch samples a corner | 45 to 55% | 45.96% | ss_hot, sample 4 | 0.96% | schematic squarer |
-| gated clock frequency, typical | 155.47 to 155.63 MHz | 155.530 MHz | tt | 0.060 MHz | extracted core and bias |
-| gated clock frequency, every corner | 155.39 to 155.71 MHz | 155.527 to 155.534 MHz | ss_cold, ff_cold | 0.137 MHz | extracted core and bias |
-| supply current when enabled | at most 3 mA | 2.56 mA | tt | 0.44 mA | extracted core and bias |
-| supply current when disabled, stretch | at most 2 uA | 2.80 uA | ff_hot | missed by 0.80 uA (stretch) | extracted core and bias |
-| start-up from the noise amplitude to clock-ready | at most 15 tau | 4.72 tau | ss_hot | 10.28 tau | model, fitted on the extracted core and bias |
-| model amplitude against the sine-driven core | at most 15% | 8.72% | ff_cold | 6.28% | model against extracted core and bias |
-| logic bench around the model | 0 failures | 0 | none (Icarus) | met | RTL and model, arm scaled by 100 |
-| logic reset test | 0 unknown outputs | 0 | none (Icarus) | met | synthesised netlist, kit cell models |
+| Re(Z) across the pins at 155.52 MHz | at most -75 ohm | -96.4 ohm | ss_hot | 21.4 ohm | capacitance-only extraction of the core and bias |
+| the same, stretch | at most -100 ohm | -96.4 ohm | ss_hot | missed by 3.6 ohm (stretch) | capacitance-only extraction of the core and bias |
+| least Re(Z) from 40 to 62 MHz, at rest | above 0 | +30.1 ohm | ss_hot | 30.1 ohm | capacitance-only extraction of the core and bias |
+| least Re(Z) from 40 to 62 MHz, overtone running | above 0 | +92.2 ohm | ss_hot | 92.2 ohm | capacitance-only extraction of the core and bias |
+| enable to core current within 5% | at most 100 ns | 86.9 ns | ss_cold | 13.1 ns | capacitance-only extraction of the core and bias |
+| bias current after enable from zero | at least 1 uA | 66.2 uA | ss_cold | 65.2 uA | capacitance-only extraction of the core and bias |
+| bias loop gain peak | at most 0.9 | 0.518 | ss_cold | 0.382 | capacitance-only extraction of the core and bias |
+| squarer duty into 2 pF, 10 mismatch samples a corner | 45 to 55% | 45.53% | ss_hot sample 8 | 0.53% | schematic squarer |
+| gated clock frequency, typical | 155.47 to 155.63 MHz | 155.531 MHz | tt | 0.061 MHz | capacitance-only extraction of the core and bias |
+| gated clock frequency, every corner | 155.39 to 155.71 MHz | 155.527 to 155.533 MHz | ss_hot, ff_cold | 0.137 MHz | capacitance-only extraction of the core and bias |
+| supply current when enabled, steady amplitude | at most 3 mA | 2.67 mA | tt | 0.33 mA | capacitance-only extraction of the core and bias |
+| supply current when disabled, stretch | at most 2 uA | 2.81 uA | ff_hot | missed by 0.81 uA (stretch) | capacitance-only extraction of the core and bias |
+| start-up from the noise amplitude to ready | at most 15 tau | 4.80 tau | ss_hot | 10.20 tau | model fitted on the capacitance-only extraction |
+| model steady amplitude against the transistor core | at most 15% | 8.81% | ff_cold | 6.19% | model against the capacitance-only extraction |
+| logic testbench around the model | 0 failures | 0 | Icarus | met | RTL and model, Icarus |
+| logic reset test from power-up | 0 unknown outputs | 0 | Icarus | met | synthesised netlist, kit cell models, Icarus |
 | flow violations | 0 | 0 | slow and fast views | met | routed logic, stock OpenROAD flow |
-| flow slack, slow view, 5% derate | at least 0 ns | 0.224 ns (hold) | 1.08 V, 125 C | 0.224 ns | routed logic, stock OpenROAD flow |
-| flow slack, fast view, 5% derate | at least 0 ns | 0.065 ns (hold) | 1.32 V, -40 C | 0.065 ns | routed logic, stock OpenROAD flow |
+| flow slack, 5% derate, slow view | at least 0 ns | 0.345 ns | 1.08 V, 125 C | 0.345 ns | routed logic, stock OpenROAD flow |
+| flow slack, 5% derate, fast view | at least 0 ns | 0.117 ns | 1.32 V, -40 C | 0.117 ns | routed logic, stock OpenROAD flow |
 
 | Drawn block alone | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
-| `celxo_core`: Re(Z) at 155.52 MHz, bias from a bench reference | at most -75 ohm | -86.5 ohm | ss_cold | 11.5 ohm | extracted core, one device a finger |
-| `celxo_bias`: enable to the `vbn` branch current within 5%, loaded as in the macro | at most 100 ns | 87.2 ns | ss_cold | 12.8 ns | extracted bias |
+| `celxo_core`: Re(Z) at 155.52 MHz, bias diode fed the extracted bias block's current | at most -75 ohm | -91.9 ohm | ss_hot | 16.9 ohm | capacitance-only extraction, one device a finger |
+| `celxo_core`: the same with the wiring's resistance extracted, outside CI | at most 3 ohm lost against capacitance only | 0.9 ohm lost (-85.4 against -86.2 ohm) | ss_cold | 2.1 ohm | RC extraction, commit 8a97cfd, bias diode at the earlier bench current (core notes, Signal returns and pin wiring) |
+| `celxo_bias`: enable to the `vbn` branch current within 5%, loaded as in the macro | at most 100 ns | 87.2 ns | ss_cold | 12.8 ns | capacitance-only extraction, one device a finger |
 
 | Project row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
-| Re(Z) at 259.2 MHz, above -R5 of the bench crystal's fifth overtone (50 ohm, assumed) | at least -50 ohm | -68.2 ohm | ff_cold | missed by 18.2 ohm (pending) | extracted core and bias |
-| last `clk_out` pulse when `en` falls 0.2 ns into a high phase | at least 2.89 ns | 3.120 ns | ff_hot | 0.230 ns | extracted core and bias |
-| amplitude at `xin` where `amp_ok` rises | 100 to 250 mV | 175.1 mV (highest), 125.0 mV (lowest) | ss_cold, ff_hot | 25.0 mV | schematic detector |
-| the same on a 100 mV/us ramp, 10 mismatch samples a corner | 100 to 250 mV | 209.1 mV (highest), 123.8 mV (lowest) | ss_cold, ff_hot sample 6 | 23.8 mV | schematic detector |
-| `amp_ok` after a short disable below threshold | 0 | 0 | every corner | met | schematic detector |
-| Re(Z) at 155.52 MHz, 10 mismatch samples a corner | at most -75 ohm | -94.9 ohm | ss_cold, sample 8 | 19.9 ohm | extracted core and bias |
-| quiescent core current, 10 mismatch samples at tt | at most 3 mA | 1.73 mA | tt, sample 1 | 1.27 mA | extracted core |
-| clock frequency against the arm's cancellation of the running core's reactance | within 50 ppm | -29.7 ppm | ss_cold | 20.3 ppm | extracted core and bias |
-| logic supply current at 155.52 MHz, the `clock` bench's allowance | at most 116 uA | 110.3 uA | fast view | 5.7 uA | routed logic, flow power report |
-| logic leakage, the `powerdown` bench's allowance | at most 57 nA | 55.5 nA | slow view at 1.35 V, 125 C | 1.5 nA | routed logic, flow power report |
+| Re(Z) at 155.52 MHz, 10 mismatch samples a corner | at most -75 ohm | -93.8 ohm | ss_cold sample 6 | 18.8 ohm | capacitance-only extraction of the core and bias |
+| Re(Z) at 259.2 MHz (fifth overtone, R5 of 50 ohm assumed) | at least -50 ohm | -68.0 ohm | ff_cold | missed by 18.0 ohm (open) | capacitance-only extraction of the core and bias |
+| clock against the running core's reactance | within 50 ppm | -24.5 ppm | ss_hot | 25.5 ppm | capacitance-only extraction of the core and bias |
+| last `clk_out` pulse when `en` falls 0.2 ns into a high phase | at least 2.89 ns | 3.077 ns | ff_hot | 0.187 ns | capacitance-only extraction of the core and bias |
+| core current at rest, 10 mismatch samples at tt | at most 3 mA | 1.73 mA | tt sample 2 | 1.27 mA | capacitance-only extraction of the core |
+| amplitude at `xin` where `amp_ok` rises | 100 to 250 mV | 144.8 / 196.9 mV | ss_cold / ff_hot | 44.8 mV | schematic detector, extracted bias |
+| the same on a 100 mV/us ramp, 10 mismatch samples at ss_cold and ff_hot | 100 to 250 mV | 125.8 / 206.5 mV | ss_cold sample 3 / ff_hot sample 6 | 25.8 mV | schematic detector, extracted bias |
+| `amp_ok` after a short disable below threshold | never | never | every corner | met | schematic detector, extracted bias |
+| logic supply current at 155.52 MHz, the `clock` bench's allowance | at most 116 uA | 109.1 uA | fast view | 6.9 uA | routed logic, flow power report |
+| logic leakage, the `powerdown` bench's allowance | at most 57 nA | 53.8 nA | slow view, 1.35 V, 125 C | 3.2 nA | routed logic, flow power report |
 
 The clock rows come from the whole circuit (`clock`: the analog macro in
-transistors, the ready logic in Verilator with the kit cells of its clock pins as
-the load on `clk_raw`, the crystal preset at 2 mA of motional current). At tt the
-envelope grew at 1.83 e-folds per tau (tau = 2 L1 / R3 = 119.7 us), `ready` rose
-after 0.94 us and the macro drew 2.56 mA with the logic's 116 uA. It draws 3.71 mA
-at ff_hot, where no limit applies. The clock runs 8 to 30 ppm below the frequency
-at which the overtone arm cancels the reactance that the running core presents in
-the same run, mostly the error of the 15 ps trapezoidal step (about 18 ppm). `running` drives the core
-to -25 ohm at each corner: the steady amplitude at `xin` is least at ff_cold
-(0.287 V) and the running core current at tt is 2.11 mA against 1.63 mA at rest.
-The `model` bench fits the real-number model at each corner and runs it in Icarus:
-start-up takes 3.88 tau at tt and 4.72 tau at ss_hot, and its steady amplitude lies
-3.8 to 8.7% above the transistor core's (`doc/model.rst`).
+transistors, the ready logic in Verilator with the kit cells of its pins as the
+load on `clk_raw`, `amp_ok`, `en` and `run`, the crystal preset at its steady
+motional current for the supply). At tt the motional current over the supply
+window was 4.09 mA, the envelope moved by -0.03 e-folds per tau (tau = 2 L1 / R3 =
+119.7 us), `ready` rose after 0.91 us and the macro drew 2.67 mA with the logic's
+116 uA. It draws 3.71 mA at ff_hot, where no limit applies. The clock runs 7 to
+25 ppm below the frequency at which the overtone arm cancels the reactance that the
+running core presents in the same run, mostly the error of the 15 ps trapezoidal
+step (about 18 ppm). `running` drives the core to -25 ohm at each corner: the
+steady amplitude at `xin` is least at ff_cold (0.290 V) and the running core
+current at tt is 2.12 mA against 1.63 mA at rest. The `model` bench fits the
+real-number model at each corner and runs it in Icarus: start-up takes 3.96 tau at
+tt and 4.80 tau at ss_hot, and its steady amplitude lies 3.8 to 8.8% above the
+transistor core's (`doc/model.rst`).
+
+The capacitance-only extraction leaves out the wiring's resistance. One RC
+extraction of the drawn core (outside CI) loses 0.9 ohm at 155.52 MHz but about
+12 ohm of the least Re(Z) from 40 to 62 MHz, about 7 ohm of it in resistors above
+1 kohm whose origin was not settled (design notes, Thin signal returns), so the
+fundamental's margin of 30.1 ohm at ss_hot stands at about 18 ohm with the wiring's
+resistance.
 
 The run's `rshunt` of 1 Tohm from every node to ground adds about 2.1 ohm to the
 bench crystal's 25 ohm arm in the `clock` and `reenable` benches (design notes), so
 those two benches run a crystal about 8% lossier than specified.
 
-The whole `.ci/run` took 30 minutes 37 s of wall time on 8 cores and 173
-CPU-minutes (10,314 s user and 69 s system time, from `/usr/bin/time` around
-`.ci/run` in a clean clone with an empty HOME), within the 200 CPU-minute budget.
-The same checks have taken 164 to 173 CPU-minutes in clean-clone runs on this
-machine. An earlier run with the `clock` bench at a 12 ps step took 194
-CPU-minutes, too close to the budget, and the step became 15 ps. The table gives
-the time of each bench summed over its runs, from the file times of each run's
-folder. Every ngspice run is single-threaded and signoff ran at most eight at once
-on eight cores, so these elapsed times stand close to CPU time.
+The whole `.ci/run` took 30 minutes 56 s of wall time on 8 cores and 181
+CPU-minutes (10,802 s user and 80 s system time, from `/usr/bin/time` around
+`.ci/run` in a clean clone with an empty HOME, on an otherwise idle machine),
+within the 200 CPU-minute budget and 56 s over the 30-minute aim (`signoff/pending`).
+The clean-clone run before it, with the bias block simulated one device a finger
+and the longer `clock` transient, took 201 CPU-minutes and 35 min 27 s (design
+notes, CI over its CPU budget with the bias block one device a finger). The table
+gives the time of each bench summed over its runs, from the file times of each
+run's folder. Every ngspice run is single-threaded and signoff ran at most eight
+at once on eight cores, so these elapsed times stand above CPU time where eight
+runs shared the machine, and a fault's time includes its wait for a free core.
 
 | Configuration, bench | Runs | Minutes |
 |---|---|---|
-| `core`: layout build, DRC, LVS, extraction, `ac` at five corners, layout fault | 5 | under 1 |
-| `bias`: DRC, LVS, extraction, `wakeup` alone at five corners | 5 | about 1.5 |
-| `celxo`: `clock` (15 ps, 1.33 us) | 5 | 46.9 |
-| `celxo`: `running` (settled start, two to four 0.55 us passes) | 5 | 31.3 |
-| `celxo`: `amp` (43 us) | 5 | 16.6 |
-| `celxo`: `model` (fit, Icarus, two or three sine-driven passes) | 5 | 14.8 |
-| `celxo`: `duty`, ten samples a corner | 50 | 18.9 |
-| `celxo`: `threshold`, ten samples a corner | 50 | 13.5 |
-| `celxo`: `wakeup` | 5 | 6.2 |
-| `celxo`: `ac`, nominal and ten samples a corner | 55 | 1.9 |
-| `celxo`: `flow` (stock OpenROAD flow, two threads) | 1 | 1.6 |
-| `celxo`: `loop`, `powerdown`, `rtl`, `reset` | 8 | 0.3 |
-| `celxo` fault: dead core (`clock` at tt) | 1 | 9.3 |
-| `celxo` fault: no start-up kick (`wakeup`) | 5 | 4.4 |
-| `celxo` fault: shorted `rs` (`model`) | 5 | 2.2 |
+| `core`: DRC, LVS, extraction, `ac` at five corners, layout fault | 5 | 0.7 |
+| `bias`: DRC, LVS, extraction, `wakeup` alone at five corners | 5 | 0.9 |
+| `celxo`: `clock` (15 ps, 1.23 us) | 5 | 57.1 |
+| `celxo`: `duty`, ten samples a corner | 50 | 27.4 |
+| `celxo`: `model` (fit, detector and enable decks, Icarus, two sine-driven passes) | 5 | 19.9 |
+| `celxo`: `running` (started at the steady drive, one or two 0.55 us passes) | 5 | 14.5 |
+| `celxo`: `amp` | 5 | 13.8 |
+| `celxo`: `threshold`, ten samples at ss_cold and ff_hot | 20 | 11.9 |
+| `celxo`: `wakeup` | 5 | 7.1 |
+| `celxo`: `ac`, nominal and ten samples a corner | 55 | 2.5 |
+| `celxo`: `flow` (stock OpenROAD flow, two threads) | 1 | 2.0 |
+| `celxo`: `loop`, `powerdown`, `rtl`, `reset` | 8 | 0.6 |
+| `celxo` fault: dead core (`clock` at tt) | 1 | 8.8 |
+| `celxo` fault: no start-up kick (`wakeup`) | 5 | 9.1 |
+| `celxo` fault: shorted `rs` (`model`) | 5 | 8.6 |
 | `celxo` fault: clock-gate latch open in the high phase (`rtl`) | 1 | under 0.1 |
+| `celxo` fault: counter and `ready` cleared on clock edges only (`reset`) | 1 | under 0.1 |
 
-The `celxo` configuration's spec check took 19.5 minutes of wall time and its
-faults 9.6 minutes. The rest of the CPU time went to the builds (netlists, Verilator, the
-two layouts and the core's extraction) and the project's own tests.
+The `celxo` configuration's spec check took 19.8 minutes of wall time and its
+faults 9.1 minutes. The rest of the CPU time went to the builds (netlists,
+Verilator, the two layouts and their extraction and merge) and the project's own
+tests.
 
 ## Building and testing
 
