@@ -114,40 +114,45 @@ The run's `rshunt` of 1 Tohm from every node to ground adds about 2.1 ohm to the
 bench crystal's 25 ohm arm in the `clock` and `reenable` benches (design notes), so
 those two benches run a crystal about 8% lossier than specified.
 
-The whole `.ci/run` took 30 minutes 56 s of wall time on 8 cores and 181
-CPU-minutes (10,802 s user and 80 s system time, from `/usr/bin/time` around
-`.ci/run` in a clean clone with an empty HOME, on an otherwise idle machine),
-within the 200 CPU-minute budget and 56 s over the 30-minute aim (`signoff/pending`).
-The clean-clone run before it, with the bias block simulated one device a finger
+The whole `.ci/run` took 29 minutes 8 s of wall time on 8 cores and 172
+CPU-minutes (10,247 s user and 78 s system time, from `/usr/bin/time` around
+`.ci/run` in a clean clone with an empty HOME, on an otherwise idle machine) at the
+commit "README, datasheet and open items: figures and CI time of the clean-clone
+run at 4104460" (d2aa01b), which changes only documents and the reasons in
+`signoff/pending` since 4104460 and gave the same figure for every row. The run at
+4104460 took 30 minutes 56 s and 181 CPU-minutes with the same decks, so the wall
+time of a whole run moves by about two minutes from run to run on this machine.
+The clean-clone run before them, with the bias block simulated one device a finger
 and the longer `clock` transient, took 201 CPU-minutes and 35 min 27 s (design
 notes, CI over its CPU budget with the bias block one device a finger). The table
-gives the time of each bench summed over its runs, from the file times of each
-run's folder. Every ngspice run is single-threaded and signoff ran at most eight
-at once on eight cores, so these elapsed times stand above CPU time where eight
-runs shared the machine, and a fault's time includes its wait for a free core.
+gives the time of each bench in the run at d2aa01b, summed over its runs, from the
+file times of each run's folder. Every ngspice run is single-threaded and signoff
+ran at most eight at once on eight cores, so these elapsed times stand above CPU
+time where eight runs shared the machine, and a fault's time includes its wait for
+a free core.
 
 | Configuration, bench | Runs | Minutes |
 |---|---|---|
-| `core`: DRC, LVS, extraction, `ac` at five corners, layout fault | 5 | 0.7 |
+| `core`: DRC, LVS, extraction, `ac` at five corners, layout fault | 5 | 0.8 |
 | `bias`: DRC, LVS, extraction, `wakeup` alone at five corners | 5 | 0.9 |
-| `celxo`: `clock` (15 ps, 1.23 us) | 5 | 57.1 |
-| `celxo`: `duty`, ten samples a corner | 50 | 27.4 |
+| `celxo`: `clock` (15 ps, 1.23 us) | 5 | 55.4 |
+| `celxo`: `duty`, ten samples a corner | 50 | 23.4 |
 | `celxo`: `model` (fit, detector and enable decks, Icarus, two sine-driven passes) | 5 | 19.9 |
-| `celxo`: `running` (started at the steady drive, one or two 0.55 us passes) | 5 | 14.5 |
-| `celxo`: `amp` | 5 | 13.8 |
-| `celxo`: `threshold`, ten samples at ss_cold and ff_hot | 20 | 11.9 |
-| `celxo`: `wakeup` | 5 | 7.1 |
+| `celxo`: `running` (started at the steady drive, one or two 0.55 us passes) | 5 | 13.4 |
+| `celxo`: `amp` | 5 | 12.3 |
+| `celxo`: `threshold`, ten samples at ss_cold and ff_hot | 20 | 11.6 |
+| `celxo`: `wakeup` | 5 | 6.8 |
 | `celxo`: `ac`, nominal and ten samples a corner | 55 | 2.5 |
-| `celxo`: `flow` (stock OpenROAD flow, two threads) | 1 | 2.0 |
-| `celxo`: `loop`, `powerdown`, `rtl`, `reset` | 8 | 0.6 |
-| `celxo` fault: dead core (`clock` at tt) | 1 | 8.8 |
-| `celxo` fault: no start-up kick (`wakeup`) | 5 | 9.1 |
-| `celxo` fault: shorted `rs` (`model`) | 5 | 8.6 |
+| `celxo`: `flow` (stock OpenROAD flow, two threads) | 1 | 2.4 |
+| `celxo`: `loop`, `powerdown`, `rtl`, `reset` | 8 | 0.4 |
+| `celxo` fault: dead core (`clock` at tt) | 1 | 8.3 |
+| `celxo` fault: no start-up kick (`wakeup`) | 5 | 8.6 |
+| `celxo` fault: shorted `rs` (`model`) | 5 | 8.0 |
 | `celxo` fault: clock-gate latch open in the high phase (`rtl`) | 1 | under 0.1 |
 | `celxo` fault: counter and `ready` cleared on clock edges only (`reset`) | 1 | under 0.1 |
 
-The `celxo` configuration's spec check took 19.8 minutes of wall time and its
-faults 9.1 minutes. The rest of the CPU time went to the builds (netlists,
+The `celxo` configuration's spec check took 18.6 minutes of wall time and its
+faults 8.6 minutes. The rest of the CPU time went to the builds (netlists,
 Verilator, the two layouts and their extraction and merge) and the project's own
 tests.
 
