@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 PYTHON_PLOT ?= python3
 
-.PHONY: all netlists cosim layout test check clean crossings flow rtl reset plots c0 startup noise
+.PHONY: all netlists cosim layout test check clean crossings flow rtl reset plots c0 startup noise slice
 
 all: netlists cosim layout
 
@@ -61,6 +61,40 @@ $(BUILD)/merged/celxo_bias.spice: $(BUILD)/layout/celxo_bias.gds $(BUILD)/netlis
 	@mkdir -p $(@D)
 	signoff extract signoff/bias.toml celxo_bias
 	python3 scripts/merge_fingers.py $(BUILD)/extracted/celxo_bias.spice $@
+
+# one slice of the core's mp in every netlist form against the schematic device,
+# outside CI; the slice takes the core's drawing procedures
+SLICE := $(BUILD)/slice
+SLICE_NETS := function net(n) { if (n == "G") return "xin"; if (n ~ /^S[0-9]+$$/) return "xout"; \
+  if (n == "sub") return "0"; return "vdd" }
+
+$(SLICE)/slice_mp.gds: layout/slice_mp.tcl layout/celxo_core.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice_mp.tcl < /dev/null > $(@D)/magic.log 2>&1 \
+	  || { tail -20 $(@D)/magic.log; exit 1; }
+	@test -s $(@D)/slice_mp_device.spice
+
+# the device alone has its strips unjoined: odd strips are the drain (xout),
+# even ones, the outer strip and the well are the source (vdd)
+$(SLICE)/forms.spice: $(SLICE)/slice_mp.gds benches/slice.toml benches/slice_mp.spice scripts/merge_fingers.py
+	signoff extract benches/slice.toml slice_mp
+	python3 scripts/merge_fingers.py $(BUILD)/extracted/slice_mp.spice $(SLICE)/merged.spice
+	{ for pre in 0 1; do \
+	    sed -e "s/^\.subckt slice_mp /.subckt finger$$pre /" -e 's/untied_substrate/0/g' \
+	      -e "s/pre_layout=[01]/pre_layout=$$pre/" $(BUILD)/extracted/slice_mp.spice; \
+	    sed -e "s/^\.subckt slice_mp /.subckt merged$$pre /" -e 's/untied_substrate/0/g' \
+	      -e "s/pre_layout=[01]/pre_layout=$$pre/" $(SLICE)/merged.spice; \
+	  done; \
+	  sed -e '/^X/d' -e 's/^\.subckt slice_mp /.subckt wiring /' -e 's/untied_substrate/0/g' $(BUILD)/extracted/slice_mp.spice; \
+	  echo '.subckt device xin xout vdd'; \
+	  awk '$(SLICE_NETS) /^C/ { print $$1, net($$2), net($$3), $$4 }' $(SLICE)/slice_mp_device.spice; \
+	  echo '.ends'; } > $@
+	@test $$(grep -c '^\.subckt' $@) = 6
+
+slice: $(SLICE)/forms.spice benches/slice_mp.sp
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(SLICE)/
+	cd $(SLICE) && ngspice -b $(abspath benches/slice_mp.sp) > slice.log 2>&1 || { tail -20 slice.log; exit 1; }
+	@grep ' cgg_ff = ' $(SLICE)/slice.log
 
 # ready logic through the stock OpenROAD flow, then its figures
 flow:

@@ -7,7 +7,13 @@ inverter PMOS comes out as 360 devices and a transient slows down by the same
 factor. Fingers with the same gate, bulk, model, length and finger width, whose
 other two terminals join the same pair of nets in either order, become one
 device with w and ng summed; the junction areas and perimeters are summed on
-the net they sit on. A device with no parallel twin and every other line are copied unchanged.
+the net they sit on.
+
+Every MOS is written with pre_layout=1, so the kit's model keeps the overlap and
+fringe capacitance that it would otherwise leave to the extractor. Magic adds
+less than half of it (design notes, Netlist form of the drawn devices), and
+the one thing counted twice, its poly to strip fringe inside each device, errs
+towards more capacitance. Every other line is copied unchanged.
 """
 
 import re
@@ -22,6 +28,11 @@ def value(text):
     if not match:
         raise ValueError(f"not a number: {text}")
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def post_layout(words):
+    kept = [word for word in words if not word.lower().startswith("pre_layout=")]
+    return " ".join(kept + ["pre_layout=1"])
 
 
 def merge(lines):
@@ -46,12 +57,13 @@ def merge(lines):
         fingers = int(value(params.get("ng", "1")))
         width = value(params["w"]) / fingers
         if drain == source:
-            out.append(line)
+            out.append(post_layout(words))
             continue
         pair = tuple(sorted((drain, source)))
-        key = (model, gate, bulk, pair, params["l"], round(width * 1e9), params.get("pre_layout"))
+        key = (model, gate, bulk, pair, params["l"], round(width * 1e9))
         if key not in groups:
-            groups[key] = {"name": words[0], "line": line, "count": 0, "w": 0.0, "ng": 0, "area": {}, "perimeter": {}}
+            groups[key] = {"name": words[0], "line": post_layout(words), "count": 0, "w": 0.0, "ng": 0,
+                           "area": {}, "perimeter": {}}
             order.append(key)
             out.append(key)
         group = groups[key]
@@ -67,7 +79,7 @@ def merge(lines):
         if isinstance(item, str):
             text.append(item)
             continue
-        model, gate, bulk, (first, second), length, _, pre_layout = item
+        model, gate, bulk, (first, second), length, _ = item
         group = groups[item]
         if group["count"] == 1:
             text.append(group["line"])
@@ -75,9 +87,7 @@ def merge(lines):
         line = (f"{group['name']} {first} {gate} {second} {bulk} {model}"
                 f" ad={group['area'][first]:.6g} pd={group['perimeter'][first]:.6g}"
                 f" as={group['area'][second]:.6g} ps={group['perimeter'][second]:.6g}"
-                f" w={group['w']:.6g} l={length} ng={group['ng']}")
-        if pre_layout is not None:
-            line += f" pre_layout={pre_layout}"
+                f" w={group['w']:.6g} l={length} ng={group['ng']} pre_layout=1")
         text.append(line)
     return text
 
