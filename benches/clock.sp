@@ -40,9 +40,13 @@ ilogic vdd 0 116u
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=5p fall_delay=5p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=30p t_fall=30p input_load=1f
 
-* Enable rises at once and falls 0.2 ns after a rising edge of clk_out, early in
-* a high phase, the worst moment for the gate. A bench flip-flop times it. The
-* dc value holds the macro enabled for the operating point of the ac analysis.
+* Enable rises at once and falls 0.2 ns after a rising edge of clk_out, timed by
+* a bench flip-flop. The logic samples en only on rising edges of clk_raw, so the
+* gate cannot cut a pulse whatever the moment, but this one keeps the gate open
+* longest: the next edge still passes one whole pulse, which ends about 9.4 ns
+* after en falls. The last pulse must be whole and over before run falls, when
+* the squarer stops. The dc value holds the macro enabled for the operating
+* point of the ac analysis.
 ven en_request 0 dc {vdd} pwl(0 0 5n 0 5.1n {vdd} {toff} {vdd} {toff+0.1n} 0)
 vzero zero 0 0
 abench_in [en_request zero clk_out] [en_request_d zero_d clk_out_d] logic_in
@@ -64,8 +68,21 @@ iac xin xout dc 0 ac 1
 * output load
 cload clk_out 0 2p
 
+* From uic, gn settles on vbn through rbn and the mean of xin on that of xout
+* through rbp against the Miller-multiplied co, over microseconds, so the supply
+* would be read on a core still on its way. The running bench's settling paths
+* close both within tens of nanoseconds and fade out by 0.6 us, before ready
+* rises, so the macro runs alone through every window. Their inductors keep them
+* off the overtone, and the fade's dc value keeps them out of the ac analysis.
+vfade fade 0 dc 0 pwl(0 1 0.55u 1 0.6u 0)
+lsettle_pins xout settle_pins 20u
+bsettle_pins settle_pins xin i = v(settle_pins, xin) * 1m * v(fade)
+lsettle_gate xdut.xanalog.vbn settle_gate 100u
+bsettle_gate settle_gate xdut.xanalog.xcore.gn i = v(settle_gate, xdut.xanalog.xcore.gn) * 50u * v(fade)
+
 .control
 save xin xout clk_out ready en vdd#branch l.xcrystal.lot#branch xdut.clk_raw
+save xdut.xanalog.vbn xdut.xanalog.xcore.gn
 
 * Frequency expected from the small-signal reactance across the pins: the
 * overtone arm is taken out of the measured impedance, and what is left (core,
@@ -144,6 +161,16 @@ meas tran imot_supply max imot from=$&tclk1 to=$&tclk2
 let supply_ma = -1000*idd
 let imot_supply_ma = 1000*imot_supply
 echo "imot_supply_ma = $&imot_supply_ma"
+
+* what is left of the settling over the same cycles
+if tclk2 > tclk1
+  meas tran gate_offset avg v(xdut.xanalog.xcore.gn, xdut.xanalog.vbn) from=$&tclk1 to=$&tclk2
+  meas tran pin_offset avg v(xout, xin) from=$&tclk1 to=$&tclk2
+  let gate_offset_mv = 1000*gate_offset
+  let pin_offset_mv = 1000*pin_offset
+  echo "gate_offset_mv = $&gate_offset_mv"
+  echo "pin_offset_mv = $&pin_offset_mv"
+end
 if growth_per_tau > -0.5
   if tclk2 > tclk1
     echo "supply_ma = $&supply_ma"
