@@ -164,8 +164,10 @@ echo "imot_supply_ma = $&imot_supply_ma"
 
 * what is left of the settling over the same cycles
 if tclk2 > tclk1
-  meas tran gate_offset avg v(xdut.xanalog.xcore.gn, xdut.xanalog.vbn) from=$&tclk1 to=$&tclk2
-  meas tran pin_offset avg v(xout, xin) from=$&tclk1 to=$&tclk2
+  let gate_step = v(xdut.xanalog.xcore.gn) - v(xdut.xanalog.vbn)
+  let pin_step = v(xout) - v(xin)
+  meas tran gate_offset avg gate_step from=$&tclk1 to=$&tclk2
+  meas tran pin_offset avg pin_step from=$&tclk1 to=$&tclk2
   let gate_offset_mv = 1000*gate_offset
   let pin_offset_mv = 1000*pin_offset
   echo "gate_offset_mv = $&gate_offset_mv"
