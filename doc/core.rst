@@ -412,9 +412,19 @@ the pin capacitance that the wider metal adds, mostly on ``xout`` (100 fF to
 (-102.2 before) and -68.0 ohm at 259.2 MHz (-68.2 before). The other corners
 were not rerun.
 
+The merged netlist now keeps every device at ``pre_layout=1``, the kit's own
+device capacitance, because Magic adds less than half of what ``pre_layout=0``
+leaves to the extractor (design notes, Netlist form of the drawn devices). The
+same command at the commit "Merged extraction keeps the kit's device capacitance
+(pre_layout=1); make slice compares one slice of mp in each netlist form"
+(349eaac) gave -90.2 ohm at 155.52 MHz and +5.0 ohm from 40 to 62 MHz at ss_hot,
+and -91.5 and +14.5 ohm at ss_cold. The table above predates both changes.
+
 The core's own configuration (``signoff run signoff/core.toml``) judges the extracted core alone in ``benches/core_ac.sp`` on
-signoff's own netlist, one device a finger, which carries about 10% more
-gate-drain capacitance on ``mp`` than the drawn device. The bench holds the
+signoff's own netlist, one device a finger at ``pre_layout=0``, which carries
+about 8% less gate-drain capacitance on ``mp`` than the macro's merged netlist at
+``pre_layout=1`` (``make slice``, design notes, Netlist form of the drawn devices).
+The bench holds the
 crystal's 1.5 pF, 1 pF pads, the squarer's and detector's input stages on
 ``xin``, and the reference diode of the bias block fed with the current that the
 extracted bias block gives it in the macro at each corner (30.4 uA at ss_cold to

@@ -753,3 +753,140 @@ to 1.07 to 1.17 us and the disable to 1.18 us, 29 ns after the frequency window
 ends at ss_hot, the latest corner (``signoff sim`` at ss_hot: 523 CPU-seconds,
 -24.49 ppm and a 3.143 ns last pulse, against -24.49 ppm and 3.135 ns in the CI
 run named above).
+
+Netlist form of the drawn devices
+---------------------------------
+
+The macro's benches simulated the drawn core and bias from Magic's extraction with
+the fingers merged into multi-finger devices at ``pre_layout=0``. At that setting
+the kit's PSP subcircuit takes about 9 nm off the overlap length ``lov``, shifts
+``dlq``, and divides the outer fringe capacitance ``cfrw`` by ``ng`` in either
+setting, because it expects the extractor to add the capacitance between the gate
+and the device's own contacts and metal1. Magic supplies less than half of it.
+The merged form therefore left out about a third of the gate-drain capacitance
+of ``mp`` and gave the widest fundamental margin of every netlist form (+30.1 ohm
+at ss_hot in the macro's ``ac`` bench at the commit "README: CI time of the
+clean-clone run at d2aa01b, bench by bench; wall time within the aim, so ci_time
+leaves the open items", against +5.0 to +15.3 ohm in the other forms).
+
+``make slice`` draws one 60-finger slice of ``mp`` with the core's own drawing
+procedures (``layout/slice_mp.tcl``), extracts it with ``signoff extract``, and
+measures each form at the core's operating point at tt (``xin`` and ``xout`` at
+0.711 V, 155.52 MHz, ``benches/slice_mp.sp``). ``cgd`` is read at the gate with
+the drain driven. The figures are for the slice, at the commit "Merged extraction
+keeps the kit's device capacitance (pre_layout=1); make slice compares one slice
+of mp in each netlist form" (349eaac); ``mp`` is six such slices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - cgg (fF)
+     - cgd (fF)
+   * - schematic device (``ng=60``, ``pre_layout=1``)
+     - 296.5
+     - 46.0
+   * - one device a finger, ``pre_layout=0``, with Magic's capacitance (signoff's own netlist)
+     - 294.5
+     - 49.6
+   * - one device a finger, ``pre_layout=1``, with Magic's capacitance
+     - 353.0
+     - 65.7
+   * - merged, ``pre_layout=0``, with Magic's capacitance
+     - 270.7
+     - 37.7
+   * - merged, ``pre_layout=1``, with Magic's capacitance
+     - 329.2
+     - 53.8
+   * - Magic's capacitance of the slice alone
+     - 32.7
+     - 7.8
+   * - Magic's capacitance of the generated device alone
+     - 28.1
+     - 6.8
+
+At ``pre_layout=1`` the merged device equals the schematic device to the last
+digit, so the kit's model leaves 16.1 fF of ``cgd`` and 58.5 fF of ``cgg`` of the
+slice to the extractor at ``pre_layout=0``. Inside the generated device Magic
+finds 6.8 fF from the gate to the drain strips and 6.7 fF to the source strips,
+all of it fringe between the poly and the metal strips over the contacts, because
+the kit's Magic rules hold no sidewall term between poly and a diffusion contact.
+It also finds 14.5 fF from the gate to the well and substrate, which neither
+model setting holds. The
+slice's straps add only 1.0 fF of ``cgd``. One device a finger at ``pre_layout=0``
+comes close in ``cgd`` only because each lone finger keeps the whole ``cfrw``,
+which adds 11.9 fF that the kit's multi-finger device does not have, and it
+still falls 21 fF short in ``cgg``.
+
+No form counts every capacitance exactly once. Merged at ``pre_layout=1``, the
+device is the kit's own and Magic adds its wiring, and the one term counted twice
+is Magic's gate-to-strip fringe inside the device (6.8 fF of 53.8 fF of ``cgd``,
+13.5 fF of ``cgg``). Merged at ``pre_layout=0`` it falls 9.3 fF of ``cgd`` short
+of the schematic device with the wiring. Which part of the 16.1 fF the kit means
+for the contacts and which for metal1 cannot be read here, so the merged form at
+``pre_layout=1`` is taken: it is the heavier of the two fast forms and the worse
+for both Re(Z) rows. ``scripts/merge_fingers.py`` now writes every MOS of a drawn
+block at ``pre_layout=1``, merged or single.
+
+With this form (commit 349eaac, ``signoff sim signoff/celxo.toml ac --corner C -j 1``,
+extracted core and bias) the binding rows stay met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Re(Z) at 155.52 MHz (ohm)
+     - least Re(Z) 40 to 62 MHz (ohm)
+     - ten mismatch samples, 155.52 MHz (ohm)
+     - ten mismatch samples, 40 to 62 MHz (ohm)
+   * - ss_hot
+     - -90.2
+     - +5.0
+     - -91.9 to -87.9
+     - -10.4 to +14.4
+   * - ss_cold
+     - -91.5
+     - +14.5
+     - -96.1 to -87.5
+     - -12.9 to +40.9
+
+Five of the ten samples at ss_hot and two at ss_cold fall below zero from 40 to
+62 MHz. No row judges those samples, but the fundamental margin is now thin.
+``wakeup`` at ss_cold gave 87.5 ns and 66.2 uA (86.9 ns and 66.2 uA before).
+The core's own configuration still judges signoff's netlist, one device a finger
+at ``pre_layout=0``, which is now the lighter one.
+
+Supply read before the core's bias had settled
+-----------------------------------------------
+
+The ``clock`` bench starts from ``uic`` and read the supply on a core still on its
+way: over the supply window ``gn`` sat 10 mV below ``vbn`` and the mean of ``xout``
+33 mV above that of ``xin``, which settle through ``rbn`` and through ``rbp``
+against the Miller-multiplied ``co`` over microseconds. The bench now carries the
+``running`` bench's settling paths, in parallel with ``rbp`` and ``rbn`` and faded
+out from 0.55 to 0.6 us, before ``ready`` rises, so the transient is no longer
+and the macro runs alone through every window. It prints what is left of both
+offsets over the supply window.
+
+At tt on the final deck (``signoff sim signoff/celxo.toml clock --corner tt -j 1``
+at the commit "Clock bench reads the settling offsets from difference vectors",
+extracted core and bias, merged at ``pre_layout=1``) ``gn`` sat 0.14 mV above
+``vbn`` and ``xout`` 1.0 mV above ``xin``. The macro drew 2.715 mA with the logic's
+allowance, the clock ran at 155.529 MHz, 17.7 ppm below the frequency that the
+running core's reactance gives, the last pulse was 3.146 ns and ``ready`` rose
+after 0.911 us. The run took 737 CPU-seconds. The supply row had read 2.67 mA in
+the CI run at the commit "Clock bench reads the supply over the frequency window
+and disables at 1.18 us, 0.1 us shorter". The dead-core guard still holds: the
+same deck with the gate of ``mn`` grounded gave an envelope falling by 1.88
+e-folds per tau, against the -0.5 below which frequency and supply are not
+printed (scratch copy without the logic's library, so only the analog transient
+and the envelope reading ran).
+
+Dead-core fault on the longest bench
+------------------------------------
+
+The planted dead core (``tests/faults/mn_gate_grounded.patch``) was aimed at
+``clock_typical``, so the fault reran the ``clock`` bench, CI's longest, for 8.3
+minutes. A dead core turns Re(Z) at 155.52 MHz positive at every corner (+18.1 to
++24.5 ohm in a scratch copy with the patch applied, ``ac`` at the five corners
+in 23 CPU-seconds, commit 349eaac), so the fault now fails ``re_z_overtone``.
