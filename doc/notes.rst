@@ -864,7 +864,7 @@ way: over the supply window ``gn`` sat 10 mV below ``vbn`` and the mean of ``xou
 33 mV above that of ``xin``, which settle through ``rbn`` and through ``rbp``
 against the Miller-multiplied ``co`` over microseconds. The bench now carries the
 ``running`` bench's settling paths, in parallel with ``rbp`` and ``rbn`` and faded
-out from 0.55 to 0.6 us, before ``ready`` rises, so the transient is no longer
+out from 0.55 to 0.6 us, before ``ready`` rises. The transient keeps its length,
 and the macro runs alone through every window. It prints what is left of both
 offsets over the supply window.
 
@@ -889,4 +889,4 @@ The planted dead core (``tests/faults/mn_gate_grounded.patch``) was aimed at
 ``clock_typical``, so the fault reran the ``clock`` bench, CI's longest, for 8.3
 minutes. A dead core turns Re(Z) at 155.52 MHz positive at every corner (+18.1 to
 +24.5 ohm in a scratch copy with the patch applied, ``ac`` at the five corners
-in 23 CPU-seconds, commit 349eaac), so the fault now fails ``re_z_overtone``.
+in 23 CPU-seconds, commit d9e4607), so the fault now fails ``re_z_overtone``.
