@@ -763,8 +763,9 @@ the kit's PSP subcircuit takes about 9 nm off the overlap length ``lov``, shifts
 ``dlq``, and divides the outer fringe capacitance ``cfrw`` by ``ng`` in either
 setting, because it expects the extractor to add the capacitance between the gate
 and the device's own contacts and metal1. Magic supplies less than half of it.
-The merged form therefore left out about a third of the gate-drain capacitance
-of ``mp`` and gave the widest fundamental margin of every netlist form (+30.1 ohm
+The merged form therefore left out a fifth of the gate-drain capacitance of
+``mp``, net of what Magic adds, and gave the widest fundamental margin of every
+netlist form (+30.1 ohm
 at ss_hot in the macro's ``ac`` bench at the commit "README: CI time of the
 clean-clone run at d2aa01b, bench by bench; wall time within the aim, so ci_time
 leaves the open items", against +5.0 to +15.3 ohm in the other forms).
@@ -812,8 +813,7 @@ finds 6.8 fF from the gate to the drain strips and 6.7 fF to the source strips,
 all of it fringe between the poly and the metal strips over the contacts, because
 the kit's Magic rules hold no sidewall term between poly and a diffusion contact.
 It also finds 14.5 fF from the gate to the well and substrate, which neither
-model setting holds. The
-slice's straps add only 1.0 fF of ``cgd``. One device a finger at ``pre_layout=0``
+model setting holds. The slice's straps add only 1.0 fF of ``cgd``. One device a finger at ``pre_layout=0``
 comes close in ``cgd`` only because each lone finger keeps the whole ``cfrw``,
 which adds 11.9 fF that the kit's multi-finger device does not have, and it
 still falls 21 fF short in ``cgg``.
@@ -822,10 +822,12 @@ No form counts every capacitance exactly once. Merged at ``pre_layout=1``, the
 device is the kit's own and Magic adds its wiring, and the one term counted twice
 is Magic's gate-to-strip fringe inside the device (6.8 fF of 53.8 fF of ``cgd``,
 13.5 fF of ``cgg``). Merged at ``pre_layout=0`` it falls 9.3 fF of ``cgd`` short
-of the schematic device with the wiring. Which part of the 16.1 fF the kit means
-for the contacts and which for metal1 cannot be read here, so the merged form at
-``pre_layout=1`` is taken: it is the heavier of the two fast forms and the worse
-for both Re(Z) rows. ``scripts/merge_fingers.py`` now writes every MOS of a drawn
+of the schematic device with the wiring. How much of the 16.1 fF the kit means
+for the metal strips that Magic already counts cannot be read here. If none, the
+merged form at ``pre_layout=1`` counts every term once; if all, it counts 6.8 fF
+twice and signoff's own netlist lies nearer. The merged form at ``pre_layout=1``
+is taken, because it is the heavier of the two and the worse for both Re(Z) rows,
+and it runs about eight times faster than one device a finger. ``scripts/merge_fingers.py`` now writes every MOS of a drawn
 block at ``pre_layout=1``, merged or single.
 
 With this form (commit 349eaac, ``signoff sim signoff/celxo.toml ac --corner C -j 1``,
