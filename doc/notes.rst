@@ -857,7 +857,8 @@ Five of the ten samples at ss_hot and two at ss_cold fall below zero from 40 to
 ``wakeup`` at ss_cold gave 87.5 ns and 66.2 uA (86.9 ns and 66.2 uA before),
 ``running`` at ss_hot +83.4 ohm from 40 to 62 MHz under the overtone (+92.2 ohm
 before), and ``model`` at ff_cold a steady amplitude 9.7% above the transistor
-core's (8.8% before) with start-up in 4.89 tau, at the same commit.
+core's (8.8% before) with start-up in 4.89 tau (commit fc1a2ac, whose circuits and
+benches for these runs are those of 349eaac).
 The core's own configuration still judges signoff's netlist, one device a finger
 at ``pre_layout=0``, which is now the lighter one.
 
