@@ -1,4 +1,4 @@
-CELLS := celxo_enable celxo_core celxo_bias celxo_squarer celxo_peak celxo_comparator
+CELLS := celxo_enable celxo_amplitude_hold celxo_core celxo_bias celxo_squarer celxo_peak celxo_comparator
 BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 COSIM := $(BUILD)/cosim/celxo_ready_cosim.so
@@ -90,13 +90,21 @@ $(BUILD)/reset/celxo_ready_reset_tb: tests/reset/celxo_ready_reset_tb.sv $(BUILD
   $(BUILD)/reset/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v
 	iverilog -g2012 -o $@ $^
 
-reset: $(BUILD)/reset/celxo_ready_reset_tb
-	vvp -n $<
+# the same test on the RTL
+$(BUILD)/reset/celxo_ready_reset_rtl_tb: tests/reset/celxo_ready_reset_tb.sv rtl/celxo_ready.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+reset: $(BUILD)/reset/celxo_ready_reset_tb $(BUILD)/reset/celxo_ready_reset_rtl_tb
+	@echo "synthesised netlist:"
+	@vvp -n $(BUILD)/reset/celxo_ready_reset_tb
+	@echo "rtl:"
+	@vvp -n $(BUILD)/reset/celxo_ready_reset_rtl_tb
 
 doc/celxo_%.png: $(BUILD)/layout/celxo_%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< celxo_$* $@
 
-test: $(COSIM) $(BUILD)/rtl/celxo_model_tb $(BUILD)/reset/celxo_ready_reset_tb
+test: $(COSIM) $(BUILD)/rtl/celxo_model_tb $(BUILD)/reset/celxo_ready_reset_tb $(BUILD)/reset/celxo_ready_reset_rtl_tb
 	@mkdir -p $(BUILD)/tests
 	python3 tests/test_merge_fingers.py
 	python3 tests/test_flow_figures.py
@@ -106,6 +114,8 @@ test: $(COSIM) $(BUILD)/rtl/celxo_model_tb $(BUILD)/reset/celxo_ready_reset_tb
 	@grep -q '^failures = 0$$' $(BUILD)/tests/celxo_model_tb.log
 	vvp -n $(BUILD)/reset/celxo_ready_reset_tb | tee $(BUILD)/tests/celxo_ready_reset_tb.log
 	@grep -q '^unknown_outputs = 0$$' $(BUILD)/tests/celxo_ready_reset_tb.log
+	vvp -n $(BUILD)/reset/celxo_ready_reset_rtl_tb | tee $(BUILD)/tests/celxo_ready_reset_rtl_tb.log
+	@grep -q '^unknown_outputs = 0$$' $(BUILD)/tests/celxo_ready_reset_rtl_tb.log
 	python3 tests/test_re_z_curves.py
 	python3 tests/test_envelope.py
 	python3 tests/test_phase_noise.py

@@ -25,8 +25,13 @@ xpeak vdd 0 run xin ibias_pk hold ref celxo_peak
 xcomp vdd 0 run hold ref ibias_cmp amp_ok celxo_comparator
 xsync sync sync_n 0 amp_ok vdd vdd 0 sg13g2_dfrbp_1
 
+* amplitude hold, loaded by the ready logic's clear gate and its wire
+xhold vdd 0 amp_ok amp_held celxo_amplitude_hold
+xclear clear run amp_held vdd 0 sg13g2_and2_1
+camp_held amp_held 0 20f
+
 .control
-save v(xin) v(amp_ok) v(vdd)
+save v(xin) v(amp_ok) v(amp_held) v(vdd)
 tran 0.25n 10.5u
 meas tran supply avg v(vdd) from=0 to=0.3u
 let half = 0.5 * supply
@@ -46,6 +51,13 @@ meas tran fall_high max v(xin) from=$&t_start to=$&t_fall
 meas tran fall_low min v(xin) from=$&t_start to=$&t_fall
 let release_mv = 500 * (fall_high - fall_low)
 echo "release_mv = $&release_mv"
+
+* Hold of amp_held after amp_ok falls, read from the last fall of amp_ok, since
+* every high moment of amp_ok restarts the hold.
+meas tran t_held when v(amp_held)=$&half fall=1 from=4.7u to=7.3u
+meas tran t_low when v(amp_ok)=$&half fall=last from=4.7u to=$&t_held
+let amp_hold_ns = 1e9 * (t_held - t_low)
+echo "amp_hold_ns = $&amp_hold_ns"
 
 * amp_ok after a short power-down with the sine below threshold
 meas tran stale_max max v(amp_ok) from=9u to=10.5u

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 xen_buf en en_src vdd 0 sg13g2_buf_1
 
-xdut vdd vdd vdd 0 en xin xout clk_raw amp_ok celxo_analog
+xdut vdd vdd vdd 0 en xin xout clk_raw amp_ok amp_held run celxo_analog
 
 * crystal shunt capacitance, pads and ready logic as loads
 xcrystal xin xout crystal_static
@@ -15,6 +15,7 @@ cpad_xin xin 0 1p
 cpad_xout xout 0 1p
 xclk_load clk_load_q clk_raw vdd vdd 0 sg13g2_lgcp_1
 xamp_load amp_load_q amp_load_qn clk_raw amp_ok vdd vdd 0 sg13g2_dfrbp_1
+xclear_load clear_load run amp_held vdd 0 sg13g2_and2_1
 
 * driving-point admittance at the nmos mirror gate ng, with the pmos reference gate pg
 * free (loop closed) and then held by a large capacitor (loop dead): t = 1 - y_closed / y_dead

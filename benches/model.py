@@ -116,9 +116,11 @@ def main():
         print(f"balance_xin_v = {xin_per_a * steady:.4f}")
 
     # detector threshold and delay at this corner
-    threshold, detect = need(values(spice("benches/threshold.sp", folder)), ["threshold_mv", "detect_ns"], "threshold.sp")
+    threshold, detect, amp_hold = need(values(spice("benches/threshold.sp", folder)),
+                                       ["threshold_mv", "detect_ns", "amp_hold_ns"], "threshold.sp")
     print(f"threshold_mv = {threshold:.2f}")
     print(f"detect_ns = {detect:.2f}")
+    print(f"amp_hold_ns = {amp_hold:.2f}")
 
     # bias wake-up and the enable extender's hold at this corner
     wake, hold = need(values(spice("benches/model/enable.sp", folder)), ["wake_ns", "run_hold_ns"], "enable.sp")
@@ -135,8 +137,10 @@ def main():
                 "WAKE_NS": wake, "RUN_HOLD_NS": hold, "DETECT_NS": detect}
     (folder / "model_parameters.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in settings.items()))
     arm = {f"CRYSTAL_{name}": value for name, value in ARM.items()}
+    # the hold bears on no start-up, so the start-up record's parameter file leaves it out
+    hold = {"AMP_HOLD_NS": amp_hold}
     compile_line = ["iverilog", "-g2012", "-o", str(build / "startup"),
-                    *(f"-Pstartup_tb.{name}={value:.9g}" for name, value in {**settings, **arm}.items()),
+                    *(f"-Pstartup_tb.{name}={value:.9g}" for name, value in {**settings, **hold, **arm}.items()),
                     str(ROOT / "benches/model/startup_tb.sv"), str(ROOT / "model/celxo_model.sv"), str(ROOT / "rtl/celxo_ready.sv")]
     subprocess.run(compile_line, check=True)
     run = subprocess.run(["vvp", "-n", str(build / "startup")], capture_output=True, text=True, check=True)

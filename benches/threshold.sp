@@ -24,8 +24,13 @@ xpeak vdd 0 run xin ibias_pk hold ref celxo_peak
 xcomp vdd 0 run hold ref ibias_cmp amp_ok celxo_comparator
 xsync sync 0 amp_ok vdd vdd 0 sg13g2_dfrbpq_1
 
+* amplitude hold, loaded by the ready logic's clear gate and its wire
+xhold vdd 0 amp_ok amp_held celxo_amplitude_hold
+xclear clear run amp_held vdd 0 sg13g2_and2_1
+camp_held amp_held 0 20f
+
 .control
-save v(xin) v(amp_ok) v(vdd) v(en)
+save v(xin) v(amp_ok) v(amp_held) v(vdd) v(en)
 tran 0.25n 2.5u
 meas tran supply avg v(vdd) from=0 to=50n
 let half = 0.5 * supply
@@ -48,6 +53,13 @@ echo "threshold_mv = $&threshold_mv"
 meas tran early_max max v(amp_ok) from=0.6u to=0.7u
 let early_ok = early_max gt half
 echo "early_ok = $&early_ok"
+
+* Hold of amp_held after amp_ok falls, read from the last fall of amp_ok, since
+* every high moment of amp_ok restarts the hold.
+meas tran t_held when v(amp_held)=$&half fall=1 from=0.2u to=0.7u
+meas tran t_low when v(amp_ok)=$&half fall=last from=0.2u to=$&t_held
+let amp_hold_ns = 1e9 * (t_held - t_low)
+echo "amp_hold_ns = $&amp_hold_ns"
 .endc
 
 .end

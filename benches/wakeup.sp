@@ -16,16 +16,15 @@ ven en_src 0 pwl(0 0 50n 0 50.1n {vdd} 250n {vdd} 250.1n 0 280n 0 280.1n {vdd}
 + 480n {vdd} 480.1n 0 540n 0 540.1n {vdd} 740n {vdd} 740.1n 0 890n 0 890.1n {vdd})
 xen_buf en en_src vdd 0 sg13g2_buf_1
 
-xdut vdd vdd_core vdd_bias 0 en xin xout clk_raw amp_ok celxo_analog
+xdut vdd vdd_core vdd_bias 0 en xin xout clk_raw amp_ok amp_held run celxo_analog
 
 * crystal at rest and board pads
 xcrystal xin xout crystal
 cpad_xin xin 0 1p
 cpad_xout xout 0 1p
 
-* the ready logic's pins as loads, its clears on run reached by the hierarchical
-* name as in the macro's top
-xlogic_load vdd 0 clk_raw amp_ok en xdut.run 0 load_gated celxo_logic_load_reduced
+* the ready logic's pins as loads
+xlogic_load vdd 0 clk_raw amp_ok amp_held en run 0 load_gated celxo_logic_load_reduced
 
 .control
 save en vcore#branch vbias#branch xdut.vbn xdut.wake

@@ -2,17 +2,16 @@
 * in Verilator through d_cosim, and the kit buffer on clk_out
 
 .subckt celxo vdd vss en xin xout clk_out ready
-xanalog vdd vdd vdd vss en xin xout clk_raw amp_ok celxo_analog
+xanalog vdd vdd vdd vss en xin xout clk_raw amp_ok amp_held run celxo_analog
 
-* Ready logic. run stays inside celxo_analog, whose port list the analog
-* benches share, so the logic reaches it by its hierarchical name.
-alogic_in [clk_raw amp_ok en xanalog.run] [clk_raw_d amp_ok_d en_d run_d] logic_in
-acosim [clk_raw_d amp_ok_d en_d run_d] [clk_gated_d ready_d] ready_logic
+* ready logic
+alogic_in [clk_raw amp_ok amp_held en run] [clk_raw_d amp_ok_d amp_held_d en_d run_d] logic_in
+acosim [clk_raw_d amp_ok_d amp_held_d en_d run_d] [clk_gated_d ready_d] ready_logic
 alogic_out [clk_gated_d ready_d] [clk_gated ready_a] logic_out
 
 * gate-level loads the logic puts on its inputs; the logic itself runs in
 * Verilator, so the gate of this copy is held closed
-xlogic_load vdd vss clk_raw amp_ok en xanalog.run vss load_gated celxo_logic_load_reduced
+xlogic_load vdd vss clk_raw amp_ok amp_held en run vss load_gated celxo_logic_load_reduced
 
 * output drivers
 xready_buf ready ready_a vdd vss sg13g2_buf_1

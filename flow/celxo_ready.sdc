@@ -21,4 +21,11 @@ set_false_path -hold -from [get_ports {amp_ok en}]
 # cleared value whether or not the clear has been released in time.
 set_false_path -from [get_ports run]
 
+# amp_held clears every register as run does, at least 20 ns after amp_ok
+# falls. A running clk_raw has taken every register to its cleared value within
+# two periods of that fall, so the clear changes nothing. It rises with amp_ok,
+# when the synchroniser's second stage and the counter take zeros whatever the
+# release, and the first stage is a synchroniser already.
+set_false_path -from [get_ports amp_held]
+
 set_output_delay 1.0 -clock clk_raw [get_ports ready]

@@ -27,5 +27,7 @@ export PLACE_DENSITY = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# fill without decap cells
+# Fill without the platform's decap cells. With sg13g2_decap_4 and sg13g2_decap_8
+# in the fill, the routed logic leaked 444 nA in the slow 1.35 V, 125 C view
+# against 53 nA without, past the 57 nA that the powerdown bench carries for it.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

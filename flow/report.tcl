@@ -34,8 +34,8 @@ puts $report "capacitance_violations [sta::max_capacitance_violation_count]"
 puts $report "fanout_violations [sta::max_fanout_violation_count]"
 
 # Power with ready held high: clk_raw toggles at its SDC period (155.52 MHz)
-# while en, run and amp_ok stay put, so only the clock tree and clock pins switch.
-set_power_activity -input_ports {amp_ok en run} -activity 0
+# while en, run, amp_ok and amp_held stay put, so only the clock tree and clock pins switch.
+set_power_activity -input_ports {amp_ok amp_held en run} -activity 0
 report_power > $output.power.rpt
 lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total
 puts $report "total_power_w $total"

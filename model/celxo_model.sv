@@ -20,6 +20,7 @@ module celxo_model #(
   parameter real WAKE_NS = 64.6,
   parameter real RUN_HOLD_NS = 18.3,
   parameter real DETECT_NS = 67.3,
+  parameter real AMP_HOLD_NS = 28.0,
 
   // The squarer follows a sine above about 50 mV (squarer design notes). It is
   // not measured, because the detector's threshold lies well above it and holds
@@ -31,6 +32,7 @@ module celxo_model #(
   input  logic en,
   output logic clk_raw,
   output logic amp_ok,
+  output logic amp_held,
   output logic run,
   output real  current_a,
   output real  xin_v
@@ -107,7 +109,27 @@ module celxo_model #(
 
   initial amp_ok = 1'b0;
 
-  // squarer: follows xin once it swings, parks low without run
+  // amplitude hold: up with amp_ok, down once amp_ok has stayed low for the hold
+  int amp_falls = 0;
+
+  task automatic release_hold(input int fall_count);
+    #(AMP_HOLD_NS * 1.0e3);
+    if (amp_falls == fall_count) amp_held = 1'b0;
+  endtask
+
+  always @(amp_ok)
+    if (amp_ok) begin
+      amp_falls++;
+      amp_held = 1'b1;
+    end else begin
+      amp_falls++;
+      fork release_hold(amp_falls); join_none
+    end
+
+  initial amp_held = 1'b0;
+
+  // squarer: follows xin once it swings, rests high with run and no swing, and
+  // parks low without run
   wire swinging = run && (xin_v >= SQUARER_MIN_V);
 
   always begin
@@ -116,6 +138,6 @@ module celxo_model #(
     #(HALF_PERIOD_PS) phase = 1'b0;
   end
 
-  assign clk_raw = phase && run;
+  assign clk_raw = run && (swinging ? phase : 1'b1);
 
 endmodule

@@ -1,30 +1,35 @@
 module celxo_ready (
   input  logic clk_raw,
   input  logic amp_ok,
+  input  logic amp_held,
   input  logic en,
   input  logic run,
   output logic clk_out,
   output logic ready
 );
 
+  logic clear_n;
   logic amp_meta;
   logic good;
   logic [6:0] count;
   logic counted;
 
-  // Every register clears while run is low. run falls at least 14 ns after en,
-  // when the gate has been shut since the first low phase after en fell, so the
-  // clear never changes the gate's input.
+  // Every register clears while run or amp_held is low. run falls at least
+  // 14 ns after en, and amp_held at least 20 ns after amp_ok. By then a running
+  // clk_raw has taken ready low on its own edges, so the clear never changes
+  // the gate's input while the clock runs. With the clock stopped, amp_held
+  // alone takes ready low.
+  assign clear_n = run & amp_held;
 
   // Synchroniser. en joins at the second stage, because two stages would hold
   // the gate open up to 2.5 periods after en falls, past the earliest fall of run.
-  always_ff @(posedge clk_raw or negedge run)
-    if (!run) {good, amp_meta} <= '0;
-    else      {good, amp_meta} <= {amp_meta & en, amp_ok};
+  always_ff @(posedge clk_raw or negedge clear_n)
+    if (!clear_n) {good, amp_meta} <= '0;
+    else          {good, amp_meta} <= {amp_meta & en, amp_ok};
 
   // 128 edges of good amplitude before ready
-  always_ff @(posedge clk_raw or negedge run)
-    if (!run) begin
+  always_ff @(posedge clk_raw or negedge clear_n)
+    if (!clear_n) begin
       count <= '0;
       counted <= 1'b0;
     end else if (!good) begin

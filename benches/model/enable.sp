@@ -15,7 +15,7 @@ vcore vdd vdd_core 0
 ven en_src 0 pwl(0 0 20n 0 20.1n {vdd} 250n {vdd} 250.1n 0)
 xen_buf en en_src vdd 0 sg13g2_buf_1
 
-xdut vdd vdd_core vdd 0 en xin xout clk_raw amp_ok celxo_analog
+xdut vdd vdd_core vdd 0 en xin xout clk_raw amp_ok amp_held run celxo_analog
 
 * crystal at rest and board pads
 xcrystal xin xout crystal
@@ -25,9 +25,10 @@ cpad_xout xout 0 1p
 * ready logic inputs as loads
 xclk_load clk_load_q clk_raw vdd vdd 0 sg13g2_lgcp_1
 xamp_load amp_load_q amp_load_qn clk_raw amp_ok vdd vdd 0 sg13g2_dfrbp_1
+xclear_load clear_load run amp_held vdd 0 sg13g2_and2_1
 
 .control
-save en vcore#branch xdut.run
+save en vcore#branch run
 tran 0.25n 285n
 let icore = vcore#branch
 meas tran t_on when v(en)=0.5*supply rise=1
@@ -38,7 +39,7 @@ let wake_ns = 1e9*(t_settle - t_on)
 echo "wake_ns = $&wake_ns"
 
 meas tran t_off when v(en)=0.5*supply fall=1
-meas tran t_run when v(xdut.run)=0.5*supply fall=1 from=250n
+meas tran t_run when v(run)=0.5*supply fall=1 from=250n
 let run_hold_ns = 1e9*(t_run - t_off)
 echo "run_hold_ns = $&run_hold_ns"
 .endc

@@ -13,6 +13,7 @@ module startup_tb;
   parameter real WAKE_NS = 64.6;
   parameter real RUN_HOLD_NS = 18.3;
   parameter real DETECT_NS = 67.3;
+  parameter real AMP_HOLD_NS = 28.0;
 
   // overtone arm, from benches/crystal.spice
   parameter real CRYSTAL_R3_OHM = 0.0;
@@ -33,7 +34,7 @@ module startup_tb;
   localparam real EN_PS = 5000.0;
 
   logic en = 1'b0;
-  logic clk_raw, amp_ok, clk_out, ready;
+  logic clk_raw, amp_ok, amp_held, clk_out, ready;
   real  current_a, xin_v;
   integer samples;
 
@@ -42,10 +43,10 @@ module startup_tb;
     .RE_Z_OHM(RE_Z_OHM), .RE_Z_PASSIVE_OHM(RE_Z_PASSIVE_OHM),
     .IM_Z_OHM(IM_Z_OHM), .KNEE_A(KNEE_A), .ORDER(ORDER),
     .XIN_PER_A_OHM(XIN_PER_A_OHM), .THRESHOLD_V(THRESHOLD_V), .WAKE_NS(WAKE_NS),
-    .RUN_HOLD_NS(RUN_HOLD_NS), .DETECT_NS(DETECT_NS)
-  ) model (.en, .clk_raw, .amp_ok, .current_a, .xin_v);
+    .RUN_HOLD_NS(RUN_HOLD_NS), .DETECT_NS(DETECT_NS), .AMP_HOLD_NS(AMP_HOLD_NS)
+  ) model (.en, .clk_raw, .amp_ok, .amp_held, .current_a, .xin_v);
 
-  celxo_ready ready_logic (.clk_raw, .amp_ok, .en, .run(model.run), .clk_out, .ready);
+  celxo_ready ready_logic (.clk_raw, .amp_ok, .amp_held, .en, .run(model.run), .clk_out, .ready);
 
   initial begin
     $display("tau_us = %0.6f", TAU_PS * 1.0e-6);

@@ -24,7 +24,7 @@ vcore vdd vdd_core 0
 ven en_src 0 {vdd}
 xen_buf en en_src vdd 0 sg13g2_buf_1
 
-xdut vdd vdd_core vdd 0 en xin xout clk_raw amp_ok celxo_analog
+xdut vdd vdd_core vdd 0 en xin xout clk_raw amp_ok amp_held run celxo_analog
 
 * crystal shunt capacitance and board pads
 xcrystal xin xout crystal_static
@@ -34,6 +34,7 @@ cpad_xout xout 0 1p
 * ready logic inputs as loads
 xclk_load clk_load_q clk_raw vdd vdd 0 sg13g2_lgcp_1
 xamp_load amp_load_q amp_load_qn clk_raw amp_ok vdd vdd 0 sg13g2_dfrbp_1
+xclear_load clear_load run amp_held vdd 0 sg13g2_and2_1
 
 * overtone drive, starting at its peak
 idrive xin xout dc 0 sin(0 {drive_start} 155.52e6 0 0 90)

@@ -17,7 +17,7 @@ module celxo_model_tb;
   localparam realtime READY_LIMIT = 40.0e6;
 
   logic en;
-  wire  clk_raw, amp_ok, run, clk_out, ready;
+  wire  clk_raw, amp_ok, amp_held, run, clk_out, ready;
   real  current_a, xin_v;
   int   failures = 0;
 
@@ -62,13 +62,20 @@ module celxo_model_tb;
   end
   always @(clk_out) check(!$isunknown(clk_out), "clk_out unknown");
 
-  // ready, the gate's input, moves only on rising edges of clk_raw or while
-  // run clears the logic
-  realtime clk_raw_rise = -1.0;
+  // ready, the gate's input, moves only on rising edges of clk_raw, while run
+  // clears the logic, or when amp_held clears it with the clock stopped for
+  // more than a period
+  realtime clk_raw_rise = -1.0e9;
   always @(posedge clk_raw) clk_raw_rise = $realtime;
   always @(ready)
-    check(!$isunknown(ready) && ($realtime == clk_raw_rise || run === 1'b0),
+    check(!$isunknown(ready) && ($realtime == clk_raw_rise || run === 1'b0 ||
+                                 (amp_held === 1'b0 && $realtime - clk_raw_rise > 2.0 * model.HALF_PERIOD_PS)),
           $sformatf("ready went %b away from an edge of clk_raw", ready));
+
+  // while the clock runs, the synchroniser has taken ready low before amp_held falls
+  always @(negedge amp_held)
+    if ($realtime - clk_raw_rise <= 2.0 * model.HALF_PERIOD_PS)
+      check(ready === 1'b0, "ready still high when amp_held fell with the clock running");
 
   // the squarer parks clk_raw when run falls, so the gate must be shut by then
   logic run_before = 1'bx;
@@ -104,6 +111,28 @@ module celxo_model_tb;
     check(ready === 1'b0, $sformatf("ready still high after the first edge past en (%0.1f ps)", delay));
     #(off - ($realtime - fall));
     check(clk_out === 1'b0 && ready === 1'b0, "outputs not low after the disable");
+  endtask
+
+  // Crystal lost a given time into a period: the amplitude drops to the noise
+  // floor, amp_ok falls at once and the squarer rests high. ready falls when
+  // amp_held does, the pulse in progress is not cut, and the envelope then
+  // grows again from the floor.
+  task automatic lose_crystal(input realtime delay);
+    realtime loss;
+    int pulses;
+    @(posedge clk_raw);
+    #(delay) model.amplitude = 0.0;
+    loss = $realtime;
+    #1;
+    check(amp_ok === 1'b0 && clk_raw === 1'b1, "amp_ok high or the squarer not resting after the crystal was lost");
+    #(model.AMP_HOLD_NS * 1.0e3 - 2.0);
+    check(ready === 1'b1, "ready fell before amp_held with the clock stopped");
+    #2;
+    check(ready === 1'b0, $sformatf("ready still high %0.3f ns after the crystal was lost", ($realtime - loss) / 1.0e3));
+    check(clk_out === 1'b1, "clk_out cut with the clock stopped");
+    pulses = clk_out_pulses;
+    await_ready("after the crystal was lost");
+    check(clk_out_pulses == pulses + 1, "clk_out pulsed between the loss and ready");
   endtask
 
   initial begin
@@ -159,6 +188,12 @@ module celxo_model_tb;
       await_ready("after a disable just before an edge");
       await_edges(16);
     end
+
+    // crystal lost in a high phase and in a low phase
+    lose_crystal(1000.0);
+    await_edges(16);
+    lose_crystal(model.HALF_PERIOD_PS + 1000.0);
+    await_edges(16);
 
     // final disable in a high phase: nothing more on clk_out once run ends
     disable_at(200, 1.0e6);

@@ -7,7 +7,12 @@ module celxo_ready_tb;
   localparam int RUN_HOLD_MIN = 14300;
   localparam int RUN_HOLD_MAX = 23800;
 
-  logic en, amp_ok, clk_raw, run;
+  // Hold of amp_held: the project row's least value, two periods and the slow
+  // view's path from an edge to ready, and the longest seen over the corners.
+  localparam int AMP_HOLD_MIN = 14200;
+  localparam int AMP_HOLD_MAX = 36000;
+
+  logic en, amp_ok, amp_held, clk_raw, run;
   logic clk_out, ready;
   int   failures = 0;
   int   checks = 0;
@@ -37,9 +42,26 @@ module celxo_ready_tb;
     else if (en === 1'b0) fork release_run(en_changes); join_none
   end
 
+  // amplitude hold: amp_held follows amp_ok up at once and down amp_hold later
+  int amp_hold = AMP_HOLD_MIN;
+  int amp_changes = 0;
+
+  task automatic release_held(input int change);
+    #(amp_hold);
+    if (amp_changes == change && amp_ok === 1'b0) amp_held = 1'b0;
+  endtask
+
+  always @(amp_ok) begin
+    amp_changes++;
+    if (amp_ok === 1'b1) amp_held = 1'b1;
+    else if (amp_ok === 1'b0) fork release_held(amp_changes); join_none
+    else amp_held = 1'bx;
+  end
+
   // squarer: parked low without run, resting high with run and no signal,
-  // otherwise the crystal's clock
+  // otherwise the crystal's clock, which a stop holds at its level
   logic swinging = 1'b0;
+  logic stopped = 1'b0;
 
   always begin
     if (run !== 1'b1) begin
@@ -48,8 +70,10 @@ module celxo_ready_tb;
     end else if (!swinging) begin
       clk_raw = 1'b1;
       @(run or swinging);
+    end else if (stopped) begin
+      @(run or swinging or stopped);
     end else begin
-      #HALF if (run === 1'b1 && swinging) clk_raw = !clk_raw;
+      #HALF if (run === 1'b1 && swinging && !stopped) clk_raw = !clk_raw;
     end
   end
 
@@ -73,13 +97,20 @@ module celxo_ready_tb;
     if ($realtime - rise_time < shortest_high) shortest_high = $realtime - rise_time;
   end
 
-  // ready, and with it the gate's input, moves only on rising edges of clk_raw
-  // or while run clears the registers
+  // ready, and with it the gate's input, moves only on rising edges of clk_raw,
+  // while run clears the registers, or when amp_held clears them with the clock
+  // stopped for more than a period
   bit armed = 1'b0;
   always @(ready)
     if (armed)
-      check(ready !== 1'bx && ($realtime == last_edge || run === 1'b0),
+      check(ready !== 1'bx && ($realtime == last_edge || run === 1'b0 ||
+                               (amp_held === 1'b0 && $realtime - last_edge > PERIOD)),
             $sformatf("ready went %b away from an edge of clk_raw", ready));
+
+  // while the clock runs, the synchroniser has taken ready low before amp_held falls
+  always @(negedge amp_held)
+    if (armed && run === 1'b1 && $realtime - last_edge <= PERIOD)
+      check(ready === 1'b0, "ready still high when amp_held fell with the clock running");
   always @(clk_out)
     if (armed) check(clk_out !== 1'bx, "clk_out unknown");
 
@@ -127,6 +158,59 @@ module celxo_ready_tb;
                                                 shortest_high, delay));
   endtask
 
+  // Loss of amplitude at a given delay after a rising edge of clk_raw, with the
+  // clock running: ready falls on the second edge, before amp_held.
+  task automatic lose_amplitude_at(input int delay, input int hold);
+    amp_hold = hold;
+    @(posedge clk_raw);
+    shortest_high = 1e9;
+    #(delay) amp_ok = 1'b0;
+    @(posedge clk_raw);
+    #1;
+    check(ready === 1'b1, $sformatf("ready fell ahead of the synchroniser (%0d ps)", delay));
+    @(posedge clk_raw);
+    #1;
+    check(ready === 1'b0, $sformatf("ready high two edges after amp_ok (%0d ps)", delay));
+    wait (amp_held === 1'b0);
+    repeat (2) @(posedge clk_raw);
+    #1;
+    check(ready === 1'b0 && clk_out === 1'b0, $sformatf("outputs not low after amp_held (%0d ps)", delay));
+    check(shortest_high >= HALF - 1, $sformatf("pulse of %0.0f ps at a loss %0d ps after an edge",
+                                                shortest_high, delay));
+    amp_ok = 1'b1;
+  endtask
+
+  // Clock stopped at a level, then amp_ok falls 100 ns later. ready falls when
+  // amp_held does, and the pulse in progress is not cut. The clock then resumes
+  // and the gate stays shut until a new count.
+  task automatic stop_clock(input logic level, input int hold);
+    realtime amp_fall;
+    int pulses_before;
+    amp_hold = hold;
+    do @(clk_raw); while (clk_raw !== level);
+    shortest_high = 1e9;
+    #1000 stopped = 1'b1;
+    #100000 amp_ok = 1'b0;
+    amp_fall = $realtime;
+    #(hold - 1);
+    check(ready === 1'b1, $sformatf("ready fell before amp_held, clock stopped %b", level));
+    #2;
+    check(ready === 1'b0, $sformatf("ready high after amp_held fell, clock stopped %b", level));
+    check(clk_out === level, $sformatf("clk_out cut with the clock stopped %b", level));
+    pulses_before = pulses;
+    #20000 stopped = 1'b0;
+    repeat (8) @(posedge clk_raw);
+    #1;
+    check(clk_out === 1'b0 && pulses - pulses_before == level,
+          $sformatf("clk_out pulsed after the stop at %b", level));
+    check(shortest_high >= HALF - 1, $sformatf("pulse of %0.0f ps at a stop at %b", shortest_high, level));
+    amp_ok = 1'b1;
+    repeat (128) @(posedge clk_raw);
+    #1;
+    check(ready === 1'b0, $sformatf("ready before a new count after the stop at %b", level));
+    await_ready($sformatf("after the clock stopped %b", level));
+  endtask
+
   int phases[$] = '{1, 200, 1000, 2000, 3000, 3214, 3215, 3216, 4000, 5000, 6000, 6300, 6420, 6429};
 
   initial begin
@@ -143,6 +227,7 @@ module celxo_ready_tb;
     #5000;
     check(ready === 1'b0 && clk_out === 1'b0, "outputs low while disabled with amp_ok unknown");
     amp_ok = 1'b0;
+    #(2 * AMP_HOLD_MAX);
 
     // enable with no signal: the squarer rests high, the gate stays shut
     en = 1'b1;
@@ -180,6 +265,21 @@ module celxo_ready_tb;
     check(shortest_high >= HALF - 1, "no runt when the amplitude is lost");
     amp_ok = 1'b1;
     await_ready("after the amplitude returns");
+
+    // losses of amplitude at phases across a whole period, with the shortest
+    // and the longest hold of amp_held
+    foreach (phases[index]) begin
+      lose_amplitude_at(phases[index], AMP_HOLD_MIN);
+      await_ready($sformatf("after a loss %0d ps after an edge", phases[index]));
+      lose_amplitude_at(phases[index], AMP_HOLD_MAX);
+      await_ready($sformatf("after a loss %0d ps after an edge, long hold", phases[index]));
+    end
+
+    // clock stopped high and low with ready high, with either hold
+    stop_clock(1'b1, AMP_HOLD_MIN);
+    stop_clock(1'b0, AMP_HOLD_MIN);
+    stop_clock(1'b1, AMP_HOLD_MAX);
+    stop_clock(1'b0, AMP_HOLD_MAX);
 
     // Disables at phases across a whole period, with the shortest and the
     // longest hold of run. The squarer parks clk_raw when run falls, so the
