@@ -753,3 +753,45 @@ to 1.07 to 1.17 us and the disable to 1.18 us, 29 ns after the frequency window
 ends at ss_hot, the latest corner (``signoff sim`` at ss_hot: 523 CPU-seconds,
 -24.49 ppm and a 3.143 ns last pulse, against -24.49 ppm and 3.135 ns in the CI
 run named above).
+
+run reached the logic by a flattened node name
+----------------------------------------------
+
+The top cell and the ``wakeup`` bench wired the ready logic's ``run`` input, and
+the load of its clear pins, to ``xanalog.run`` and ``xdut.run``. ngspice joins such
+a name to the subcircuit's inner net, but only while the instance keeps its name.
+In a scratch deck with the analog macro of commit 61580f2 instantiated as
+``xmacro`` and 1 kohm from ``xanalog.run`` to ground, ``run`` inside the macro sat
+at 1.2 V while ``xanalog.run`` sat on a node of its own at 0 V, with no warning (tt).
+No layout or LVS of the assembled macro can carry such a connection. ``run`` is now
+a port of ``celxo_analog``, and every bench that instantiates it wires it.
+Measurement probes of inner nets stay in the benches.
+
+ready stayed high when the clock stopped
+----------------------------------------
+
+The ready logic cleared only on edges of ``clk_raw`` or while ``run`` was low.
+With the clock stopped, ``amp_ok`` falling reached no register, and ``ready`` stayed
+high with no clock behind it. A decaying crystal was covered, because the squarer
+follows it down to about 50 mV while the detector releases near 180 mV, but an
+open or shorted pin stops the clock at once. The unit test's clock-stop cases,
+run on the logic of commit 61580f2 with an unused ``amp_held`` input, fail 8
+checks: ``ready`` was still high after the hold and pulses passed when the clock
+resumed. A clear that needs no edge may not move the clock gate's input near a
+rising edge of a running clock (Clock gate's input moved by en between clock
+edges), so the logic now also clears on ``amp_held`` from a new leaf cell,
+``celxo_amplitude_hold``, which follows ``amp_ok`` up at once and down after
+22.7 to 40.4 ns, more than the 14.3 ns in which a running clock takes ``ready``
+low (enable and ready notes, Amplitude hold).
+
+Amplitude hold leaked at ff_hot
+-------------------------------
+
+The first amplitude hold, drawn with the enable extender's sizes and one 2 um
+reset device, drew 57.4 nA at ff_hot with ``amp_ok`` low (scratch run of the cell
+alone, uncommitted, on commit 61580f2), and the ``powerdown`` bench rose by 77 nA. In this kit a 0.13 um PMOS leaks about 15 nA/um at
+ff_hot against 1.4 nA/um at 0.5 um, while an NMOS leaks least at 0.13 um (7 nA/um).
+The two PMOS devices that are off while disabled are now 0.5 um long, the off
+NMOS devices are 0.15 to 0.3 um wide and the reset device is a stacked pair. The
+cell draws 14.7 nA (the same scratch run at commit a375d45), and its least hold
+over the corners moved from 22.1 ns (ff_cold) to 22.7 ns (ff_hot).

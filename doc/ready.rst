@@ -28,6 +28,76 @@ follows ``en`` falling (Ready logic below). Scratch runs of the cell
 with 60 fF on ``run`` gave 18.4 ns at tt and 14.3 to 23.8 ns over the other four
 corners and the two crossings of transistors against passives.
 
+Amplitude hold (celxo_amplitude_hold)
+-------------------------------------
+
+``celxo_amplitude_hold`` gives the ready logic ``amp_held``, a copy of ``amp_ok``
+that rises with it at once and falls only once ``amp_ok`` has stayed low for a
+hold time. It is built as the enable extender. An input inverter charges CD
+(cap_cmim, 1.1 pF) through RD (rppd, 32 kohm) while ``amp_ok`` is low, a sense
+inverter detects the charged capacitor, and a NOR gate with ``amp_ok`` and an
+output inverter give ``amp_held``. A stacked NMOS pair empties CD within a few
+nanoseconds while ``amp_ok`` is high, so every high moment of ``amp_ok``
+restarts the whole hold, and a comparator output that chatters near the
+threshold cannot add up partial charges to an early fall. The cell holds no
+state and needs no enable, because the comparator holds ``amp_ok`` low while
+``run`` is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - ``vdd``, ``vss``
+     - supply
+   * - ``amp_ok``
+     - comparator output
+   * - ``amp_held``
+     - clear of the ready logic, low once ``amp_ok`` has been low for the hold
+
+The hold must exceed the time in which a running clock takes ``ready`` low after
+``amp_ok`` falls, so that the clear it starts always finds ``ready`` low already
+(Ready logic below). That time is two periods of ``clk_raw`` (12.86 ns) and the
+path from a rising edge at the logic's ``clk_raw`` pin to its ``ready`` pin, 1.29 ns
+in the flow's slow view (clock tree, the second stage's clock-to-output and the
+gates after it), 1.35 ns with the 5% derate. The project row ``amp_hold`` holds the
+hold to at least 14.3 ns at every corner in the ``amp`` bench, and
+``amp_hold_mismatch`` to the same with ten mismatch samples at ss_cold and ff_hot
+in the ``threshold`` bench, whose threshold row already runs those samples. Both
+benches drive the cell from the comparator and load ``amp_held`` with the
+logic's clear gate and 20 fF of wire, and read the hold from the last fall of
+``amp_ok``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``amp`` (ns)
+     - ``threshold`` (ns)
+   * - tt
+     - AMP_TT
+     - 29.88
+   * - ss_cold
+     - 40.42
+     - 39.92
+   * - ss_hot
+     - 39.98
+     - 39.49
+   * - ff_cold
+     - AMP_FF_COLD
+     - 23.08
+   * - ff_hot
+     - AMP_FF_HOT
+     - 22.67
+
+HOLD_SOURCE
+
+The PMOS devices that are off while the macro is disabled (the sense inverter's
+and the output inverter's) are 0.5 um long, because a 0.13 um PMOS leaks ten times
+more at ff_hot in this kit, and the NMOS devices that are off are narrow or
+stacked. The cell draws 14.7 nA at ff_hot with ``amp_ok`` low (scratch run of the
+cell alone at commit a375d45).
+
 Ready logic (celxo_ready)
 -------------------------
 
@@ -38,8 +108,9 @@ while ``good`` is high and sets a flag on the 128th. ``ready`` is that flag and
 ``good`` together, so it rises 130 edges after ``amp_ok``, falls on the first
 rising edge after ``en`` falls and on the second after ``amp_ok`` falls. The
 counter and its flag clear while ``good`` is low. Every register clears
-asynchronously while ``run`` is low. ``clk_out`` is ``clk_raw`` gated by a latch
-that is transparent while ``clk_raw`` is low and takes ``ready``.
+asynchronously while ``run`` or ``amp_held`` is low, through one and gate.
+``clk_out`` is ``clk_raw`` gated by a latch that is transparent while ``clk_raw``
+is low and takes ``ready``.
 
 .. list-table::
    :header-rows: 1
@@ -53,6 +124,9 @@ that is transparent while ``clk_raw`` is low and takes ``ready``.
    * - ``amp_ok``
      - input
      - comparator output, asynchronous
+   * - ``amp_held``
+     - input
+     - output of the amplitude hold, clears every register while low
    * - ``en``
      - input
      - enable of the macro, asynchronous
@@ -100,18 +174,50 @@ latch, transparent while ``clk_raw`` is low, passes the low ``ready``. When
 still low, so the first edges leave every register cleared whether or not the
 release met the flip-flops' recovery time.
 
+While ``amp_ok`` is low during start-up, ``amp_held`` is low as well and holds
+every register cleared. It rises with ``amp_ok``, and the release then leaves the
+second stage and the counter at zero whatever its timing, because their inputs
+are zero until the first stage has taken the high ``amp_ok``.
+
+Loss of the clock
+~~~~~~~~~~~~~~~~~
+
+The registers change only on edges of ``clk_raw`` or on the clear. While the
+clock runs, ``ready`` falls on the second rising edge after ``amp_ok`` falls,
+within 14.3 ns, and ``amp_held`` falls 22.7 ns later at the earliest, so the clear
+finds ``ready``, ``good`` and the gate's input low already and changes nothing
+that the latch sees. The squarer follows the crystal down to about 50 mV while the
+detector releases near 180 mV, so a decaying crystal keeps the clock running well
+past that.
+
+A crystal lost from an open or shorted pin stops the clock at once. The squarer
+then rests with ``clk_raw`` high, ``amp_ok`` falls once the detector's hold node
+has drooped below its reference, and ``ready`` falls when ``amp_held`` falls, with
+no edge of ``clk_raw``. A clock that stops high leaves the latch holding the open
+gate, so ``clk_out`` stays high with ``clk_raw`` and no pulse is cut, and the
+latch takes the low ``ready`` once ``clk_raw`` falls. A clock that stops low
+leaves ``clk_out`` low. In scratch runs of the detector and the amplitude hold
+with the amplitude at ``xin`` stepped from 0.5 V to zero, ``amp_ok`` fell LOSS_OK
+and ``amp_held`` LOSS_HELD after the step (LOSS_SOURCE).
+
+A clock that stops with ``ready`` high and restarts just as ``amp_held`` falls can
+bring a rising edge within the latch's setup time of the clear. This needs a clock
+that pauses for more than the hold less two periods and resumes within tens of
+picoseconds of the clear, and it is not covered.
+
+Co-simulation
+~~~~~~~~~~~~~
+
 In the whole-circuit transient the RTL runs in ngspice through Verilator and
 ``d_cosim`` (``make cosim``). The wrapper ``celxo_ready_cosim`` gives the
 co-simulation one input and one output vector because ``vlnggen`` reorders
 ports. The bridges switch at half supply with 5 ps of delay and drive 30 ps edges.
-``run`` is a node inside ``celxo_analog``, whose port list the analog benches
-share, so the top cell takes it by its hierarchical name ``xanalog.run``. The
-gate-level load of the logic puts the ten flip-flops' clear pins (51 fF) on
-``run`` and an and on ``en``, besides the clock pins on ``clk_raw``. With ``en``
-falling 0.2 ns into a high phase, the ``clock`` bench at tt gave a whole last
-pulse of 3.19 ns, the pulse of the next rising edge (``signoff sim
-signoff/celxo.toml clock --corner tt`` at commit d9505db, extracted core and
-bias).
+``run`` and ``amp_held`` are ports of ``celxo_analog``, and every bench that
+instantiates it wires them. The gate-level load of the logic puts the clear's and
+gate on ``run`` and ``amp_held`` with the ten flip-flops' clear pins (51 fF)
+behind it, and an and on ``en``, besides the clock pins on ``clk_raw``. With
+``en`` falling 0.2 ns into a high phase, the ``clock`` bench at tt gave a whole
+last pulse of CLOCK_LAST ns, the pulse of the next rising edge (CLOCK_SOURCE).
 
 Synthesis and flow
 ------------------
@@ -210,23 +316,32 @@ only zero delays and timing checks, and drives each cell's ``delayed_*`` inputs
 from the pins. The synthesis defines ``SYNTHESIS`` as the flow does, so the
 netlist contains ``sg13g2_lgcp_1`` and the test runs the kit's model of it.
 
-The test drives the inputs as the macro does. Every input starts unknown. ``en``
-falls, ``run`` follows 15 ns later and the squarer parks ``clk_raw`` low, with no
-edge. This is the reset's defined point. ``amp_ok`` stays unknown while ``run`` is
-low, because the logic must not depend on it then. ``en`` and ``run`` then rise,
-``clk_raw`` rests high for 100 ns as the squarer does before the crystal swings
-and then runs at 155.52 MHz, ``amp_ok`` rises between two edges, and ``ready``
-rises 130 edges later. After 20 gated pulses ``en`` falls 0.2 ns into a high
-phase, ``run`` falls 15 ns later and ``clk_raw`` parks. Both outputs are checked
-at the defined point and at every change after it, and the test prints the number
-of unknown values as ``unknown_outputs``, which must be 0. It prints no figure,
-and so fails, if ``ready`` never rose or ``clk_out`` never pulsed. Both outputs
-were known throughout (21 gated pulses).
+The test powers the logic up twice, on two instances side by side, and drives
+the inputs as the macro does. Every input starts unknown.
+
+- With ``en`` low at power-up, ``run`` falls 15 ns after ``en`` and the squarer
+  parks ``clk_raw`` low, with no edge.
+- With ``en`` high at power-up, the enable extender's power-on clear holds
+  ``run`` low until the supply is in range, and the squarer parks ``clk_raw``.
+
+That is the reset's defined point. ``amp_ok`` and ``amp_held`` stay unknown while
+``run`` is low, because the logic must not depend on them then, and are low when
+``run`` rises. ``clk_raw`` then rests high for 100 ns as the squarer does before
+the crystal swings and runs at 155.52 MHz, ``amp_ok`` rises between two edges with
+``amp_held`` 0.2 ns after it, and ``ready`` rises 130 edges later. After 20 gated
+pulses ``en`` falls 0.2 ns into a high phase, ``run`` falls 15 ns later, ``clk_raw``
+parks and ``amp_held`` falls 22 ns after ``amp_ok``. Both outputs are checked at
+the defined point and at every change after it, and the test prints the number
+of unknown values over both power-ups as ``unknown_outputs``, which must be 0. It
+prints no figure, and so fails, if ``ready`` never rose or ``clk_out`` never
+pulsed in either. ``make reset`` runs the same test on the RTL as well, and both
+figures are judged. Both outputs were known throughout in both power-ups, on the
+netlist and on the RTL (21 gated pulses each).
 
 The planted fault ``tests/faults/reset_synchronous.patch`` makes the clear
 synchronous to ``clk_raw``. With ``clk_raw`` parked no edge clears the registers,
 and in a scratch copy with the patch applied ``make reset`` printed
-``unknown_outputs = 5``, the first of them ``ready`` at the defined point.
+``unknown_outputs = 6`` on the netlist and on the RTL, three in each power-up.
 
 Logic testbench
 ---------------
@@ -244,44 +359,67 @@ amplitude down to a quarter while running, disables for 60 ns in a high phase an
 re-enables while the amplitude is still above the detector threshold, then
 disables for 2 us in a low phase. It then disables for 100 ns at 16 points spread
 over a whole period of ``clk_raw`` and at 100, 10 and 1 ps before a rising edge,
-re-enabling after each, and finally disables in a high phase. The model holds
-``run`` for 18 ns. Throughout, it checks that:
+re-enabling after each. It then loses the crystal 1 ns into a high phase and
+1 ns into a low phase: the amplitude drops to the noise floor, ``amp_ok`` falls,
+the squarer rests high, and the envelope grows again from the floor. It finally
+disables in a high phase. The model holds ``run`` for 18 ns and ``amp_held`` for
+28 ns. Throughout, it checks that:
 
 - ``ready`` rises on exactly the 130th rising edge of ``clk_raw`` with ``amp_ok``
   and ``en`` high (two synchroniser stages and 128 counted edges), never earlier;
-- ``ready`` changes only at a rising edge of ``clk_raw`` or while ``run`` is low,
-  and is never unknown;
+- ``ready`` changes only at a rising edge of ``clk_raw``, while ``run`` is low,
+  or while ``amp_held`` is low with no rising edge for more than a period, and is
+  never unknown;
+- ``ready`` is low whenever ``amp_held`` falls within a period of a rising edge;
 - ``clk_out`` rises only while ``ready`` and ``clk_raw`` are high, is never
   unknown, and every ``clk_out`` pulse lasts at least the model's ``clk_raw`` high
   time, at enable, at ``ready`` and at every disable;
 - ``ready`` falls on the second rising edge after ``amp_ok`` falls and on the first
   after ``en`` falls, and ``clk_out`` follows ``clk_raw`` until then;
 - the gate's latch and ``clk_out`` are low when ``run`` falls;
-- ``clk_out`` and ``ready`` are low after each disable and ``clk_raw`` is parked.
+- ``clk_out`` and ``ready`` are low after each disable and ``clk_raw`` is parked;
+- after a lost crystal ``ready`` falls exactly when ``amp_held`` does, ``clk_out``
+  stays high with ``clk_raw``, and no pulse follows until ``ready`` rises again.
 
-The bench passed with 414 ``clk_out`` pulses checked. The planted fault
-``tests/faults/latch_high_phase.patch`` makes the latch of the simulation model
-transparent in the high phase. The bench reports 23 failures on it, a zero-width
-pulse at every rise of ``ready``.
+The bench passed with 450 ``clk_out`` pulses checked. The logic of the commit
+before the amplitude hold, given an unused ``amp_held`` input, fails it 5 times,
+the first with ``ready`` still high 28 ns after the crystal was lost. The planted
+fault ``tests/faults/latch_high_phase.patch`` makes the latch of the simulation
+model transparent in the high phase. The bench reports 27 failures on it, a
+zero-width pulse at every rise of ``ready``.
 
 ``tests/rtl/celxo_ready_tb.sv`` runs in Icarus (``make test``). It models the
-enable extender's hold of ``run`` and the squarer, which parks ``clk_raw`` low
-without ``run`` and rests high with ``run`` and no signal. It powers up with every
-input unknown and checks that both outputs are known and low once ``run`` is low,
-also with ``amp_ok`` unknown, and that no clock appears while the enabled squarer
-rests high. It then checks the count of 128 edges, that the gate opens in a low
-phase, that ``ready`` falls on the second edge after ``amp_ok`` and that no pulse
-is cut when the amplitude is lost. ``en`` then falls at 14 points over a whole
-period, from 1 ps after a rising edge to 1 ps before the next, each with the
-shortest (14.3 ns) and the longest (23.8 ns) hold of ``run``. At each it checks
-that the pulse in progress is not cut, that ``ready`` is low after the first edge,
-that every pulse is whole and that ``clk_out`` is low when ``run`` falls. A
-disable shorter than the hold must wait for a new count of 128 edges, and a low
-pulse on ``en`` between two edges must cut no pulse. Throughout, ``ready`` may
-change only at a rising edge of ``clk_raw`` or while ``run`` is low. The test
-passed 566 checks. The last pulse ended 4.66 ns before ``run`` fell at the
-closest, with ``en`` falling 1 ps after an edge and the shortest hold. The
-earlier logic, which cleared ``ready`` on ``en``, given an unused ``run`` input,
-fails 31 of 475 checks. ``ready`` fell away from an edge of ``clk_raw`` at all 30
-disables (the 28 of the sweep, the short one and the pulse between two edges),
-and it fell on the third edge after ``amp_ok`` instead of the second.
+enable extender's hold of ``run``, the amplitude hold, and the squarer, which parks
+``clk_raw`` low without ``run``, rests high with ``run`` and no signal, and can be
+stopped at either level. It powers up with every input unknown and checks that
+both outputs are known and low once ``run`` is low, also with ``amp_ok`` and
+``amp_held`` unknown, and that no clock appears while the enabled squarer rests
+high. It then checks the count of 128 edges, that the gate opens in a low phase,
+that ``ready`` falls on the second edge after ``amp_ok`` and that no pulse is cut
+when the amplitude is lost.
+
+The amplitude is then lost at 14 points over a whole period, from 1 ps after a
+rising edge to 1 ps before the next, each with the shortest (14.3 ns, the project
+row's bound) and the longest (41 ns) hold of ``amp_held``. ``ready`` must fall on
+the second edge and be low when ``amp_held`` falls. The clock is stopped high and
+stopped low with ``ready`` high, with either hold, and ``amp_ok`` falls 100 ns
+later. ``ready`` must stay high until ``amp_held`` falls and be low just after it,
+``clk_out`` must hold the level of ``clk_raw``, and once the clock resumes no
+pulse may pass until a new count of 128 edges.
+
+``en`` then falls at the same 14 points, each with the shortest (14.3 ns) and the
+longest (23.8 ns) hold of ``run``. At each it checks that the pulse in progress is
+not cut, that ``ready`` is low after the first edge, that every pulse is whole and
+that ``clk_out`` is low when ``run`` falls. A disable shorter than the hold must
+wait for a new count of 128 edges, and a low pulse on ``en`` between two edges must
+cut no pulse. Throughout, ``ready`` may change only at a rising edge of
+``clk_raw``, while ``run`` is low, or while ``amp_held`` is low with no rising edge
+for more than a period. The test passed 1181 checks. The last pulse ended 4.66 ns
+before ``run`` fell at the closest, with ``en`` falling 1 ps after an edge and the
+shortest hold. The logic of the commit before the amplitude hold, given an unused
+``amp_held`` input, fails 8 checks, all in the four clock stops: ``ready`` was
+still high after ``amp_held`` fell, and pulses passed when the clock resumed. With
+the shortest hold lowered to 12 ns, below two periods, the test fails 4 checks,
+with ``ready`` still high when ``amp_held`` fell 1 ps and 200 ps after an edge.
+The logic before that, which cleared ``ready`` on ``en``, failed 31 of the 475
+checks that the test then made (commit d9505db).
