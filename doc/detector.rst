@@ -140,7 +140,9 @@ power-down during which the amplitude falls from 0.4 to 0.05 V. ``threshold``
 enables the detector with 0.3 V at ``xin`` and reads the delay from ``en`` to
 ``amp_ok`` (``detect_ns``), drops to 80 mV until ``amp_ok`` has fallen and then
 ramps the amplitude at 100 mV/us. It carries the row's mismatch samples, and the
-model bench takes its threshold and delay at each corner.
+model bench takes its threshold and delay at each corner. Both benches also load
+``amp_ok`` with the amplitude hold and print its hold (enable and ready notes,
+Amplitude hold).
 
 The figures below come from ``threshold`` without mismatch at each corner
 (scratch runs of the deck at the commit "Detector benches biased by the extracted

@@ -23,9 +23,11 @@ conduction removed. The steady amplitude is where Re Z(A) = -R3. The clock runs 
 the frequency where the arm's reactance cancels the small-signal reactance X0 across
 the pins, L1 w^2 + X0 w - 1/C3 = 0. ``amp_ok`` rises a detector delay after the
 amplitude at ``xin`` (A times the pins' transimpedance) reaches the detector's
-threshold, and ``clk_raw`` follows once ``xin`` swings 50 mV. With ``en`` low the
-bias and core stop after the enable extender's hold, ``clk_raw`` parks low, ``amp_ok``
-falls and the envelope decays with R3 alone.
+threshold and falls at once below it. ``amp_held`` rises with ``amp_ok`` and falls
+once ``amp_ok`` has stayed low for the amplitude hold. ``clk_raw`` follows once
+``xin`` swings 50 mV and rests high while ``run`` is high and ``xin`` swings less.
+With ``en`` low the bias and core stop after the enable extender's hold,
+``clk_raw`` parks low, ``amp_ok`` falls and the envelope decays with R3 alone.
 
 .. list-table::
    :header-rows: 1
@@ -42,6 +44,12 @@ falls and the envelope decays with R3 alone.
    * - ``amp_ok``
      - output
      - amplitude-good
+   * - ``amp_held``
+     - output
+     - ``amp_ok`` held for the amplitude hold after it falls
+   * - ``run``
+     - output
+     - ``en`` held for the enable extender's hold after it falls
    * - ``current_a``
      - output (real)
      - envelope of the motional current, A peak
@@ -85,6 +93,9 @@ falls and the envelope decays with R3 alone.
    * - ``RUN_HOLD_NS``
      - ``en`` falling to ``run`` falling
      - ``enable.sp`` at the corner
+   * - ``AMP_HOLD_NS``
+     - ``amp_ok`` falling to ``amp_held`` falling
+     - ``threshold.sp`` at the corner
    * - ``SQUARER_MIN_V``
      - least ``xin`` amplitude that the squarer follows, 50 mV
      - squarer design notes, not simulated
@@ -113,8 +124,9 @@ netlists as the transistor benches, the drawn core and bias extracted:
    that the network imposes, which a curve with ``xout`` held never gives. A_k is
    where Re Z(A) is halfway between R0 and Rn, and n puts the steady point of the
    model on the balance's.
-5. ``benches/threshold.sp`` gives the detector's threshold and its delay from
-   ``en`` at the corner, with the detector biased by the extracted bias block.
+5. ``benches/threshold.sp`` gives the detector's threshold, its delay from
+   ``en`` and the amplitude hold at the corner, with the detector biased by the
+   extracted bias block.
    ``enable.sp`` enables the macro from power-down, as the ``wakeup`` bench does in
    its first case, and gives the wake-up and the enable extender's hold.
 6. Icarus runs the model with ``rtl/celxo_ready.sv`` from ``en`` rising at the noise
@@ -128,7 +140,8 @@ netlists as the transistor benches, the drawn core and bias extracted:
    passes. ``amplitude_error_pct`` compares the model's steady amplitude with that
    drive.
 
-The bench writes ``model_parameters.txt`` in its run folder. A core that cannot start
+The bench writes ``model_parameters.txt`` in its run folder, for the start-up
+record, without ``AMP_HOLD_NS``, on which no start-up depends. A core that cannot start
 the crystal (R0 above -R3) gets no compression fit, and the model then reports the
 40 tau at which its bench gives up.
 

@@ -41,7 +41,11 @@ nanoseconds while ``amp_ok`` is high, so every high moment of ``amp_ok``
 restarts the whole hold, and a comparator output that chatters near the
 threshold cannot add up partial charges to an early fall. The cell holds no
 state and needs no enable, because the comparator holds ``amp_ok`` low while
-``run`` is low.
+``run`` is low. It is a cell of its own rather than a second output of the
+comparator, so that the comparator's output stage, whose trip point is set
+against the bounded high level of its first stage, and its threshold and delay
+stay as they are, and so that it can be drawn and checked alone, as the enable
+extender will be.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +79,7 @@ logic's clear gate and 20 fF of wire, and read the hold from the last fall of
      - ``amp`` (ns)
      - ``threshold`` (ns)
    * - tt
-     - AMP_TT
+     - 30.02
      - 29.88
    * - ss_cold
      - 40.42
@@ -84,13 +88,17 @@ logic's clear gate and 20 fF of wire, and read the hold from the last fall of
      - 39.98
      - 39.49
    * - ff_cold
-     - AMP_FF_COLD
+     - 23.14
      - 23.08
    * - ff_hot
-     - AMP_FF_HOT
+     - 22.86
      - 22.67
 
-HOLD_SOURCE
+The figures come from ``signoff sim signoff/celxo.toml amp`` and ``threshold``
+at each corner without mismatch, at commit a375d45 (schematic detector, amplitude
+hold and enable extender, extracted bias). The detector's thresholds, release
+levels and delays moved by less than 0.6 mV and 0.3 ns with the added load on
+``amp_ok``.
 
 The PMOS devices that are off while the macro is disabled (the sense inverter's
 and the output inverter's) are 0.5 um long, because a 0.13 um PMOS leaks ten times
@@ -197,8 +205,8 @@ no edge of ``clk_raw``. A clock that stops high leaves the latch holding the ope
 gate, so ``clk_out`` stays high with ``clk_raw`` and no pulse is cut, and the
 latch takes the low ``ready`` once ``clk_raw`` falls. A clock that stops low
 leaves ``clk_out`` low. In scratch runs of the detector and the amplitude hold
-with the amplitude at ``xin`` stepped from 0.5 V to zero, ``amp_ok`` fell LOSS_OK
-and ``amp_held`` LOSS_HELD after the step (LOSS_SOURCE).
+with the amplitude at ``xin`` stepped from 0.5 V to zero, ``amp_ok`` fell 117 ns (ff_hot) to 490 ns (ss_cold), 221 ns at tt,
+and ``amp_held`` 140 to 530 ns, 251 ns at tt, after the step (copies of the ``threshold`` deck at the five corners, commit a375d45, schematic detector and extracted bias. The model bench gives 0.49 V as the steady amplitude at ``xin`` at ss_cold, the highest, so ``ready`` falls within 0.53 us of a lost crystal at every corner, the logic's clear adding about a nanosecond).
 
 A clock that stops with ``ready`` high and restarts just as ``amp_held`` falls can
 bring a rising edge within the latch's setup time of the clear. This needs a clock
@@ -217,7 +225,10 @@ instantiates it wires them. The gate-level load of the logic puts the clear's an
 gate on ``run`` and ``amp_held`` with the ten flip-flops' clear pins (51 fF)
 behind it, and an and on ``en``, besides the clock pins on ``clk_raw``. With
 ``en`` falling 0.2 ns into a high phase, the ``clock`` bench at tt gave a whole
-last pulse of CLOCK_LAST ns, the pulse of the next rising edge (CLOCK_SOURCE).
+last pulse of 3.141 ns, the pulse of the next rising edge, with the clock at
+155.531 MHz, 2.664 mA of supply current and ``ready`` at 0.911 us (``signoff sim
+signoff/celxo.toml clock --corner tt`` at commit a375d45, extracted core and bias,
+771 CPU-seconds).
 
 Synthesis and flow
 ------------------
