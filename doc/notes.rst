@@ -781,8 +781,8 @@ resumed. A clear that needs no edge may not move the clock gate's input near a
 rising edge of a running clock (Clock gate's input moved by en between clock
 edges), so the logic now also clears on ``amp_held`` from a new leaf cell,
 ``celxo_amplitude_hold``, which follows ``amp_ok`` up at once and down after
-22.7 to 40.4 ns, more than the 14.3 ns in which a running clock takes ``ready``
-low (enable and ready notes, Amplitude hold).
+21.9 to 42.2 ns over the corners with mismatch, more than the 14.3 ns in which a
+running clock takes ``ready`` low (enable and ready notes, Amplitude hold).
 
 Amplitude hold leaked at ff_hot
 -------------------------------

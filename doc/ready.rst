@@ -63,9 +63,9 @@ The hold must exceed the time in which a running clock takes ``ready`` low after
 ``amp_ok`` falls, so that the clear it starts always finds ``ready`` low already
 (Ready logic below). That time is two periods of ``clk_raw`` (12.86 ns) and the
 path from a rising edge at the logic's ``clk_raw`` pin to its ``ready`` pin, 1.29 ns
-in the flow's slow view (clock tree, the second stage's clock-to-output and the
-gates after it), 1.35 ns with the 5% derate. The project row ``amp_hold`` holds the
-hold to at least 14.3 ns at every corner in the ``amp`` bench, and
+in the flow's slow view with the 5% derate (clock tree, the second stage's
+clock-to-output and the gates after it), 14.15 ns in all. The project row
+``amp_hold`` holds the hold to at least 14.3 ns at every corner in the ``amp`` bench, and
 ``amp_hold_mismatch`` to the same with ten mismatch samples at ss_cold and ff_hot
 in the ``threshold`` bench, whose threshold row already runs those samples. Both
 benches drive the cell from the comparator and load ``amp_held`` with the
@@ -96,7 +96,10 @@ logic's clear gate and 20 fF of wire, and read the hold from the last fall of
 
 The figures come from ``signoff sim signoff/celxo.toml amp`` and ``threshold``
 at each corner without mismatch, at commit a375d45 (schematic detector, amplitude
-hold and enable extender, extracted bias). The detector's thresholds, release
+hold and enable extender, extracted bias). With ten mismatch samples
+(``signoff sim signoff/celxo.toml threshold -j 1`` at the same commit) the hold
+spans 21.89 to 23.88 ns at ff_hot (standard deviation 0.66 ns) and 38.58 to
+42.20 ns at ss_cold (1.41 ns). The shortest sample lies 7.6 ns above the row. The detector's thresholds, release
 levels and delays moved by less than 0.6 mV and 0.3 ns with the added load on
 ``amp_ok``.
 
@@ -192,9 +195,9 @@ Loss of the clock
 
 The registers change only on edges of ``clk_raw`` or on the clear. While the
 clock runs, ``ready`` falls on the second rising edge after ``amp_ok`` falls,
-within 14.3 ns, and ``amp_held`` falls 22.7 ns later at the earliest, so the clear
-finds ``ready``, ``good`` and the gate's input low already and changes nothing
-that the latch sees. The squarer follows the crystal down to about 50 mV while the
+within 14.3 ns, and ``amp_held`` falls 21.9 ns after it at the earliest (ff_hot,
+with mismatch), so the clear finds ``ready``, ``good`` and the gate's input low
+already and changes nothing that the latch sees. The squarer follows the crystal down to about 50 mV while the
 detector releases near 180 mV, so a decaying crystal keeps the clock running well
 past that.
 
@@ -203,10 +206,19 @@ then rests with ``clk_raw`` high, ``amp_ok`` falls once the detector's hold node
 has drooped below its reference, and ``ready`` falls when ``amp_held`` falls, with
 no edge of ``clk_raw``. A clock that stops high leaves the latch holding the open
 gate, so ``clk_out`` stays high with ``clk_raw`` and no pulse is cut, and the
-latch takes the low ``ready`` once ``clk_raw`` falls. A clock that stops low
-leaves ``clk_out`` low. In scratch runs of the detector and the amplitude hold
-with the amplitude at ``xin`` stepped from 0.5 V to zero, ``amp_ok`` fell 117 ns (ff_hot) to 490 ns (ss_cold), 221 ns at tt,
-and ``amp_held`` 140 to 530 ns, 251 ns at tt, after the step (copies of the ``threshold`` deck at the five corners, commit a375d45, schematic detector and extracted bias. The model bench gives 0.49 V as the steady amplitude at ``xin`` at ss_cold, the highest, so ``ready`` falls within 0.53 us of a lost crystal at every corner, the logic's clear adding about a nanosecond).
+latch takes the low ``ready`` once ``clk_raw`` falls. After a lost crystal the
+squarer rests high, so ``clk_out`` stays high with ``ready`` low until the crystal
+returns or ``en`` falls and the squarer parks. A clock that stops low leaves
+``clk_out`` low.
+
+Scratch copies of the ``threshold`` deck stepped the amplitude at ``xin`` from
+0.5 V to zero at the five corners (commit a375d45, schematic detector and
+amplitude hold, extracted bias). ``amp_ok`` fell 117 ns (ff_hot) to 490 ns
+(ss_cold) after the step, 221 ns at tt, and ``amp_held`` 140 to 530 ns, 251 ns at
+tt. The logic's path from ``amp_held`` to ``ready`` adds 1.42 ns in the flow's slow
+view. The model bench gives a steady amplitude at ``xin`` of 0.49 V at ss_cold,
+the corner with the largest motional current, so ``ready`` falls within 0.53 us of
+a lost crystal at every corner, without mismatch.
 
 A clock that stops with ``ready`` high and restarts just as ``amp_held`` falls can
 bring a rising edge within the latch's setup time of the clear. This needs a clock
@@ -240,23 +252,29 @@ the platform's track grid and global-routing settings. ``clk_raw`` is
 constrained at 6.43 ns with 50 ps of uncertainty and a 5% derate on every cell and
 net, early and late. The flow repairs and times the kit's slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) Liberty views together. ``amp_ok`` and ``en`` are bounded at
-2 ns to the synchroniser stage each enters. ``run`` has no timing relation to
-``clk_raw``: it falls when ``ready`` and the gate's input have been low for more
-than a period, and it rises while ``amp_ok`` is low, so that every register takes
+2 ns to the synchroniser stage each enters. ``run`` and ``amp_held`` have no
+timing relation to ``clk_raw``. Each falls when ``ready`` and the gate's input
+have been low for more than a period, or with the clock stopped, and each rises
+while the second stage and the counter take zeros, so that every register takes
 its cleared value at the first edges. The SDC states both.
+
+The fill leaves out the platform's decap cells. With ``sg13g2_decap_4`` and
+``sg13g2_decap_8`` in the fill, the routed logic leaked 444.4 nA in the slow
+1.35 V, 125 C view against 53.2 nA without (``make flow`` in a scratch copy of the
+flow script with the platform's fill list, at commit a375d45), past the 57 nA that
+the ``powerdown`` bench carries for the logic.
 
 After routing, each view is loaded alone, the extracted parasitics are read again
 and the worst setup and hold slacks are reported (``flow/report.tcl``). The power
-figures take ``clk_raw`` at 155.52 MHz with ``en``, ``run`` and ``amp_ok`` held, the state in
+figures take ``clk_raw`` at 155.52 MHz with ``en``, ``run``, ``amp_ok`` and ``amp_held`` held, the state in
 which the ``clock`` bench measures the supply, so only the clock tree and the clock
 pins switch. Leakage is also read from the kit's slow view at 1.35 V and 125 C,
 the hottest it has, for the ``powerdown`` bench at ff_hot. The kit has no
 fast-process view at 125 C. ``scripts/flow_figures.py`` turns the reports into the
 ``flow`` bench's figures.
 
-Results of the routed design (``make flow`` at the commit "Flow uses the
-platform's track grid and global-routing adjustment", 56 cells, 940 um2 of cells
-in a 3484 um2 core):
+Results of the routed design (``make flow`` at commit COMMIT_FLOW, 57 cells,
+938 um2 of cells in a 3484 um2 core):
 
 .. list-table::
    :header-rows: 1
@@ -267,27 +285,30 @@ in a 3484 um2 core):
      - Supply current
      - Leakage
    * - slow, 1.08 V, 125 C
-     - 1.584 ns
-     - 0.345 ns
-     - 85.9 uA
-     - 42.2 nA
+     - 1.583 ns
+     - 0.341 ns
+     - 86.2 uA
+     - 41.7 nA
    * - fast, 1.32 V, -40 C
      - 1.829 ns
-     - 0.117 ns
-     - 109.1 uA
+     - 0.115 ns
+     - 109.7 uA
      - 18.3 nA
    * - slow, 1.35 V, 125 C (power only)
-     - 1.749 ns
-     - 0.206 ns
-     - 109.0 uA
-     - 53.8 nA
+     - 1.748 ns
+     - 0.203 ns
+     - 109.6 uA
+     - 53.2 nA
 
 The run has no routing, antenna, slew, capacitance or fanout violation. The
 ``clock`` bench carries 116 uA for the logic and the ``powerdown`` bench 57 nA, and
 the project rows ``logic_supply_current`` and ``logic_leakage`` hold the flow's
-figures to those allowances. Of the 109.1 uA, 44 uW of the 144 uW go to the clock
-tree (six buffers) and 100 uW to the clock pins of the ten flip-flops and the
-clock gate. The detailed router reached no violation at its third iteration.
+figures to those allowances. Of the 109.7 uA, 46 uW of the 145 uW go to the clock
+tree (six buffers) and 98 uW to the clock pins of the ten flip-flops and the
+clock gate. The detailed router carried one Metal3 spacing violation between
+``VDD`` and the ``ready`` pin's route from its fourth iteration to its 26th and
+reached none at the 27th. The run took 490 CPU-seconds of user time and 303 s on
+two threads.
 
 The gate is the kit's integrated clock gate ``sg13g2_lgcp_1`` (instance
 ``clock_gate``), which has the latch and the AND of the RTL behind one clock pin.
@@ -307,14 +328,14 @@ clock gating-check end-point and counts it in the worst slacks above.
      - Gate setup slack
      - Gate hold slack
    * - slow, 1.08 V, 125 C
-     - 5.264 ns
-     - 0.568 ns
+     - 5.346 ns
+     - 0.525 ns
    * - fast, 1.32 V, -40 C
-     - 5.915 ns
-     - 0.203 ns
+     - 5.949 ns
+     - 0.186 ns
    * - slow, 1.35 V, 125 C
-     - 5.662 ns
-     - 0.342 ns
+     - 5.715 ns
+     - 0.313 ns
 
 Reset test
 ----------
@@ -411,7 +432,8 @@ when the amplitude is lost.
 
 The amplitude is then lost at 14 points over a whole period, from 1 ps after a
 rising edge to 1 ps before the next, each with the shortest (14.3 ns, the project
-row's bound) and the longest (41 ns) hold of ``amp_held``. ``ready`` must fall on
+row's bound) and the longest (43 ns, above the longest mismatch sample) hold of
+``amp_held``. ``ready`` must fall on
 the second edge and be low when ``amp_held`` falls. The clock is stopped high and
 stopped low with ``ready`` high, with either hold, and ``amp_ok`` falls 100 ns
 later. ``ready`` must stay high until ``amp_held`` falls and be low just after it,

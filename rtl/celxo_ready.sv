@@ -15,7 +15,7 @@ module celxo_ready (
   logic counted;
 
   // Every register clears while run or amp_held is low. run falls at least
-  // 14 ns after en, and amp_held at least 22 ns after amp_ok. By then a running
+  // 14 ns after en, and amp_held at least 21 ns after amp_ok. By then a running
   // clk_raw has taken ready low on its own edges, so the clear never changes
   // the gate's input while the clock runs. With the clock stopped, amp_held
   // alone takes ready low.

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {amp_held rises with amp_ok and falls once amp_ok has stayed low for more than two periods
-of clk_raw (23 to 40 ns), so a running clock has taken ready low before it clears the logic} -40 -200 0 0 0.25 0.25 {}
+of clk_raw (22 to 42 ns), so a running clock has taken ready low before it clears the logic} -40 -200 0 0 0.25 0.25 {}
 T {input inverter, charges the rc} -20 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l22 sig_type=std_logic lab=slow}
 C {lab_pin.sym} 420 30 0 1 {name=l23 sig_type=std_logic lab=delayed}
 C {lab_pin.sym} 420 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {long: a 0.13 um pmos leaks ten times more at ff_hot} 440 45 0 0 0.2 0.2 {}
+T {long, as a 0.13 um pmos leaks ten times more at ff_hot} 440 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MI2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 120 0 1 {name=l25 sig_type=std_logic lab=delayed}
 C {lab_pin.sym} 380 150 0 0 {name=l26 sig_type=std_logic lab=slow}

@@ -8,9 +8,9 @@ module celxo_ready_tb;
   localparam int RUN_HOLD_MAX = 23800;
 
   // Hold of amp_held: the project row's least value, two periods and the slow
-  // view's path from an edge to ready, and the longest seen over the corners.
+  // view's path from an edge to ready, and the longest seen with mismatch.
   localparam int AMP_HOLD_MIN = 14300;
-  localparam int AMP_HOLD_MAX = 41000;
+  localparam int AMP_HOLD_MAX = 43000;
 
   logic en, amp_ok, amp_held, clk_raw, run;
   logic clk_out, ready;
