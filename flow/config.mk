@@ -23,6 +23,13 @@ override export DONT_USE_CELLS = sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
 export CORE_UTILIZATION = 22
 export PLACE_DENSITY = 0.6
 
+# Inputs on the left edge, outputs on the bottom edge, the sides that the stock
+# pin placer chose before amp_held was added. With its own choice for the new
+# port list, ready went to the right edge and the detailed router carried one
+# Metal3 spacing violation at that pin from its 4th iteration until its 27th,
+# at three times the CPU time of the run.
+export IO_CONSTRAINTS = $(CELXO_ROOT)/flow/pins.tcl
+
 # the Liberty's fanout limit of 8 holds on the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

@@ -110,21 +110,18 @@ module celxo_model #(
   initial amp_ok = 1'b0;
 
   // amplitude hold: up with amp_ok, down once amp_ok has stayed low for the hold
-  int amp_falls = 0;
+  int amp_changes = 0;
 
-  task automatic release_hold(input int fall_count);
+  task automatic release_hold(input int change_count);
     #(AMP_HOLD_NS * 1.0e3);
-    if (amp_falls == fall_count) amp_held = 1'b0;
+    if (amp_changes == change_count) amp_held = 1'b0;
   endtask
 
-  always @(amp_ok)
-    if (amp_ok) begin
-      amp_falls++;
-      amp_held = 1'b1;
-    end else begin
-      amp_falls++;
-      fork release_hold(amp_falls); join_none
-    end
+  always @(amp_ok) begin
+    amp_changes++;
+    if (amp_ok) amp_held = 1'b1;
+    else fork release_hold(amp_changes); join_none
+  end
 
   initial amp_held = 1'b0;
 

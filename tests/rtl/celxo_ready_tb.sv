@@ -111,6 +111,7 @@ module celxo_ready_tb;
   always @(negedge amp_held)
     if (armed && run === 1'b1 && $realtime - last_edge <= PERIOD)
       check(ready === 1'b0, "ready still high when amp_held fell with the clock running");
+
   always @(clk_out)
     if (armed) check(clk_out !== 1'bx, "clk_out unknown");
 
@@ -184,14 +185,12 @@ module celxo_ready_tb;
   // amp_held does, and the pulse in progress is not cut. The clock then resumes
   // and the gate stays shut until a new count.
   task automatic stop_clock(input logic level, input int hold);
-    realtime amp_fall;
     int pulses_before;
     amp_hold = hold;
     do @(clk_raw); while (clk_raw !== level);
     shortest_high = 1e9;
     #1000 stopped = 1'b1;
     #100000 amp_ok = 1'b0;
-    amp_fall = $realtime;
     #(hold - 1);
     check(ready === 1'b1, $sformatf("ready fell before amp_held, clock stopped %b", level));
     #2;
