@@ -62,9 +62,9 @@ extender will be.
 The hold must exceed the time in which a running clock takes ``ready`` low after
 ``amp_ok`` falls, so that the clear it starts always finds ``ready`` low already
 (Ready logic below). That time is two periods of ``clk_raw`` (12.86 ns) and the
-path from a rising edge at the logic's ``clk_raw`` pin to its ``ready`` pin, 1.29 ns
+path from a rising edge at the logic's ``clk_raw`` pin to its ``ready`` pin, 1.30 ns
 in the flow's slow view with the 5% derate (clock tree, the second stage's
-clock-to-output and the gates after it), 14.15 ns in all. The project row
+clock-to-output and the gates after it), 14.16 ns in all. The project row
 ``amp_hold`` holds the hold to at least 14.3 ns at every corner in the ``amp`` bench, and
 ``amp_hold_mismatch`` to the same with ten mismatch samples at ss_cold and ff_hot
 in the ``threshold`` bench, whose threshold row already runs those samples. Both
@@ -215,7 +215,7 @@ Scratch copies of the ``threshold`` deck stepped the amplitude at ``xin`` from
 0.5 V to zero at the five corners (commit a375d45, schematic detector and
 amplitude hold, extracted bias). ``amp_ok`` fell 117 ns (ff_hot) to 490 ns
 (ss_cold) after the step, 221 ns at tt, and ``amp_held`` 140 to 530 ns, 251 ns at
-tt. The logic's path from ``amp_held`` to ``ready`` adds 1.42 ns in the flow's slow
+tt. The logic's path from ``amp_held`` to ``ready`` adds 1.59 ns in the flow's slow
 view. The model bench gives a steady amplitude at ``xin`` of 0.49 V at ss_cold,
 the corner with the largest motional current, so ``ready`` falls within 0.53 us of
 a lost crystal at every corner, without mismatch.
@@ -273,7 +273,7 @@ the hottest it has, for the ``powerdown`` bench at ff_hot. The kit has no
 fast-process view at 125 C. ``scripts/flow_figures.py`` turns the reports into the
 ``flow`` bench's figures.
 
-Results of the routed design (``make flow`` at commit COMMIT_FLOW, 57 cells,
+Results of the routed design (``make flow`` at commit 24266d7, 57 cells,
 938 um2 of cells in a 3484 um2 core):
 
 .. list-table::
@@ -285,30 +285,33 @@ Results of the routed design (``make flow`` at commit COMMIT_FLOW, 57 cells,
      - Supply current
      - Leakage
    * - slow, 1.08 V, 125 C
-     - 1.583 ns
-     - 0.341 ns
-     - 86.2 uA
+     - 1.582 ns
+     - 0.348 ns
+     - 86.5 uA
      - 41.7 nA
    * - fast, 1.32 V, -40 C
-     - 1.829 ns
-     - 0.115 ns
-     - 109.7 uA
+     - 1.828 ns
+     - 0.118 ns
+     - 110.1 uA
      - 18.3 nA
    * - slow, 1.35 V, 125 C (power only)
-     - 1.748 ns
-     - 0.203 ns
-     - 109.6 uA
+     - 1.747 ns
+     - 0.208 ns
+     - 110.0 uA
      - 53.2 nA
 
 The run has no routing, antenna, slew, capacitance or fanout violation. The
 ``clock`` bench carries 116 uA for the logic and the ``powerdown`` bench 57 nA, and
 the project rows ``logic_supply_current`` and ``logic_leakage`` hold the flow's
-figures to those allowances. Of the 109.7 uA, 46 uW of the 145 uW go to the clock
+figures to those allowances. Of the 110.1 uA, 47 uW of the 145 uW go to the clock
 tree (six buffers) and 98 uW to the clock pins of the ten flip-flops and the
-clock gate. The detailed router carried one Metal3 spacing violation between
-``VDD`` and the ``ready`` pin's route from its fourth iteration to its 26th and
-reached none at the 27th. The run took 490 CPU-seconds of user time and 303 s on
-two threads.
+clock gate. The detailed router reached no violation at its fourth iteration. The
+pins are placed by a constraint (``flow/pins.tcl``), the inputs on the left edge
+and the outputs on the bottom edge. With the stock pin placer's own choice for
+the port list with ``amp_held``, ``ready`` went to the right edge and the router
+carried one Metal3 spacing violation between ``VDD`` and the ``ready`` pin's route
+from its fourth iteration until its 27th, and the run took 511 CPU-seconds
+against 160 with the constraint (``make flow`` at commit 778bd13).
 
 The gate is the kit's integrated clock gate ``sg13g2_lgcp_1`` (instance
 ``clock_gate``), which has the latch and the AND of the RTL behind one clock pin.
@@ -328,14 +331,14 @@ clock gating-check end-point and counts it in the worst slacks above.
      - Gate setup slack
      - Gate hold slack
    * - slow, 1.08 V, 125 C
-     - 5.346 ns
-     - 0.525 ns
+     - 5.332 ns
+     - 0.537 ns
    * - fast, 1.32 V, -40 C
-     - 5.949 ns
-     - 0.186 ns
+     - 5.942 ns
+     - 0.191 ns
    * - slow, 1.35 V, 125 C
-     - 5.715 ns
-     - 0.313 ns
+     - 5.705 ns
+     - 0.320 ns
 
 Reset test
 ----------
