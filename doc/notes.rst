@@ -795,3 +795,15 @@ The two PMOS devices that are off while disabled are now 0.5 um long, the off
 NMOS devices are 0.15 to 0.3 um wide and the reset device is a stacked pair. The
 cell draws 14.7 nA (the same scratch run at commit a375d45), and its least hold
 over the corners moved from 22.1 ns (ff_cold) to 22.7 ns (ff_hot).
+
+Detailed router slowed by the pin placer's choice
+-------------------------------------------------
+
+With ``amp_held`` added to the ready logic's ports, the stock pin placer put
+``ready`` and ``clk_out`` on the right edge, and the detailed router carried one
+Metal3 spacing violation between ``VDD`` and the ``ready`` pin's route from its
+fourth iteration until its 27th. The run ended clean but took 511 CPU-seconds
+against 168 for the logic of commit 61580f2 (``make flow`` at commit 778bd13 and
+in a scratch copy of 61580f2). A pin constraint now puts the inputs on the left
+edge and the outputs on the bottom edge, the sides that the placer chose before,
+and the router reaches no violation at its fourth iteration (160 CPU-seconds).
