@@ -215,3 +215,26 @@ $(NOISE_CORNERS:%=noise.%): noise.%: all
 	@mkdir -p $(RECORDS)
 	signoff sim benches/records.toml noise --corner $* --samples 0 --out $(RECORDS)/noise.$* \
 	  > $(RECORDS)/noise.$*.log 2>&1 || { tail -20 $(RECORDS)/noise.$*.log; exit 1; }
+
+# power-up records outside CI (benches/powerup.toml): the powerup bench on a
+# 10 us ramp at its two corners, and the whole circuit from a 1 us ramp at tt.
+# A missed row is printed and the record goes on; a failed run stops it.
+POWERUP_CORNERS := ss_cold ff_hot
+POWERUP_FIGURES := '^(release_v|final_error_pct|settle_ns|release_us|run_before_max|run_falls|imot_release_ma|amp_after_release_ns|ready_after_release_us|ready_falls|ready_before_max|clk_before_max|first_after_ready_ns|clk_high_min_ns|clk_low_min_ns) = '
+
+.PHONY: powerup_records powerup_clock $(POWERUP_CORNERS:%=powerup_slow.%)
+
+powerup_records: $(POWERUP_CORNERS:%=powerup_slow.%) powerup_clock
+
+$(POWERUP_CORNERS:%=powerup_slow.%): powerup_slow.%: all
+	@mkdir -p $(RECORDS)
+	signoff sim benches/powerup.toml powerup --corner $* --at tramp=10u --out $(RECORDS)/powerup_slow.$* \
+	  > $(RECORDS)/powerup_slow.$*.log 2>&1 || grep -q '^row .*missed' $(RECORDS)/powerup_slow.$*.log \
+	  || { tail -20 $(RECORDS)/powerup_slow.$*.log; exit 1; }
+	@grep -hE $(POWERUP_FIGURES) $(RECORDS)/powerup_slow.$*/spec/powerup/*/run.log
+
+powerup_clock: all
+	@mkdir -p $(RECORDS)
+	signoff sim benches/powerup.toml powerup_clock --corner tt --out $(RECORDS)/powerup_clock \
+	  > $(RECORDS)/powerup_clock.log 2>&1 || { tail -20 $(RECORDS)/powerup_clock.log; exit 1; }
+	@grep -hE $(POWERUP_FIGURES) $(RECORDS)/powerup_clock/spec/powerup_clock/tt/run.log
