@@ -51,10 +51,13 @@ the boost about 20 ns after ``en`` rises. Any step in ``vbn`` from the boost
 switches then settles before ``wake`` falls.
 
 While ``en`` is low, MNDLYRST and MNBDLYRST (gates on ``en_b``) discharge CDLY
-and CBST. The shortest disable that the enable extender lets through (``run``
-low for 6.5 ns at ss_cold) therefore still empties both capacitors, and the
-next rising ``en`` gives a full wake pulse and boost. Through RDLY and RBST
-alone the capacitors would need several times their 75 ns RC to discharge.
+and CBST. Through RDLY and RBST alone the capacitors would need several times
+their 75 ns RC to discharge. The switches empty them to 2% of the supply within
+3.1 and 2.4 ns of the fall of ``en`` at ss_cold, and the start-up latch and the
+core's gate node reach their power-down state within 4.8 ns. The enable extender
+keeps its output low for at least 8.9 ns there once it has fallen (Enable
+extender, Least low time), so every rising ``en`` of the block gives a full wake
+pulse and boost.
 
 Start-up and power-down
 -----------------------
@@ -209,7 +212,11 @@ core's supply current leaves a band of 5% around the final value of the case
 from power-down, from ``en`` crossing ``vdd`` / 2. A case counts as unsettled when its own final value
 differs from that by more than 1%, or when the core draws less than 9 or more
 than 19 times the bias rail current.
-The four cases lie within 0.2 ns of each other at every corner. The bias rail
+The four cases lie within 0.2 ns of each other at every corner except at
+ss_cold and ss_hot, where the enable extender's least low time keeps ``run`` low
+for 8.9 and 10.9 ns in the case after 30 ns off, against 6.2 and 6.8 ns before,
+and delays that case's re-enable. The first column at those two corners is that
+case, from commit a211148; the other figures are from the earlier run. The bias rail
 current and the core to bias ratio are from the last case, 350 ns after enable.
 The last column is ``settle_ns`` of the bias alone (``benches/bias_wakeup.sp`` in
 ``signoff run signoff/bias.toml``, verdict SIGNOFF PASS), loaded by the core,
@@ -231,12 +238,12 @@ read through a unit replica of MNVBN on ``vbn``. The bias rail itself takes 87 t
      - 15.18
      - 64.8
    * - ss_cold
-     - 86.8
+     - 89.5
      - 66.2
      - 13.16
      - 87.2
    * - ss_hot
-     - 83.0
+     - 87.6
      - 104.2
      - 14.15
      - 83.0

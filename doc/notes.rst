@@ -753,3 +753,68 @@ to 1.07 to 1.17 us and the disable to 1.18 us, 29 ns after the frequency window
 ends at ss_hot, the latest corner (``signoff sim`` at ss_hot: 523 CPU-seconds,
 -24.49 ppm and a 3.143 ns last pulse, against -24.49 ppm and 3.135 ns in the CI
 run named above).
+
+No wake pulse after a re-enable just past the hold
+--------------------------------------------------
+
+``run`` fell after the enable extender's hold and rose with ``en`` at once, so
+``en`` low for the hold plus a nanosecond left ``run`` low for about a
+nanosecond. The core's MOFF pulled ``gn`` down at once, but the bias block's
+one-shot had no time to re-arm, no wake pulse followed, and ``gn`` crept back
+through ``rbn``. A first version of the ``rearm`` bench (scratch deck at commit
+61580f2, the squarer, detector, comparator and ready logic as loads) at ss_cold
+left the core at 31% of its reference current 160 ns after ``en`` rose for ``run``
+low 0.87 ns, and at 4.6% for 1.3 ns, and settled in 78 ns for 2.4 ns. The
+bias block, the start-up latch and ``gn`` reach their power-down state 4.8 ns
+after ``run`` falls at ss_cold and 5.8 ns at ss_hot. The enable extender now
+latches ``run`` low behind a rest timer whose PMOS current follows the same
+transistors, 8.9 ns at ss_cold and 1.6 to 2.0 times the re-arm time at the five
+corners and six crossings. The ``rearm`` bench gives 95.1 ns at ss_cold, against
+100 ns (commit a211148).
+
+The ``rearm`` deck with the squarer, detector and comparator stopped at tt with
+"timestep too small" at node ``xen_buf.net1`` when ``run`` rose after the first
+case, at a 0.25 ns step. It runs at 0.2 ns.
+
+Supply detector above the supply at ss with bcs passives
+--------------------------------------------------------
+
+The first supply detector set its current with a rhigh string and gave 1.03 V at
+ss_cold but 1.14 V at ss_bcs_cold, where ``run`` would never rise at 1.08 V
+(``trip`` deck ramped to 1.3 V, scratch runs before commit a211148). rhigh's
+corners span 1020 to 1700 ohm/sq in the kit, not the 10% of rppd, and the trip
+point moves with the string's current. With an rppd string the same two
+crossings give 0.994 and 1.025 V.
+
+Supply detector leakage at power-down
+-------------------------------------
+
+With ``en`` low the cell alone leaked 246 nA at ff_hot against 69 nA for the
+extender without a detector (scratch transient of the cell, before commit
+a211148). 62 nA of it was gate current of the 3 by 4 um sense device MNS, whose
+gate sits at ``vdd`` while the detector is off, and most of the rest was the
+off-state drain leakage of 1 um NMOS switches, about 50 nA each at 1.32 V and
+125 C. MNS is now 1.3 by 1.3 um, a PMOS lifts the string's top to ``vdd`` so
+that the mirror is off, and the switches and inverters that sit off are 0.3 to
+0.5 um wide. The cell leaks 118 nA, and ``powerdown`` at ff_hot gives 2.861 uA
+against 2.81 uA (commit a211148).
+
+Core current after a power-up with en tied high
+-----------------------------------------------
+
+The ``powerup`` bench (commit a211148) ramps the supply over 1 us with ``en``
+tied high. At ss_cold the detector releases ``run`` at 1.055 V and the core
+settles 63.8 ns after the ramp. At ff_hot it releases at 0.693 V and the core
+ends 43% high 150 ns after the ramp, so the project row ``powerup_settle`` is
+missed there. The wake pulse sets ``gn`` to ``vbn`` and ``xin`` to ``xout`` at the
+supply of the moment; as the supply rises further, ``xout`` rises, ``co`` carries
+``xin`` and ``ccn`` carries ``gn`` up, and both return only through ``rbn`` and
+``rbp``. Scratch copies of the deck with ``run`` released by an ideal source
+(commit 61580f2) needed a release above about 1.26 V at ff_hot and above 1.0 V at
+ss_cold, and the trip point must stay below 1.08 V at every corner, so no fixed
+trip point, with or without a fixed delay, meets the row at both corners. On a
+10 us ramp the core ends 10.9% high at ss_cold and 6.1% at ff_hot (``make
+powerup_records`` at commit 1c5f88f). No fix has been made in the enable
+extender. The wake-up of 100 ns holds for an ``en`` that rises once the supply
+has reached its final value; a core or bias block that follows a supply still
+rising after the wake pulse would remove the limit.

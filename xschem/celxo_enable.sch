@@ -133,8 +133,8 @@ C {lab_pin.sym} 1820 120 0 1 {name=l91 sig_type=std_logic lab=rested}
 C {lab_pin.sym} 1780 150 0 0 {name=l92 sig_type=std_logic lab=rest_b}
 C {lab_pin.sym} 1820 180 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 150 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {supply detector, off while en is low: sense_tap reaches the gm-trip of MNS near its
-zero-tempco current (about 7 ua/sq), 1.0 v at ss_cold; rppd for its 10% corner spread} -40 840 0 0 0 0.2 0.2 {}
+T {supply detector, off while en is low: trips near vsg(MPA) + 1.09 vgs(MNS), 1.0 v at ss_cold
+and 0.57 v at ff_hot; rppd string, because the corners of rhigh move the trip past 1.08 v} -40 840 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPA l=2u w=16.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 900 0 0 {name=l96 sig_type=std_logic lab=sense_top}
@@ -161,12 +161,13 @@ C {lab_pin.sym} 420 870 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 900 0 0 {name=l112 sig_type=std_logic lab=sense_top}
 C {lab_pin.sym} 420 930 0 1 {name=l113 sig_type=std_logic lab=low_supply}
 C {lab_pin.sym} 420 900 0 1 {name=l114 sig_type=std_logic lab=vdd}
+T {small gate: at vdd while en is low} 380 1020 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=MNS l=1.3u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1070 0 1 {name=l115 sig_type=std_logic lab=low_supply}
 C {lab_pin.sym} 380 1100 0 0 {name=l116 sig_type=std_logic lab=sense_tap}
 C {lab_pin.sym} 420 1130 0 1 {name=l117 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1100 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {hysteresis: a tenth more sense device while the supply is good} 580 1020 0 0 0 0.2 0.2 {}
+T {hysteresis: 15% more sense device while the supply is in range, 25 to 60 mv} 580 1020 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MNH l=1.3u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1070 0 1 {name=l119 sig_type=std_logic lab=low_supply}
 C {lab_pin.sym} 580 1100 0 0 {name=l120 sig_type=std_logic lab=sense_tap}
