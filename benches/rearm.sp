@@ -31,8 +31,8 @@ xbias vdd 0 run vbn wake ibias_pk ibias_cmp celxo_bias
 xwires vdd 0 xin xout clk_raw amp_ok celxo_wires
 
 * The squarer, detector, comparator and ready logic reach the core's current only
-* through their loads, and they triple this deck's run time, so their loads stand
-* in: 23 fF on run for the three blocks (charge drawn on a run edge at tt), 51 fF
+* through their loads, and as blocks they more than doubled this deck's run time
+* and moved its figure by 0.1 ns at ss_cold, so their loads stand in: 23 fF on run for the three blocks (charge drawn on a run edge at tt), 51 fF
 * for the logic's ten clear pins (5.1 fF each in the kit's Liberty view), 185 fF on
 * xin for the squarer and detector inputs (charge drawn on a 0.1 V step at tt), and
 * the detector's and comparator's input diodes on the bias outputs.
@@ -47,6 +47,7 @@ xcrystal xin xout crystal
 cpad_xin xin 0 1p
 cpad_xout xout 0 1p
 
+* at a 0.25 ns step the run at tt stopped with a timestep too small when run rose
 .control
 save en run vcore#branch
 tran 0.2n 165n
@@ -72,8 +73,7 @@ echo "rise_delay_ns = $&rise_delay_ns"
 * The reference is the core current 80 to 110 ns after the re-enable that follows
 * 45 ns off. Each case settles to it, and a case whose own final value (the mean
 * of its last 10 ns) misses it by more than 1% still creeps through rbn and never
-* counts as settled. A core that never enters its band leaves tsettle
-* at 1 s.
+* counts as settled. A core that never enters its band leaves tsettle at 1 s.
 meas tran icore_ref avg icore from=185n to=215n
 let settle_worst = 0
 set unit = _ns
