@@ -220,7 +220,7 @@ $(NOISE_CORNERS:%=noise.%): noise.%: all
 # 10 us ramp at its two corners, and the whole circuit from a 1 us ramp at tt.
 # A missed row is printed and the record goes on; a failed run stops it.
 POWERUP_CORNERS := ss_cold ff_hot
-POWERUP_FIGURES := '^(release_v|final_error_pct|settle_ns|release_us|run_before_max|run_falls|imot_release_ma|amp_after_release_ns|ready_after_release_us|ready_falls|ready_before_max|clk_before_max|first_after_ready_ns|clk_high_min_ns|clk_low_min_ns) = '
+POWERUP_FIGURES := '^(release_v|final_error_pct|settle_ns|release_us|run_before_max|run_falls|imot_release_ma|amp_after_release_ns|ready_after_release_us|ready_falls|ready_before_max|clk_before_max|first_after_ready_ns|clk_rises_before_ready|clk_high_min_ns|clk_low_min_ns) = '
 
 .PHONY: powerup_records powerup_clock $(POWERUP_CORNERS:%=powerup_slow.%)
 

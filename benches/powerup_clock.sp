@@ -52,6 +52,7 @@ let t_to = trelease - 10n
 meas tran run_before_max max v(xdut.xanalog.run) from=20n to=$&t_to
 echo "run_before_max = $&run_before_max"
 let run_falls = 0
+let trun_fall = 0
 meas tran trun_fall when v(xdut.xanalog.run)=0.5*v(vdd) fall=1 from=$&trelease
 if trun_fall > trelease
   let run_falls = 1
@@ -65,33 +66,43 @@ meas tran imot_release max imot from=$&trelease to=$&t_to
 let imot_release_ma = 1000*imot_release
 echo "imot_release_ma = $&imot_release_ma"
 
-* one rise of ready and none of amp_ok before the release; uic starts every node
-* at zero, so the outputs settle in the first nanoseconds
+* Outputs are read against half the final supply. Below that supply no cell
+* output can cross it, and the kit buffers lie near half their own supply while
+* it is below about 0.3 V.
 let tamp = 0
 let tready = 0
-meas tran tamp when v(xdut.amp_ok)=0.5*v(vdd) rise=1 td=20n
-meas tran tready when v(ready)=0.5*v(vdd) rise=1 td=20n
+meas tran tamp when v(xdut.amp_ok)=0.5*supply rise=1 td=20n
+meas tran tready when v(ready)=0.5*supply rise=1 td=20n
 let amp_after_release_ns = (tamp - trelease)*1e9
 let ready_after_release_us = (tready - trelease)*1e6
 echo "amp_after_release_ns = $&amp_after_release_ns"
 echo "ready_after_release_us = $&ready_after_release_us"
-let tready_fall = 0
-meas tran tready_fall when v(ready)=0.5*v(vdd) fall=1 from=$&tready
+
+* one clean rise of ready: low from the release on, and no second rise or fall
+let t_to = tready - 1n
+meas tran ready_before_max max v(ready) from=$&trelease to=$&t_to
+echo "ready_before_max = $&ready_before_max"
 let ready_falls = 0
+let tready_fall = 0
+meas tran tready_fall when v(ready)=0.5*supply fall=1 from=$&tready
 if tready_fall > tready
   let ready_falls = 1
 end
 echo "ready_falls = $&ready_falls"
-let t_to = tready - 1n
-meas tran ready_before_max max v(ready) from=20n to=$&t_to
-echo "ready_before_max = $&ready_before_max"
 
 * clk_out stays low until ready rises, then every pulse is whole: the least high
 * and low times of its first 40 cycles against half the 6.43 ns period
-meas tran clk_before_max max v(clk_out) from=20n to=$&tready
+meas tran clk_before_max max v(clk_out) from=$&trelease to=$&tready
 echo "clk_before_max = $&clk_before_max"
 let tclk_first = 0
+let tclk_any = 0
 meas tran tclk_first when v(clk_out)=0.5*supply rise=1 from=$&tready
+meas tran tclk_any when v(clk_out)=0.5*supply rise=1 td=20n
+let clk_rises_before_ready = 0
+if tclk_any < tready
+  let clk_rises_before_ready = 1
+end
+echo "clk_rises_before_ready = $&clk_rises_before_ready"
 let first_after_ready_ns = (tclk_first - tready)*1e9
 echo "first_after_ready_ns = $&first_after_ready_ns"
 let high_min = 1
