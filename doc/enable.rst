@@ -155,9 +155,11 @@ While ``en`` is low, MAS opens the string and MPU pulls ``sense_top`` to ``vdd``
 so MPA and MPL are off and MNS holds ``low_supply`` low. The detector then draws
 only leakage and reads the supply as in range, so a later ``en`` raises ``run``
 at once and the detector starts from the state it confirms. When ``en`` rises
-while the supply is still below the trip point, ``run`` rises until the string
-has pulled ``sense_tap`` down, then falls and stays low for at least the least
-low time, and the release at the trip point brings a whole wake pulse. With
+while the supply is still below the trip point, ``run`` can rise until the string
+has pulled ``sense_tap`` down, and then stays low for at least the least low
+time, so the release at the trip point still brings a whole wake pulse. At tt,
+``en`` rising at 0.6 V on a 1 us ramp gave a 17 ns pulse of ``run`` and the
+release at 0.91 V (scratch run of the cell alone, commit a211148). With
 ``en`` high the cell draws 11.8 uA at ss_cold to 16.5 uA at ff_hot at 1.32 V
 (``trip`` bench), nearly all of it in the detector. MNS is 1.3 by 1.3 um because the gate of a 3 by 4 um device,
 at ``vdd`` while ``en`` is low, leaked 62 nA at ff_hot.
@@ -345,7 +347,8 @@ Records
 
 ``make powerup_records`` runs the ``powerup`` bench on a 10 us ramp at ss_cold and
 ff_hot and the whole circuit (``benches/powerup_clock.sp``) from a 1 us ramp at
-tt, and prints their figures. Results at commit 1c5f88f:
+tt, and prints their figures. Both use the extracted core and bias. Results of
+the 10 us ramp at commit 1c5f88f (about 2 CPU-minutes each):
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +373,30 @@ end of the ramp, is still high by the amounts above.
 The whole-circuit run instantiates the top ``celxo`` with the ready logic in
 Verilator, as the ``clock`` bench does, ramps the supply to 1.2 V in 1 us with
 ``en`` tied high, and presets the crystal at its steady motional current for
-1.2 V (4.1 mA).
+1.2 V (4.1 mA). The outputs are read against 0.6 V, half the final supply.
+Results at commit 892468e (20.5 CPU-minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - release of ``run``
+     - 0.757 us, at 0.909 V
+   * - ``run`` before the release
+     - at most 96 mV, and no fall after it
+   * - motional current at the release
+     - 4.05 mA
+   * - ``amp_ok`` after the release
+     - 75 ns
+   * - ``ready`` after the release
+     - 0.913 us, one rise and no fall
+   * - ``ready`` and ``clk_out`` between the release and the rise of ``ready``
+     - at most 3 uV
+   * - first rise of ``clk_out``
+     - 7.13 ns after ``ready``, none before
+   * - least high and low time of ``clk_out``, first 40 cycles
+     - 3.154 ns and 3.249 ns
 
 Other rows
 ----------
