@@ -132,7 +132,7 @@ The PMOS diode MPA carries the current of the rppd string RT and RA (20 um and
 224 um, 0.5 um wide, 127 kohm at tt) through the switch MAS, so
 ``sense_top`` sits one PMOS gate voltage below ``vdd``. MPL mirrors that current
 into ``low_supply``, and MNS, with its gate on the tap ``sense_tap``, pulls
-against it. Below the trip point MPL wins and ``low_supply`` is high; above it
+against it. Below the trip point MPL wins and ``low_supply`` is high, and above it
 MNS wins. The trip point is about the gate voltage of MPA plus 1.09 times that of
 MNS at the string's current, 1.0 V at ss_cold and 0.57 V at ff_hot. The string is
 rppd because rhigh's corners (1020 to 1700 ohm/sq) moved a first detector drawn
@@ -161,8 +161,9 @@ time, so the release at the trip point still brings a whole wake pulse. At tt,
 ``en`` rising at 0.6 V on a 1 us ramp gave a 17 ns pulse of ``run`` and the
 release at 0.91 V (scratch run of the cell alone, commit a211148). With
 ``en`` high the cell draws 11.8 uA at ss_cold to 16.5 uA at ff_hot at 1.32 V
-(``trip`` bench), nearly all of it in the detector. MNS is 1.3 by 1.3 um because the gate of a 3 by 4 um device,
-at ``vdd`` while ``en`` is low, leaked 62 nA at ff_hot.
+(``trip`` bench), nearly all of it in the detector. MNS is 1.3 by 1.3 um
+because the gate of a 3 by 4 um device, at ``vdd`` while ``en`` is low, leaked
+62 nA at ff_hot.
 
 Power-up
 ~~~~~~~~
@@ -179,7 +180,8 @@ and ``xin`` to ``xout`` at the supply of the moment. As the supply rises further
 ``mp`` drives ``xout`` up, ``co`` carries ``xin`` with it and ``ccn`` carries
 ``gn``, which then returns through ``rbn`` and ``rbp`` over about a microsecond.
 The trip point must stay below 1.08 V at every corner, so at a corner with
-1.32 V the supply still rises by 0.4 V or more after the release. The
+1.32 V the supply rises by at least 0.24 V after the release, and by 0.53 V
+(ff_cold) and 0.75 V (ff_hot) with this detector's trip points. The
 specification's wake-up of 100 ns after ``en`` applies to an ``en`` that rises
 once the supply has reached its final value.
 
