@@ -255,6 +255,10 @@ project row ``rearm_settle`` holds it to 100 ns.
      - 57.4
      - 38.3
 
+At the crossings of slow transistors with fast passives the same bench gives
+69.5 ns at ss_bcs_cold and 67.5 ns at ss_bcs_hot, with ``run`` low for 7.60 and
+9.31 ns (``signoff sim benches/crossings.toml rearm``, same circuit).
+
 The ``trip`` bench ramps the supply of the cell alone from zero to 1.32 V in
 20 us with ``en`` tied high, then down to 0.3 V, and reads the supply where
 ``run`` rises and falls. The least supply at which the bias loop starts (its
