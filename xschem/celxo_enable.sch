@@ -151,78 +151,73 @@ C {lab_pin.sym} 220 1220 0 1 {name=l103 sig_type=std_logic lab=sense_foot}
 C {lab_pin.sym} 180 1250 0 0 {name=l104 sig_type=std_logic lab=en}
 C {lab_pin.sym} 220 1280 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1250 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1150 0 0 {name=MPU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1150 0 0 {name=MPU l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1120 0 1 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1150 0 0 {name=l108 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 1180 0 1 {name=l109 sig_type=std_logic lab=sense_top}
 C {lab_pin.sym} 20 1150 0 1 {name=l110 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1250 0 0 {name=MCL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1220 0 1 {name=l111 sig_type=std_logic lab=low_supply}
+C {lab_pin.sym} 380 1250 0 0 {name=l112 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 420 1280 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1250 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MPL l=2u w=16.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 870 0 1 {name=l111 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 900 0 0 {name=l112 sig_type=std_logic lab=sense_top}
-C {lab_pin.sym} 420 930 0 1 {name=l113 sig_type=std_logic lab=low_supply}
-C {lab_pin.sym} 420 900 0 1 {name=l114 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 870 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 900 0 0 {name=l116 sig_type=std_logic lab=sense_top}
+C {lab_pin.sym} 420 930 0 1 {name=l117 sig_type=std_logic lab=low_supply}
+C {lab_pin.sym} 420 900 0 1 {name=l118 sig_type=std_logic lab=vdd}
 T {small gate: at vdd while en is low} 380 1020 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=MNS l=1.3u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1070 0 1 {name=l115 sig_type=std_logic lab=low_supply}
-C {lab_pin.sym} 380 1100 0 0 {name=l116 sig_type=std_logic lab=sense_tap}
-C {lab_pin.sym} 420 1130 0 1 {name=l117 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 1100 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1070 0 1 {name=l119 sig_type=std_logic lab=low_supply}
+C {lab_pin.sym} 380 1100 0 0 {name=l120 sig_type=std_logic lab=sense_tap}
+C {lab_pin.sym} 420 1130 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1100 0 1 {name=l122 sig_type=std_logic lab=vss}
 T {hysteresis: 15% more sense device while the supply is in range, 25 to 60 mv} 580 1020 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MNH l=1.3u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1070 0 1 {name=l119 sig_type=std_logic lab=low_supply}
-C {lab_pin.sym} 580 1100 0 0 {name=l120 sig_type=std_logic lab=sense_tap}
-C {lab_pin.sym} 620 1130 0 1 {name=l121 sig_type=std_logic lab=hyst}
-C {lab_pin.sym} 620 1100 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1070 0 1 {name=l123 sig_type=std_logic lab=low_supply}
+C {lab_pin.sym} 580 1100 0 0 {name=l124 sig_type=std_logic lab=sense_tap}
+C {lab_pin.sym} 620 1130 0 1 {name=l125 sig_type=std_logic lab=hyst}
+C {lab_pin.sym} 620 1100 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1250 0 0 {name=MHS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1220 0 1 {name=l123 sig_type=std_logic lab=hyst}
-C {lab_pin.sym} 580 1250 0 0 {name=l124 sig_type=std_logic lab=supply_ok}
-C {lab_pin.sym} 620 1280 0 1 {name=l125 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1250 0 1 {name=l126 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1220 0 1 {name=l127 sig_type=std_logic lab=hyst}
+C {lab_pin.sym} 580 1250 0 0 {name=l128 sig_type=std_logic lab=supply_ok}
+C {lab_pin.sym} 620 1280 0 1 {name=l129 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1250 0 1 {name=l130 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MQP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 870 0 1 {name=l127 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 780 900 0 0 {name=l128 sig_type=std_logic lab=low_supply}
-C {lab_pin.sym} 820 930 0 1 {name=l129 sig_type=std_logic lab=supply_ok}
-C {lab_pin.sym} 820 900 0 1 {name=l130 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 870 0 1 {name=l131 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 900 0 0 {name=l132 sig_type=std_logic lab=low_supply}
+C {lab_pin.sym} 820 930 0 1 {name=l133 sig_type=std_logic lab=supply_ok}
+C {lab_pin.sym} 820 900 0 1 {name=l134 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1050 0 0 {name=MQN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1020 0 1 {name=l131 sig_type=std_logic lab=supply_ok}
-C {lab_pin.sym} 780 1050 0 0 {name=l132 sig_type=std_logic lab=low_supply}
-C {lab_pin.sym} 820 1080 0 1 {name=l133 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 1050 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1020 0 1 {name=l135 sig_type=std_logic lab=supply_ok}
+C {lab_pin.sym} 780 1050 0 0 {name=l136 sig_type=std_logic lab=low_supply}
+C {lab_pin.sym} 820 1080 0 1 {name=l137 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1050 0 1 {name=l138 sig_type=std_logic lab=vss}
 T {release delay, about 50 ns at ss_cold, only after the supply comes into range:
-while en is low low_supply stays low, so a later en rises with no delay} 980 840 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 0 0 {name=MDP l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 870 0 1 {name=l135 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 900 0 0 {name=l136 sig_type=std_logic lab=low_supply}
-C {lab_pin.sym} 1020 930 0 1 {name=l137 sig_type=std_logic lab=release}
-C {lab_pin.sym} 1020 900 0 1 {name=l138 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1050 0 0 {name=MDN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1020 0 1 {name=l139 sig_type=std_logic lab=release}
-C {lab_pin.sym} 980 1050 0 0 {name=l140 sig_type=std_logic lab=low_supply}
-C {lab_pin.sym} 1020 1080 0 1 {name=l141 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 1050 0 1 {name=l142 sig_type=std_logic lab=vss}
+while en is low low_supply is held low, so a later en rises with no delay} 980 840 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 0 0 {name=MDP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 870 0 1 {name=l139 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 900 0 0 {name=l140 sig_type=std_logic lab=supply_ok}
+C {lab_pin.sym} 1020 930 0 1 {name=l141 sig_type=std_logic lab=pending}
+C {lab_pin.sym} 1020 900 0 1 {name=l142 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1050 0 0 {name=MDN l=9u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1020 0 1 {name=l143 sig_type=std_logic lab=pending}
+C {lab_pin.sym} 980 1050 0 0 {name=l144 sig_type=std_logic lab=supply_ok}
+C {lab_pin.sym} 1020 1080 0 1 {name=l145 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1050 0 1 {name=l146 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1100 900 0 0 {name=CDL model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 870 0 1 {name=l143 sig_type=std_logic lab=release}
-C {lab_pin.sym} 1100 930 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MS1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 1 {name=l145 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 900 0 0 {name=l146 sig_type=std_logic lab=release}
-C {lab_pin.sym} 1220 930 0 1 {name=l147 sig_type=std_logic lab=release_b}
-C {lab_pin.sym} 1220 900 0 1 {name=l148 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 870 0 1 {name=l147 sig_type=std_logic lab=pending}
+C {lab_pin.sym} 1100 930 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MS1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=l149 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 900 0 0 {name=l150 sig_type=std_logic lab=pending}
+C {lab_pin.sym} 1220 930 0 1 {name=l151 sig_type=std_logic lab=supply_good}
+C {lab_pin.sym} 1220 900 0 1 {name=l152 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1050 0 0 {name=MS1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1020 0 1 {name=l149 sig_type=std_logic lab=release_b}
-C {lab_pin.sym} 1180 1050 0 0 {name=l150 sig_type=std_logic lab=release}
-C {lab_pin.sym} 1220 1080 0 1 {name=l151 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1050 0 1 {name=l152 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 900 0 0 {name=MS2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 870 0 1 {name=l153 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1380 900 0 0 {name=l154 sig_type=std_logic lab=release_b}
-C {lab_pin.sym} 1420 930 0 1 {name=l155 sig_type=std_logic lab=supply_good}
-C {lab_pin.sym} 1420 900 0 1 {name=l156 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1050 0 0 {name=MS2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1020 0 1 {name=l157 sig_type=std_logic lab=supply_good}
-C {lab_pin.sym} 1380 1050 0 0 {name=l158 sig_type=std_logic lab=release_b}
-C {lab_pin.sym} 1420 1080 0 1 {name=l159 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 1050 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1020 0 1 {name=l153 sig_type=std_logic lab=supply_good}
+C {lab_pin.sym} 1180 1050 0 0 {name=l154 sig_type=std_logic lab=pending}
+C {lab_pin.sym} 1220 1080 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1050 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -60 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -20 0 0 {name=p3 lab=en}
