@@ -17,13 +17,14 @@ C {lab_pin.sym} 20 120 0 1 {name=l5 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} -20 150 0 0 {name=l6 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 180 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 150 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {rc delay: 20 kohm rppd (small tempco) into 1.1 pf, 0.69 rc near 15 ns} 180 -60 0 0 0 0.2 0.2 {}
+T {rc delay: 20 kohm rppd (small tempco) into 1.1 pf, 0.69 rc near 15 ns;
+cd returns to vdd, so slow starts high and held low at power-up} 180 -60 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RD w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l9 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 200 30 0 1 {name=l10 sig_type=std_logic lab=slow}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CD model=cap_cmim w=26.9e-6 l=26.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l11 sig_type=std_logic lab=slow}
-C {lab_pin.sym} 300 30 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 30 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {sense inverter} 380 -60 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
