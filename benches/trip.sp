@@ -18,7 +18,7 @@ crun run 0 74f
 
 .control
 save vdd run vdd#branch
-tran 10n 30u
+tran 5n 30u
 meas tran trise when v(run)=0.5*v(vdd) rise=last from=0 to=20u
 meas tran tfall when v(run)=0.5*v(vdd) fall=1 from=22u
 meas tran trip_up_v find v(vdd) at=trise
