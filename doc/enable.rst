@@ -27,7 +27,11 @@ Hold of the falling edge
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The input inverter drives the rppd RD (20 kohm) into the cap_cmim CD (1.1 pF),
-and a second inverter senses the node ``slow``. ``held`` stays high for 0.69 RC
+and a second inverter senses the node ``slow``. CD returns to ``vdd``, so
+``slow`` starts at the supply and ``held`` low when the supply comes up, and
+``run`` stays low through a power-up with ``en`` low. With CD on ``vss``, as
+before, ``held`` read high until RD had charged CD, and a 1 us ramp with ``en``
+low raised ``run`` to 0.58 V at tt (scratch run of the cell alone). ``held`` stays high for 0.69 RC
 after ``en`` falls, 14.3 to 23.4 ns over the corners (table below). The hold
 must exceed 1.5 periods of the clock (9.65 ns), because the gate shuts only in
 the low phase after the first rising edge of ``clk_raw`` that follows ``en``
@@ -40,7 +44,10 @@ When ``run`` falls, the gate's last term is false until ``rested`` rises, so
 ``run`` stays low even if ``en`` returns. The rest timer charges the cap_cmim CT
 (6.7 by 6.7 um, about 70 fF) from the 0.5 by 2 um PMOS MTP, which conducts only
 while ``run`` is low, and MTN empties it while ``run`` is high. Two inverters
-sense the node ``rest``. The charging current follows the transistors, and so
+sense the node ``rest``. From a zero state ``rested`` is low, so ``run`` rises
+one least low time after the supply appears at the earliest (6.0 ns at tt,
+8.5 ns at ss_cold and 10.5 ns at ss_hot with ``en`` rising at 5 ns, the start of
+the transient benches that use ``uic``). The charging current follows the transistors, and so
 does the time that the bias block and the core need to return to power-down,
 because both are set by transistors discharging capacitors: MNDLYRST and
 MNBDLYRST empty CDLY and CBST, MPSTR sets the start-up latch ``st``, MPOFF lifts
@@ -51,9 +58,9 @@ The re-arm time below is the time from the fall of ``run`` until ``dly`` and
 2% (node voltages of a scratch copy of the ``rearm`` deck with ``en`` off for
 80 ns, extracted core and bias, commit 61580f2). The least low time is the low
 time of ``run`` when ``en`` is low for the hold plus 0.5 ns, from the ``rearm``
-bench (five corners, 74 fF and the stand-in loads on ``run``) and from scratch
-runs of the cell alone with 100 fF on ``run`` (the crossings), both at commit
-a211148.
+bench (five corners, 74 fF and the stand-in loads on ``run``, commit 36cf3d4)
+and from scratch runs of the cell alone with 100 fF on ``run`` (the crossings,
+commit a211148, whose rest timer is the same).
 
 .. list-table::
    :header-rows: 1
@@ -66,12 +73,12 @@ a211148.
    * - ss_cold
      - 4.82
      - ``st``
-     - 8.86
+     - 8.87
      - 1.84
    * - tt
      - 3.15
      - ``st``
-     - 6.23
+     - 6.24
      - 1.98
    * - ss_hot
      - 5.84
@@ -145,25 +152,29 @@ supply is in range, which lowers the trip point on a falling supply by 25 to
 ``run``, and its positive feedback turns the slow crossing of ``low_supply`` into
 an edge.
 
-Once ``low_supply`` falls, MDP (0.5 by 4 um) charges CDL (9 by 9 um, about
-0.13 pF), and ``supply_good`` rises about 50 ns later at ss_cold and 90 ns later
-at ff_hot on a 1 us ramp. The delay lets the supply rise a little further before
-the wake pulse. MDN empties CDL at once when the supply falls below the lower trip
-point.
+While ``low_supply`` is high, MDP holds the node ``pending`` at ``vdd``. Once it
+falls, MDN (0.15 by 9 um) empties CDL (9 by 9 um, about 0.12 pF), and
+``supply_good``, the inverse of ``pending``, rises about 44 ns later at ss_cold
+and 58 ns later at ff_hot on a 1 us ramp. The delay lets the supply rise a little
+further before the wake pulse. MDP charges CDL at once when the supply falls below
+the lower trip point. A zero state reads as in range, so the delay adds nothing
+to a start from zero at full supply.
 
-While ``en`` is low, MAS opens the string and MPU pulls ``sense_top`` to ``vdd``,
-so MPA and MPL are off and MNS holds ``low_supply`` low. The detector then draws
+While ``en`` is low, MAS opens the string, MPU pulls ``sense_top`` to ``vdd`` so
+that MPA and MPL are off, and MCL holds ``low_supply`` low. MPU is 2 um wide so
+that ``sense_top`` is up within the 5 ns before ``en`` rises in a start from zero. The detector then draws
 only leakage and reads the supply as in range, so a later ``en`` raises ``run``
 at once and the detector starts from the state it confirms. When ``en`` rises
 while the supply is still below the trip point, ``run`` can rise until the string
 has pulled ``sense_tap`` down, and then stays low for at least the least low
-time, so the release at the trip point still brings a whole wake pulse. At tt,
-``en`` rising at 0.6 V on a 1 us ramp gave a 17 ns pulse of ``run`` and the
-release at 0.91 V (scratch run of the cell alone, commit a211148). With
+time, so the release at the trip point still brings a whole wake pulse. On a 1 us ramp,
+``en`` rising at 0.6 V gave a 49 ns pulse of ``run`` and the release at 0.90 V at
+tt, and ``en`` rising at 0.54 V a 40 ns pulse at 0.64 V and the release at
+1.053 V at ss_cold (scratch runs of the cell alone, commit 36cf3d4). With
 ``en`` high the cell draws 11.8 uA at ss_cold to 16.5 uA at ff_hot at 1.32 V
 (``trip`` bench), nearly all of it in the detector. MNS is 1.3 by 1.3 um
-because the gate of a 3 by 4 um device, at ``vdd`` while ``en`` is low, leaked
-62 nA at ff_hot.
+and MDN 0.15 um wide because their gates sit at ``vdd`` while ``en`` is low, and
+the gate of a 3 by 4 um device leaked 62 nA at ff_hot.
 
 Power-up
 ~~~~~~~~
@@ -209,9 +220,9 @@ Results
 -------
 
 The figures come from ``signoff sim signoff/celxo.toml BENCH --corner CORNER -j 1``
-at commit a211148, with the core and the bias block as extracted from their
-layouts (capacitance only, fingers merged) and the enable extender as a
-schematic.
+at commit 36cf3d4 (``trip`` at 5cb3511, with its 5 ns step), with the core and the
+bias block as extracted from their layouts (capacitance only, fingers merged) and
+the enable extender as a schematic.
 
 The ``rearm`` bench enables the enable extender, core and bias from power-down,
 re-enables them after 45 ns off for the reference current, and then holds ``en``
@@ -230,34 +241,35 @@ project row ``rearm_settle`` holds it to 100 ns.
      - ``settle_ns``
      - CPU (s)
    * - tt
-     - 18.25
-     - 6.23
+     - 18.26
+     - 6.24
      - 70.1
-     - 44.9
+     - 30.8
    * - ss_cold
-     - 23.39
-     - 8.86
+     - 23.40
+     - 8.87
      - 95.1
-     - 45.8
+     - 36.4
    * - ss_hot
-     - 23.22
+     - 23.24
      - 10.92
      - 93.2
-     - 39.9
+     - 29.7
    * - ff_cold
-     - 14.31
+     - 14.32
      - 3.83
      - 54.0
-     - 46.6
+     - 35.6
    * - ff_hot
      - 14.91
      - 5.14
      - 57.4
-     - 38.3
+     - 34.5
 
 At the crossings of slow transistors with fast passives the same bench gives
 69.5 ns at ss_bcs_cold and 67.5 ns at ss_bcs_hot, with ``run`` low for 7.60 and
-9.31 ns (``signoff sim benches/crossings.toml rearm``, same circuit).
+9.31 ns (``signoff sim benches/crossings.toml rearm``, commit 66f5341, the same
+extender with its earlier detector).
 
 The ``trip`` bench ramps the supply of the cell alone from zero to 1.32 V in
 20 us with ``en`` tied high, then down to 0.3 V, and reads the supply where
@@ -275,43 +287,43 @@ core and their loads, commit 61580f2): below it the latch stays set.
      - Hysteresis (mV)
      - Bias loop and one-shot work from (V)
    * - tt
-     - 0.829
+     - 0.828
      - 0.796
-     - 33
+     - 32
      - 0.60
    * - ss_cold
-     - 0.994
+     - 0.992
      - 0.969
-     - 25
+     - 23
      - 0.85
    * - ss_hot
-     - 0.812
-     - 0.770
-     - 42
+     - 0.809
+     - 0.769
+     - 40
      - 0.60
    * - ff_cold
      - 0.787
-     - 0.757
+     - 0.756
      - 30
      - 0.625
    * - ff_hot
-     - 0.572
-     - 0.512
-     - 61
+     - 0.567
+     - 0.509
+     - 58
      - 0.40 or less
    * - ss_bcs_cold
-     - 1.025
-     - 1.000
-     - 25
+     - 1.023
+     - 1.001
+     - 22
      - not run
    * - ff_wcs_hot
-     - 0.525
-     - 0.454
-     - 70
+     - 0.516
+     - 0.453
+     - 63
      - not run
 
-With ten mismatch samples the trip point spans 0.987 to 1.001 V at ss_cold
-(sigma 5.3 mV) and 0.560 to 0.585 V at ff_hot (sigma 9.5 mV). The project rows
+With ten mismatch samples the trip point spans 0.986 to 0.999 V at ss_cold and
+0.554 to 0.581 V at ff_hot (sigma 7.1 mV there). The project rows
 ``supply_trip_cold`` and ``supply_trip_hot`` hold it between the working supply
 of their corner (0.85 V and 0.40 V) and 1.08 V.
 
@@ -330,17 +342,17 @@ the ``rearm`` bench. The project row ``powerup_settle`` holds it to 100 ns.
      - ``settle_ns``
      - CPU (s)
    * - ss_cold
-     - 1.055
-     - -0.07%
-     - 63.8
-     - 35.8
+     - 1.053
+     - -0.09%
+     - 62.1
+     - 31.4
    * - ff_hot
-     - 0.693
-     - +43.2%
+     - 0.651
+     - +42.1%
      - never
-     - 35.1
+     - 37.8
 
-The row is missed at ff_hot, where the supply rises by 0.63 V after the release
+The row is missed at ff_hot, where the supply rises by 0.67 V after the release
 (Power-up above, and the design notes). Scratch copies of the deck with ``run``
 released by an ideal source at a chosen supply (commit 61580f2) gave, at ff_hot,
 a core current 28% high at the end of the ramp for a release at 1.08 V, 11% for
@@ -354,7 +366,7 @@ Records
 ``make powerup_records`` runs the ``powerup`` bench on a 10 us ramp at ss_cold and
 ff_hot and the whole circuit (``benches/powerup_clock.sp``) from a 1 us ramp at
 tt, and prints their figures. Both use the extracted core and bias. Results of
-the 10 us ramp at commit 1c5f88f (about 2 CPU-minutes each):
+the 10 us ramp at commit 5cb3511 (1.5 to 1.7 CPU-minutes each):
 
 .. list-table::
    :header-rows: 1
@@ -364,23 +376,23 @@ the 10 us ramp at commit 1c5f88f (about 2 CPU-minutes each):
      - Final error
      - ``settle_ns``
    * - ``powerup``, 10 us ramp, ss_cold
-     - 0.999
-     - +10.9%
+     - 0.996
+     - +10.6%
      - never
    * - ``powerup``, 10 us ramp, ff_hot
-     - 0.583
+     - 0.574
      - +6.1%
      - never
 
-On the slower ramp the supply rises by 80 mV at ss_cold and 0.74 V at ff_hot
-after the release, over 0.7 and 5.6 us, and the core current, 150 ns after the
+On the slower ramp the supply rises by 84 mV at ss_cold and 0.75 V at ff_hot
+after the release, over 0.8 and 5.7 us, and the core current, 150 ns after the
 end of the ramp, is still high by the amounts above.
 
 The whole-circuit run instantiates the top ``celxo`` with the ready logic in
 Verilator, as the ``clock`` bench does, ramps the supply to 1.2 V in 1 us with
 ``en`` tied high, and presets the crystal at its steady motional current for
 1.2 V (4.1 mA). The outputs are read against 0.6 V, half the final supply.
-Results at commit 892468e (20.5 CPU-minutes):
+Results at commit 36cf3d4 (19.3 CPU-minutes):
 
 .. list-table::
    :header-rows: 1
@@ -388,28 +400,28 @@ Results at commit 892468e (20.5 CPU-minutes):
    * - Figure
      - Value
    * - release of ``run``
-     - 0.757 us, at 0.909 V
+     - 0.749 us, at 0.898 V
    * - ``run`` before the release
-     - at most 96 mV, and no fall after it
+     - at most 125 mV, and no fall after it
    * - motional current at the release
      - 4.05 mA
    * - ``amp_ok`` after the release
-     - 75 ns
+     - 74 ns
    * - ``ready`` after the release
-     - 0.913 us, one rise and no fall
+     - 0.908 us, one rise and no fall
    * - ``ready`` and ``clk_out`` between the release and the rise of ``ready``
-     - at most 3 uV
+     - at most 3.2 uV
    * - first rise of ``clk_out``
      - 7.13 ns after ``ready``, none before
    * - least high and low time of ``clk_out``, first 40 cycles
-     - 3.154 ns and 3.249 ns
+     - 3.129 ns and 3.273 ns
 
 Other rows
 ----------
 
 The least low time lengthens the ``wakeup`` bench's case after 30 ns off at the
-slow corners. At commit a211148 it gave 89.48 ns at ss_cold (against 86.9 ns in
-the last CI run) and 87.58 ns at ss_hot (against 83.0 ns), the other three cases
-87.09 and 83.2 ns. ``powerdown`` at ff_hot gave 2.861 uA against 2.81 uA: the
-rest timer, the detector and their inverters add about 49 nA of leakage (cell
-alone, 118 nA against 69 nA). With ``en`` high the cell adds 13.7 uA at tt and 1.32 V to the supply current.
+slow corners. At commit 36cf3d4 it gave 89.49 ns at ss_cold (against 86.9 ns in
+the last CI run) and 87.59 ns at ss_hot (against 83.0 ns), the other three cases
+87.10 and 83.2 ns. ``powerdown`` at ff_hot gave 2.875 uA against 2.81 uA: the
+rest timer, the detector and their inverters add about 64 nA of leakage (cell
+alone, 133 nA against 69 nA, commit d7fb0d7). With ``en`` high the cell adds 13.7 uA at tt and 1.32 V to the supply current.

@@ -796,8 +796,10 @@ gate sits at ``vdd`` while the detector is off, and most of the rest was the
 off-state drain leakage of 1 um NMOS switches, about 50 nA each at 1.32 V and
 125 C. MNS is now 1.3 by 1.3 um, a PMOS lifts the string's top to ``vdd`` so
 that the mirror is off, and the switches and inverters that sit off are 0.3 to
-0.5 um wide. The cell leaks 118 nA, and ``powerdown`` at ff_hot gives 2.861 uA
-against 2.81 uA (commit a211148).
+0.5 um wide. The cell leaked 118 nA, and ``powerdown`` at ff_hot gave 2.861 uA
+against 2.81 uA (commit a211148). A later 0.3 by 18 um release-delay device
+whose gate sits at ``vdd`` while ``en`` is low added 27 nA of gate current, and
+is now 0.15 by 9 um; the cell then leaks 133 nA (commit d7fb0d7).
 
 Core current after a power-up with en tied high
 -----------------------------------------------
@@ -813,8 +815,32 @@ supply of the moment; as the supply rises further, ``xout`` rises, ``co`` carrie
 (commit 61580f2) needed a release above about 1.26 V at ff_hot and above 1.0 V at
 ss_cold, and the trip point must stay below 1.08 V at every corner, so no fixed
 trip point, with or without a fixed delay, meets the row at both corners. On a
-10 us ramp the core ends 10.9% high at ss_cold and 6.1% at ff_hot (``make
-powerup_records`` at commit 1c5f88f). No fix has been made in the enable
+10 us ramp the core ends 10.6% high at ss_cold and 6.1% at ff_hot (``make
+powerup_records`` at commit 5cb3511). No fix has been made in the enable
 extender. The wake-up of 100 ns holds for an ``en`` that rises once the supply
 has reached its final value; a core or bias block that follows a supply still
 rising after the wake pulse would remove the limit.
+
+Run held off after a start from zero
+------------------------------------
+
+The first supply detector counted its release delay up from a discharged
+capacitor. The transient benches that start from zero (``tran ... uic``, the
+``clock`` bench among them) then held ``run`` low for the delay after ``en``
+rose: ``run`` rose at 36.4 ns at ss_hot against 0.19 ns with the earlier
+extender (scratch runs of the cell alone, commit a211148), and the ``clock``
+bench's frequency window ends only 29 ns before its disable at ss_hot. The delay
+now counts down from a charged node, which a zero state reads as released, and a
+clamp holds ``low_supply`` low while ``en`` is low. ``run`` then rises one least
+low time after the start at the latest, 10.5 ns at ss_hot (commit 36cf3d4).
+
+Run raised during a power-up with en low
+----------------------------------------
+
+The hold capacitor CD returned to ``vss``, so at power-up ``slow`` started at
+zero and ``held`` read high until RD had charged it. On a 1 us ramp with ``en``
+low the earlier extender raised ``run`` to 0.58 V at tt and 0.72 V at ss_cold for
+a moment (scratch runs of the cell alone). The first supply detector with a
+count-down delay no longer masked it, and ``run`` pulsed before ``en`` rose. CD
+now returns to ``vdd``, ``slow`` starts at the supply, and ``run`` stays below
+40 mV through the same ramp from 0.24 V of supply on (commit 36cf3d4).
