@@ -832,7 +832,10 @@ extender (scratch runs of the cell alone, commit a211148), and the ``clock``
 bench's frequency window ends only 29 ns before its disable at ss_hot. The delay
 now counts down from a charged node, which a zero state reads as released, and a
 clamp holds ``low_supply`` low while ``en`` is low. ``run`` then rises one least
-low time after the start at the latest, 10.5 ns at ss_hot (commit 36cf3d4).
+low time after the start at the latest, 10.5 ns at ss_hot (commit 36cf3d4). The
+``clock`` bench at ss_hot on that circuit ends its frequency window 16.3 ns before
+the disable and meets its rows (155.528 MHz, -18.0 ppm, 2.300 mA, last pulse
+3.134 ns, ``signoff sim`` at commit 2c9c78d).
 
 Run raised during a power-up with en low
 ----------------------------------------
