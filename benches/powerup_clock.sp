@@ -33,7 +33,7 @@ cpad_xout xout 0 1p
 cload clk_out 0 2p
 
 .control
-save vdd en ready clk_out xdut.clk_raw xdut.amp_ok xdut.xanalog.run l.xcrystal.lot#branch
+save vdd en ready clk_out xdut.clk_raw xdut.amp_ok xdut.run l.xcrystal.lot#branch
 
 * trapezoidal rule at 15 ps, as in the clock bench
 option method=trap
@@ -43,17 +43,17 @@ tran 15p 2.3u uic
 * 0.3 V no device conducts and run lies near half the supply, so the largest
 * value of run up to 10 ns before the release is printed beside it.
 let trelease = 0
-meas tran trelease when v(xdut.xanalog.run)=0.5*v(vdd) rise=last
+meas tran trelease when v(xdut.run)=0.5*v(vdd) rise=last
 meas tran release_v find v(vdd) at=trelease
 let release_us = trelease*1e6
 echo "release_us = $&release_us"
 echo "release_v = $&release_v"
 let t_to = trelease - 10n
-meas tran run_before_max max v(xdut.xanalog.run) from=20n to=$&t_to
+meas tran run_before_max max v(xdut.run) from=20n to=$&t_to
 echo "run_before_max = $&run_before_max"
 let run_falls = 0
 let trun_fall = 0
-meas tran trun_fall when v(xdut.xanalog.run)=0.5*v(vdd) fall=1 from=$&trelease
+meas tran trun_fall when v(xdut.run)=0.5*v(vdd) fall=1 from=$&trelease
 if trun_fall > trelease
   let run_falls = 1
 end
