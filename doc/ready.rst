@@ -4,29 +4,15 @@ Enable and ready logic
 Enable extender (celxo_enable)
 ------------------------------
 
-Every analog block runs on ``run``. ``celxo_enable`` drives ``run`` high as soon as
-``en`` rises and holds it for a delay after ``en`` falls. The delay is an rppd of
-20 kohm charging 1.1 pF behind an inverter, sensed by a second inverter and
-combined with ``en`` in a NOR gate. The cell holds no state, so ``run`` is low
-whenever ``en`` has been low for the delay, also at power-up.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Use
-   * - ``vdd``, ``vss``
-     - supply
-   * - ``en``
-     - enable of the macro
-   * - ``run``
-     - enable of the core, bias, squarer, peak detector and comparator
+Every analog block runs on ``run``, which ``celxo_enable`` drives high as soon as
+``en`` rises and holds high for a delay after ``en`` falls (14.3 to 23.4 ns over
+the corners). Once ``run`` has fallen it stays low for a least low time, and a
+supply detector holds it low until the supply is in range. The circuit, its ports
+and its figures are in the enable extender notes.
 
 The delay must exceed 1.5 clock periods (9.65 ns) with margin, because the clock
 gate shuts only in the low phase after the first rising edge of ``clk_raw`` that
-follows ``en`` falling (Ready logic below). Scratch runs of the cell
-with 60 fF on ``run`` gave 18.4 ns at tt and 14.3 to 23.8 ns over the other four
-corners and the two crossings of transistors against passives.
+follows ``en`` falling (Ready logic below).
 
 Amplitude hold (celxo_amplitude_hold)
 -------------------------------------
@@ -178,11 +164,12 @@ A disable runs as follows:
   that spans an edge shuts the gate, and ``ready`` then waits for a new count of
   128 edges even where ``run``, the detector and ``amp_ok`` stayed up.
 
-At power-up ``run`` is low once ``en`` has been low for the extender's delay. The
-clear then defines every register with ``clk_raw`` parked and no edge, and the
-latch, transparent while ``clk_raw`` is low, passes the low ``ready``. When
-``en`` rises, ``run`` rises at once and releases the clear while ``amp_ok`` is
-still low, so the first edges leave every register cleared whether or not the
+At power-up ``run`` is low. With ``en`` low the hold starts empty, and with ``en``
+high the supply detector holds ``run`` low until the supply is in range (enable
+extender notes). The clear then defines every register with ``clk_raw`` parked
+and no edge, and the latch, transparent while ``clk_raw`` is low, passes the low
+``ready``. When ``run`` rises, with ``en`` or at the detector's release, it
+releases the clear while ``amp_ok`` is still low, so the first edges leave every register cleared whether or not the
 release met the flip-flops' recovery time.
 
 While ``amp_ok`` is low during start-up, ``amp_held`` is low as well and holds
