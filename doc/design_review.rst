@@ -10,7 +10,9 @@ by a reviewer who had no part in them, with schematic simulations of single bloc
 and gave D1 to D5. A review of the landed circuit, with scratch runs of its benches,
 gave E1 to E7. A review of the macro as landed at commit 03463c9, with scratch runs
 of its benches, among them one extraction of the core with resistance, gave F1 to
-F10. The table keeps each finding with the fix taken and the test or run that
+F10. A review of the macro as landed at commit 61580f2, which drove it with enable
+sequences, a power-up and a loss of the clock that no bench gave it, and compared
+the netlist forms of the drawn devices, gave G1 to G7. The table keeps each finding with the fix taken and the test or run that
 covers it. No limit was eased.
 
 .. list-table::
@@ -364,3 +366,87 @@ covers it. No limit was eased.
        the macro's 86.9 ns, and the README opens its build section with ``make``
        and ``make check``.
      - review of the files; ``ac`` of ``core``
+   * - G1
+     - With ``en`` low for the enable extender's hold plus 0.5 ns, ``run`` fell for
+       only 0.6 to 0.8 ns. The core's MOFF discharged ``gn``, but the bias block's
+       one-shot had no time to re-arm, so no wake pulse followed and ``gn`` crept
+       back through ``rbn``: the core current was 74% low 100 ns after ``en`` rose
+       at tt and 59% low at 375 ns at ss_cold. Every ``wakeup`` case left ``run``
+       low for 6 ns or more.
+     - binding row
+     - A rest timer in the enable extender keeps ``run`` low, once it has fallen,
+       for a least low time of 3.8 to 10.9 ns over the corners, 1.6 to 2.0 times
+       the time that the one-shot, the start-up latch and ``gn`` take to reach
+       their power-down state (five corners and six crossings). A shorter disable
+       now lengthens the enable time by the difference.
+     - ``rearm_settle`` on ``rearm`` (``en`` low for the measured hold plus 0.5,
+       1 and 2 ns, five corners); planted fault ``rest_timer_short`` against it;
+       ``bias_wakeup``
+   * - G2
+     - ``run`` had no power-on term. With ``en`` high from the start and
+       ``clk_raw`` parked, ``ready`` and ``clk_out`` stayed unknown in Icarus
+       until two edges came, and a 1 us supply ramp at ss_cold fired the wake
+       pulse at 0.76 V and left the core current 8.5% low 2 us after the supply
+       arrived.
+     - logic reset, main function
+     - A supply detector in the enable extender holds ``run`` low until the
+       supply passes 0.57 V (ff_hot) to 0.99 V (ss_cold), with 23 to 63 mV of
+       hysteresis, and then for a release delay of about 50 ns, so the ready
+       logic is cleared through the ramp and the wake pulse starts from a bias
+       loop that can start. With ``en`` low it is off and draws only leakage.
+     - ``supply_trip_cold`` and ``supply_trip_hot`` (ten samples each);
+       ``powerup_settle`` on ``powerup`` at ss_cold and ff_hot; the reset test's
+       power-up with ``en`` high, on the netlist and the RTL; ``make
+       powerup_records``
+   * - G3
+     - The ready logic cleared only on edges of ``clk_raw`` or on ``run``. With
+       ``clk_raw`` stopped (an open or shorted pin) and ``amp_ok`` falling 100 ns
+       later, ``ready`` was still high 1 us afterwards.
+     - main function
+     - A new leaf cell, ``celxo_amplitude_hold``, gives ``amp_held``, which rises
+       with ``amp_ok`` and falls once ``amp_ok`` has stayed low for 21.9 to
+       42.2 ns over the corners with mismatch, more than the 14.3 ns in which a
+       running clock takes ``ready`` low. Every register clears while ``run`` or
+       ``amp_held`` is low, so a lost clock takes ``ready`` low and the clear never
+       moves the gate's input while the clock runs.
+     - ``amp_hold`` on ``amp``, ``amp_hold_mismatch`` on ``threshold``; the unit
+       test's clock stops, high and low; the lost crystal in the testbench around
+       the model
+   * - G4
+     - The top cell and ``wakeup`` wired the ready logic's ``run`` to
+       ``xanalog.run`` and ``xdut.run``. With the instance renamed, a load on that
+       name sat on a node of its own with no warning, and no layout could carry
+       the connection.
+     - macro assembly
+     - ``run`` and ``amp_held`` are ports of ``celxo_analog``, and every bench
+       that instantiates it wires them. Inner nets are reached only by the probes
+       and settling paths of benches.
+     - every bench of ``signoff/celxo.toml``
+   * - G5
+     - ``clock`` started from ``uic`` and read the supply while ``gn`` sat 10 mV
+       below ``vbn`` and the mean of ``xout`` 33 mV above that of ``xin``.
+     - binding row
+     - The ``running`` bench's settling paths close both within tens of
+       nanoseconds and fade out from 0.55 to 0.6 us, before ``ready`` rises. The
+       bench prints what is left of both over the supply window.
+     - ``supply_current`` on ``clock`` at tt; the dead-core guard on a scratch copy
+   * - G6
+     - The crossing tables predated the core's redraw and the detector's R2 while
+       ``signoff/pending`` listed only two old misses, and the reason on
+       ``amp_threshold_mismatch`` called ff_hot the highest threshold although
+       ten samples at ff_wcs_cold reached 217.3 mV.
+     - records
+     - One open item stands for the stale crossing tables until ``make
+       crossings`` runs on the final design, and the reason gives the crossing's
+       figure as measured.
+     - ``signoff/pending``; one run of ``threshold`` at ff_wcs_cold
+   * - G7
+     - ``clock`` called its disable the worst moment for the gate, the README gave
+       the core's RC check a limit that no row holds and named the 40 to 62 MHz
+       band for ``running``, which probes five frequencies up to 61.56 MHz, and
+       ``flow/config.mk`` dropped the decap cells with no reason.
+     - documentation
+     - ``clock`` says what ``disable_last_pulse`` checks, the README calls the RC
+       figure an aim and names the probes, and the flow gives its reason (the
+       decaps leaked 444 nA in the hot view against 53 nA without).
+     - review of the files; ``make flow``
