@@ -23,7 +23,7 @@ xen_buf en en_src vdd 0 sg13g2_buf_1
 xenable vdd 0 en run celxo_enable
 xcore vdd_core 0 xin xout vbn run wake celxo_core
 xbias vdd 0 run vbn wake ibias_pk ibias_cmp celxo_bias
-xwires vdd 0 xin xout clk_raw amp_ok celxo_wires
+xwires vdd 0 xin xout clk_raw amp_ok amp_held celxo_wires
 
 * The squarer, detector, comparator and ready logic reach the core's current only
 * through their loads, so their loads stand in, as in the rearm bench.
