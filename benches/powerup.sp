@@ -5,7 +5,7 @@ celxo powerup: core current after a supply ramp with en tied high
 .include cells/celxo_wires.spice
 .include benches/crystal.spice
 
-.param tramp=1u thold=2.5u
+.param tramp=1u thold=1.5u
 .csparam supply={vdd}
 .csparam tramp={tramp}
 .csparam thold={thold}

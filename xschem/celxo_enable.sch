@@ -225,15 +225,15 @@ C {ipin.sym} -300 -20 0 0 {name=p3 lab=en}
 C {opin.sym} -300 20 0 0 {name=p4 lab=run}
 T {power-up wake: cu follows the supply while the detector holds run low and decays through ru
 after the release, 1.1 us at ff_hot, so a 1 us supply ramp has ended before the core's wake switches open} -40 1440 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MUP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MUP l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l157 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1500 0 0 {name=l158 sig_type=std_logic lab=supply_good}
 C {lab_pin.sym} 20 1530 0 1 {name=l159 sig_type=std_logic lab=powerup}
 C {lab_pin.sym} 20 1500 0 1 {name=l160 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 100 1500 0 0 {name=CU model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 1500 0 0 {name=CU model=cap_cmim w=40.5e-6 l=40.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 1470 0 1 {name=l161 sig_type=std_logic lab=powerup}
 C {lab_pin.sym} 100 1530 0 1 {name=l162 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 200 1500 0 0 {name=RU w=0.5e-6 l=368e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 1500 0 0 {name=RU w=0.5e-6 l=850e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1470 0 1 {name=l163 sig_type=std_logic lab=powerup}
 C {lab_pin.sym} 200 1530 0 1 {name=l164 sig_type=std_logic lab=vss}
 T {cleared while en is low} 280 1590 0 0 0 0.2 0.2 {}
@@ -290,13 +290,14 @@ C {lab_pin.sym} 1320 1770 0 1 {name=l201 sig_type=std_logic lab=wake_b}
 C {lab_pin.sym} 1280 1800 0 0 {name=l202 sig_type=std_logic lab=powerup_wake}
 C {lab_pin.sym} 1320 1830 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 1800 0 1 {name=l204 sig_type=std_logic lab=vss}
-T {long pmos: off while disabled} 1480 1440 0 0 0 0.2 0.2 {}
+T {long pmos: off while disabled; the weak nmos spreads the fall of wake over about 20 ns,
+which cuts the supply step of the core's wake switches opening} 1480 1440 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1500 0 0 {name=MWKP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1470 0 1 {name=l205 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 1500 0 0 {name=l206 sig_type=std_logic lab=wake_b}
 C {lab_pin.sym} 1520 1530 0 1 {name=l207 sig_type=std_logic lab=wake}
 C {lab_pin.sym} 1520 1500 0 1 {name=l208 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1650 0 0 {name=MWKN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1650 0 0 {name=MWKN l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1620 0 1 {name=l209 sig_type=std_logic lab=wake}
 C {lab_pin.sym} 1480 1650 0 0 {name=l210 sig_type=std_logic lab=wake_b}
 C {lab_pin.sym} 1520 1680 0 1 {name=l211 sig_type=std_logic lab=vss}
