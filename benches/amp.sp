@@ -8,8 +8,8 @@ xen_buf en en_drv vdd 0 sg13g2_buf_1
 
 * enable extender and bias block wired as in the macro. The core loads only vbn
 * and wake, which carry no detector current, and is left out.
-xenable vdd 0 en run wake_bias wake celxo_enable
-xbias vdd 0 run vbn wake_bias ibias_pk ibias_cmp celxo_bias
+xenable vdd 0 en run celxo_enable
+xbias vdd 0 run vbn wake ibias_pk ibias_cmp celxo_bias
 cwake wake 0 50f
 
 * xin: 155.52 MHz sine through 50 ohm into 8 pF. The envelope rises at 50 mV/us

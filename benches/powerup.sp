@@ -5,26 +5,24 @@ celxo powerup: core current after a supply ramp with en tied high
 .include cells/celxo_wires.spice
 .include benches/crystal.spice
 
-.param tramp=1u thold=1.5u
+.param tramp=1u
 .csparam supply={vdd}
 .csparam tramp={tramp}
-.csparam thold={thold}
 
 * supply ramp from zero; the core rail is metered alone
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vcore vdd vdd_core 0
 
-* En from a kit buffer whose input follows the supply, as if tied high. It stays
-* high for thold after the ramp, past the end of the power-up wake at every corner
-* of the row, then falls for 50 ns, and the re-enable at full supply gives the
+* En from a kit buffer whose input follows the supply, as if tied high. 150 ns
+* after the ramp en falls for 50 ns, and the re-enable at full supply gives the
 * reference current.
-ven en_src 0 pwl(0 0 {tramp} {vdd} {tramp+thold} {vdd} {tramp+thold+0.1n} 0 {tramp+thold+50n} 0 {tramp+thold+50.1n} {vdd})
+ven en_src 0 pwl(0 0 {tramp} {vdd} {tramp+150n} {vdd} {tramp+150.1n} 0 {tramp+200n} 0 {tramp+200.1n} {vdd})
 xen_buf en en_src vdd 0 sg13g2_buf_1
 
 * the enable extender, core and bias as the macro wires them
-xenable vdd 0 en run wake_bias wake celxo_enable
+xenable vdd 0 en run celxo_enable
 xcore vdd_core 0 xin xout vbn run wake celxo_core
-xbias vdd 0 run vbn wake_bias ibias_pk ibias_cmp celxo_bias
+xbias vdd 0 run vbn wake ibias_pk ibias_cmp celxo_bias
 xwires vdd 0 xin xout clk_raw amp_ok amp_held celxo_wires
 
 * The squarer, detector, comparator and ready logic reach the core's current only
@@ -41,14 +39,14 @@ cpad_xin xin 0 1p
 cpad_xout xout 0 1p
 
 .control
-save vdd en run wake xenable.powerup vcore#branch
-let tstop = tramp + thold + 180n
+save vdd en run vcore#branch
+let tstop = tramp + 330n
 set tstop = $&tstop
 tran 0.25n $tstop
 let icore = vcore#branch
 
 * where the supply detector lets run rise
-let t_off = tramp + thold
+let t_off = tramp + 150n
 meas tran trelease when v(run)=0.5*v(vdd) rise=last from=0 to=$&t_off
 meas tran release_v find v(vdd) at=trelease
 echo "release_v = $&release_v"
@@ -58,7 +56,7 @@ echo "release_v = $&release_v"
 * its last 10 ns) misses it by more than 1% it still creeps and never counts as
 * settled. A core that never enters its band leaves tsettle at 1 s, and one that
 * settles before the ramp ends reads 0.
-let t_ref = t_off + 150n
+let t_ref = tramp + 300n
 meas tran icore_ref avg icore from=$&t_ref to=$tstop
 let t_avg = t_off - 10n
 meas tran icore_final avg icore from=$&t_avg to=$&t_off

@@ -25,9 +25,9 @@ ven en_src 0 pwl(0 0 10n 0 10.1n {vdd} {first} {vdd} {first+0.1n} 0 {first+45n} 
 xen_buf en en_src vdd 0 sg13g2_buf_1
 
 * the enable extender, core and bias as the macro wires them
-xenable vdd 0 en run wake_bias wake celxo_enable
+xenable vdd 0 en run celxo_enable
 xcore vdd_core 0 xin xout vbn run wake celxo_core
-xbias vdd 0 run vbn wake_bias ibias_pk ibias_cmp celxo_bias
+xbias vdd 0 run vbn wake ibias_pk ibias_cmp celxo_bias
 xwires vdd 0 xin xout clk_raw amp_ok amp_held celxo_wires
 
 * The squarer, detector, comparator and ready logic reach the core's current only

@@ -13,10 +13,8 @@ ven en_src 0 pwl(0 0 20u 1.32 22u 1.32 30u 0.3)
 xen_buf en en_src vdd 0 sg13g2_buf_1
 
 * the enable extender alone, with the load of the blocks and the ready logic on run
-* and of the core's wake switches on wake; with no bias block, wake_bias stays low
-xdut vdd 0 en run 0 wake celxo_enable
+xdut vdd 0 en run celxo_enable
 crun run 0 74f
-cwake wake 0 50f
 
 .control
 save vdd run vdd#branch

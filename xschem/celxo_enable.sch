@@ -223,84 +223,3 @@ C {iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -60 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -20 0 0 {name=p3 lab=en}
 C {opin.sym} -300 20 0 0 {name=p4 lab=run}
-T {power-up wake: cu follows the supply while the detector holds run low and decays through ru
-after the release, 1.1 us at ff_hot, so a 1 us supply ramp has ended before the core's wake switches open} -40 1440 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MUP l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 1 {name=l157 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 1500 0 0 {name=l158 sig_type=std_logic lab=supply_good}
-C {lab_pin.sym} 20 1530 0 1 {name=l159 sig_type=std_logic lab=powerup}
-C {lab_pin.sym} 20 1500 0 1 {name=l160 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 100 1500 0 0 {name=CU model=cap_cmim w=40.5e-6 l=40.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 1470 0 1 {name=l161 sig_type=std_logic lab=powerup}
-C {lab_pin.sym} 100 1530 0 1 {name=l162 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 200 1500 0 0 {name=RU w=0.5e-6 l=850e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 1470 0 1 {name=l163 sig_type=std_logic lab=powerup}
-C {lab_pin.sym} 200 1530 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {cleared while en is low} 280 1590 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1650 0 0 {name=MUR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1620 0 1 {name=l165 sig_type=std_logic lab=powerup}
-C {lab_pin.sym} 280 1650 0 0 {name=l166 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 320 1680 0 1 {name=l167 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 1650 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {holds cu empty once the wake ends} 480 1590 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1650 0 0 {name=MUH l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1620 0 1 {name=l169 sig_type=std_logic lab=powerup}
-C {lab_pin.sym} 480 1650 0 0 {name=l170 sig_type=std_logic lab=powerup_b}
-C {lab_pin.sym} 520 1680 0 1 {name=l171 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 1650 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {threshold near the nmos vt, below the release supply} 680 1440 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1500 0 0 {name=MSP l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 1470 0 1 {name=l173 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 680 1500 0 0 {name=l174 sig_type=std_logic lab=powerup}
-C {lab_pin.sym} 720 1530 0 1 {name=l175 sig_type=std_logic lab=powerup_b}
-C {lab_pin.sym} 720 1500 0 1 {name=l176 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1650 0 0 {name=MSN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1620 0 1 {name=l177 sig_type=std_logic lab=powerup_b}
-C {lab_pin.sym} 680 1650 0 0 {name=l178 sig_type=std_logic lab=powerup}
-C {lab_pin.sym} 720 1680 0 1 {name=l179 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 720 1650 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MPWP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1470 0 1 {name=l181 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 1500 0 0 {name=l182 sig_type=std_logic lab=powerup_b}
-C {lab_pin.sym} 920 1530 0 1 {name=l183 sig_type=std_logic lab=powerup_wake}
-C {lab_pin.sym} 920 1500 0 1 {name=l184 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1650 0 0 {name=MPWN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1620 0 1 {name=l185 sig_type=std_logic lab=powerup_wake}
-C {lab_pin.sym} 880 1650 0 0 {name=l186 sig_type=std_logic lab=powerup_b}
-C {lab_pin.sym} 920 1680 0 1 {name=l187 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 1650 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {wake = wake_bias or powerup_wake, to the core's wake switches} 1080 1440 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1500 0 0 {name=MOP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1470 0 1 {name=l189 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1080 1500 0 0 {name=l190 sig_type=std_logic lab=wake_bias}
-C {lab_pin.sym} 1120 1530 0 1 {name=l191 sig_type=std_logic lab=wake_series}
-C {lab_pin.sym} 1120 1500 0 1 {name=l192 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1650 0 0 {name=MOP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1620 0 1 {name=l193 sig_type=std_logic lab=wake_series}
-C {lab_pin.sym} 1080 1650 0 0 {name=l194 sig_type=std_logic lab=powerup_wake}
-C {lab_pin.sym} 1120 1680 0 1 {name=l195 sig_type=std_logic lab=wake_b}
-C {lab_pin.sym} 1120 1650 0 1 {name=l196 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1650 0 0 {name=MON1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1620 0 1 {name=l197 sig_type=std_logic lab=wake_b}
-C {lab_pin.sym} 1280 1650 0 0 {name=l198 sig_type=std_logic lab=wake_bias}
-C {lab_pin.sym} 1320 1680 0 1 {name=l199 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 1650 0 1 {name=l200 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1800 0 0 {name=MON2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1770 0 1 {name=l201 sig_type=std_logic lab=wake_b}
-C {lab_pin.sym} 1280 1800 0 0 {name=l202 sig_type=std_logic lab=powerup_wake}
-C {lab_pin.sym} 1320 1830 0 1 {name=l203 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 1800 0 1 {name=l204 sig_type=std_logic lab=vss}
-T {long pmos: off while disabled; the weak nmos spreads the fall of wake over about 20 ns,
-which cuts the supply step of the core's wake switches opening} 1480 1440 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1500 0 0 {name=MWKP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1470 0 1 {name=l205 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1480 1500 0 0 {name=l206 sig_type=std_logic lab=wake_b}
-C {lab_pin.sym} 1520 1530 0 1 {name=l207 sig_type=std_logic lab=wake}
-C {lab_pin.sym} 1520 1500 0 1 {name=l208 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1650 0 0 {name=MWKN l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1620 0 1 {name=l209 sig_type=std_logic lab=wake}
-C {lab_pin.sym} 1480 1650 0 0 {name=l210 sig_type=std_logic lab=wake_b}
-C {lab_pin.sym} 1520 1680 0 1 {name=l211 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 1650 0 1 {name=l212 sig_type=std_logic lab=vss}
-C {ipin.sym} -300 60 0 0 {name=p5 lab=wake_bias}
-C {opin.sym} -300 100 0 0 {name=p6 lab=wake}
