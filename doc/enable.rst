@@ -196,6 +196,15 @@ The trip point must stay below 1.08 V at every corner, so at a corner with
 specification's wake-up of 100 ns after ``en`` applies to an ``en`` that rises
 once the supply has reached its final value.
 
+A power-up wake that held the core's wake switches closed from the release
+until a 1 us ramp had ended was tried twice and withdrawn. A capacitor charged
+while the detector held ``run`` low and decayed through a resistor after the
+release, and its wake was ORed with the bias block's onto the core's ``wake``
+input. The core then sat at its bias point through the rest of the ramp, but
+the switches' opening moves the core current by more than 5% at ff_hot, and with
+a fixed wake length that opening comes later than 100 ns after the ramp there.
+The results are in the design notes (Power-up wake past the end of the ramp).
+
 Ports
 -----
 
@@ -359,6 +368,47 @@ a core current 28% high at the end of the ramp for a release at 1.08 V, 11% for
 1.2 V and within 1% for 1.28 V, and at ss_cold within 5% from 50 ns after the end
 for a release at 1.0 V and 6.4% high 100 ns after it for 0.97 V. No release at a
 fixed trip point below 1.08 V meets the row at both corners.
+
+The bench as it stands (commit 48d0963, whose circuits are those of 36cf3d4)
+gives 62.7 ns and -0.14% at ss_cold and +42.3%, never, at ff_hot. The two tries
+of a power-up wake (Power-up above) ran it with ``en`` held high for 2.5 us
+(first try, commit 5ed5872) and 1.5 us (second try, commit 289c224) after the
+ramp. The excursion is the largest step of the core current, against the
+reference, within a few nanoseconds of the end of the power-up wake.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Try
+     - Corner
+     - Wake after the release (us)
+     - Excursion at its end
+     - Final error
+     - ``settle_ns``
+   * - first
+     - ss_cold
+     - more than 2.52
+     - +36%
+     - -2.04%
+     - never
+   * - first
+     - ff_hot
+     - 0.60
+     - +24%
+     - -0.96%
+     - 95.9
+   * - second
+     - ss_cold
+     - 1.42
+     - -3.1% to +0.7%
+     - -0.71%
+     - 36.9
+   * - second
+     - ff_hot
+     - 0.79
+     - +5.3%
+     - -0.58%
+     - 293.4
 
 Records
 -------

@@ -1044,3 +1044,70 @@ a moment (scratch runs of the cell alone). The first supply detector with a
 count-down delay no longer masked it, and ``run`` pulsed before ``en`` rose. CD
 now returns to ``vdd``, ``slow`` starts at the supply, and ``run`` stays below
 40 mV through the same ramp from 0.24 V of supply on (commit 36cf3d4).
+
+Powerup and rearm decks stopped on the wire loads
+-------------------------------------------------
+
+The estimated wire loads gained an ``amp_held`` port with the amplitude hold
+(commit a375d45), but the ``powerup`` and ``rearm`` decks, which instantiate them
+directly, kept the old port list. Both stopped with "Too few parameters for
+subcircuit type celxo_wires" (``signoff sim`` of ``powerup`` at ff_hot on commit
+a7564d5), so neither gave a figure. Both now wire ``amp_held``. At commit
+48d0963, with the circuits of 36cf3d4, ``powerup`` gives 62.7 ns at ss_cold and
++42.3%, never, at ff_hot, and ``rearm`` gives 95.7 ns at ss_cold.
+
+Power-up wake past the end of the ramp
+--------------------------------------
+
+A power-up wake was tried in the enable extender to meet ``powerup_settle`` at
+ff_hot (Core current after a power-up with en tied high). A capacitor was charged
+from ``vdd`` while ``supply_good`` was low and decayed through a resistor after the
+release, and a skewed inverter with its threshold near the NMOS threshold voltage
+held a power-up wake while the node stayed above it. An NMOS driven from ``en_b``
+emptied the node, so a start from zero or a power-up with ``en`` low read as
+inactive. A NOR and an inverter in the extender ORed it with the bias block's
+wake pulse onto the core's ``wake`` input, through new ports ``wake_bias`` and
+``wake``. The ``powerup`` deck held ``en`` high past the end of the power-up wake
+and counted its end in the 5% band. Figures come from ``signoff sim`` with the
+extracted core and bias and the extender as a schematic.
+
+The first try (commit 5ed5872) used 2 pF and 1 Mohm of rhigh. The core sat at its
+bias point through the rest of the ramp, but the timer spread too far. At ff_hot
+the node reached only 0.42 V by the release at 0.653 V, and the wake ended 0.60 us
+after the release, 96 ns after the ramp, which met the row at 95.9 ns only by
+chance. At ss_cold the wake was still on 2.52 us after the release, when the
+deck's disable cleared it, and the core current during the wake lay 2.0% below
+the reference. The end of a wake drew a step of +24% at ff_hot and +36% at
+ss_cold, for under a nanosecond, from the core's supply, and a normal wake pulse
+does the same. The core's own inverter switches ``wake_b``, the gates of MWXP and
+MWP, in a fraction of a nanosecond, and the charge of that node and of the
+opening switches comes from the core's rail.
+
+The second try (commit 289c224) took the resistor from rppd (850 um, about
+440 kohm) with 2.5 pF, charged the node through a 3 um PMOS, and let ``wake``
+fall in about 20 ns through a weak NMOS. At ss_cold the wake lasted 1.42 us
+after the release, the step at its end stayed within -3.1% and +0.7%, and the
+row gave 36.9 ns (56.9 CPU-seconds). At ff_hot the wake lasted 0.79 us, ended
+292 ns after the ramp with a step of +5.3%, and the row was missed at 293.4 ns
+(58.4 CPU-seconds). With a normal enable at ff_hot, a fall of ``wake`` in 5, 10,
+20 and 41 ns left steps of 5.6%, 5.1%, 5.0% and 5.6% (scratch deck at full
+supply on the netlist of commit 5ed5872). A slower input holds the core's
+inverter longer near its threshold, so its crossbar current grows as the charge
+spreads. On the 10 us ramp at ff_hot (``make powerup_slow.ff_hot``) the wake ended
+4.4 us before the ramp did, and the core current was 9.4% high at the end of the
+ramp and within 5% 230 ns later (165 CPU-seconds).
+
+The wake must last past the end of the ramp at every corner, and its end must
+then fall within 100 ns of it at ff_hot, while the release comes 0.50 us into the
+ramp at ff_hot and 0.98 us at ss_cold. No timer of fixed length does both, and
+the step at the opening cannot be held below 5% at ff_hot from outside the core.
+The power-up wake was withdrawn, the extender and its benches are as they were
+(commit 249d838), and the row stays missed at ff_hot. Meeting it this way needs a
+core whose wake switches open with a smaller step on its rail.
+
+The slow fall of ``wake`` also moved the rows that end with a normal wake pulse,
+because the step at the end of the pulse sets their figures at the slow corners.
+On commit 289c224 ``wakeup`` gave 58.8 ns at ss_cold (89.5 ns at commit 36cf3d4)
+and 63.6 ns at ff_hot, and ``rearm`` gave 64.1 ns at ss_cold (95.7 ns at commit
+48d0963) and 45.9 ns at ss_hot (93.2 ns at commit 36cf3d4). A power-up wake on
+those enables would have moved the figures past a microsecond.
