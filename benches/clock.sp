@@ -80,6 +80,11 @@ bsettle_pins settle_pins xin i = v(settle_pins, xin) * 1m * v(fade)
 lsettle_gate xdut.xanalog.vbn settle_gate 100u
 bsettle_gate settle_gate xdut.xanalog.xcore.gn i = v(settle_gate, xdut.xanalog.xcore.gn) * 50u * v(fade)
 
+* With the settling paths in, the operating point for the ac analysis found no
+* solution at ss_cold (every node nan after gmin and source stepping), so Newton
+* starts gn near its bias.
+.nodeset v(xdut.xanalog.xcore.gn)=0.35 v(settle_gate)=0.35
+
 .control
 save xin xout clk_out ready en vdd#branch l.xcrystal.lot#branch xdut.clk_raw
 save xdut.xanalog.vbn xdut.xanalog.xcore.gn

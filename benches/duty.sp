@@ -32,7 +32,7 @@ xdut vdd_sq 0 en xin clk_raw celxo_squarer
 * every pin the synthesised ready logic puts on clk_raw, its gate open, the
 * output buffer and 2 pF
 xtie gate vdd 0 sg13g2_tiehi
-xlogic vdd 0 clk_raw 0 vdd vdd gate gclk celxo_logic_load_reduced
+xlogic vdd 0 clk_raw 0 vdd vdd vdd gate gclk celxo_logic_load_reduced
 xbuf clk_out gclk vdd_buf 0 sg13g2_buf_8
 cload clk_out 0 2p
 

@@ -11,7 +11,10 @@ NMOS gate, a two-inverter squarer makes the CMOS clock, a peak detector and a
 comparator assert amplitude-good, and synthesisable logic releases the clock
 through a glitch-free gate after 128 good edges. Every analog block runs on `run`,
 which follows `en` up at once and down about 15 ns later, so a disable never cuts
-a clock pulse short.
+a clock pulse short. Once fallen, `run` stays low long enough for the bias block's
+wake one-shot to re-arm, and a supply detector holds it low at power-up until the
+supply is in range. An amplitude hold clears the ready logic when `amp_ok` has been
+low for about 20 to 40 ns, so `ready` falls when the clock stops.
 
 ```
    en ──┬──────────────────────────────────────────────────┐
@@ -166,7 +169,8 @@ make check    # the views, the project's own tests and the whole sign-off
 The test command is `make check`. It netlists the xschem leaf cells, builds the
 ready logic's Verilator library for ngspice's `d_cosim`, draws the core and the
 bias with Magic (`make layout`), extracts both and merges their fingers into
-multi-finger devices for the macro's transients, runs the project's own tests (the
+multi-finger devices at `pre_layout=1`, the form that the macro's benches simulate
+(design notes, Netlist form of the drawn devices), runs the project's own tests (the
 finger merge, the model bench's fit, the flow's figures, the kit cell models for
 Icarus, the Re(Z) curves' reader, the bench crystal's reader, the measurement
 scripts of the long records, and the logic's unit, model and reset tests in
@@ -192,6 +196,15 @@ outside CI). Its results are recorded in `doc/crossings.rst`. A crossing that mi
 a row or fails to run is listed in `build/crossings/failed`, the remaining crossings
 still run, and the target then fails.
 
+`make powerup_records` runs the `powerup` bench on a 10 us supply ramp at ss_cold and
+ff_hot and the whole circuit from a 1 us ramp with `en` tied high at tt
+(`benches/powerup.toml`, outside CI). Its results are recorded in `doc/enable.rst`.
+
+`make slice` draws one 60-finger slice of the core's PMOS with the core's own
+drawing procedures, extracts it and compares its gate capacitances in each netlist
+form against the schematic device (outside CI, design notes, Netlist form of the
+drawn devices).
+
 `make plots` and `make c0` draw the datasheet's Re(Z) curves (`doc/re_z_frequency.png`,
 `doc/re_z_c0.png`) from the decks in `benches/curves.toml`, outside CI. The curves are
 described in `doc/curves.rst`.
@@ -213,13 +226,13 @@ need it.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: `celxo_enable`, `celxo_core`, `celxo_bias`, `celxo_squarer`, `celxo_peak`, `celxo_comparator` |
+| `xschem/` | leaf cells: `celxo_enable`, `celxo_core`, `celxo_bias`, `celxo_squarer`, `celxo_peak`, `celxo_comparator`, `celxo_amplitude_hold` |
 | `cells/` | hand-written top (`celxo_analog`, `celxo`) and the estimated wire loads |
-| `layout/` | Magic scripts of the drawn blocks (`celxo_core`, `celxo_bias`) |
+| `layout/` | Magic scripts of the drawn blocks (`celxo_core`, `celxo_bias`) and of one slice of the core's PMOS for the netlist-form comparison (`slice_mp`) |
 | `scripts/` | resistor markers added to the GDS, the finger merge of the extracted core, layout pictures, the flow's figures, the kit cell models for Icarus, the Re(Z) curves and their plots, the start-up envelope, the model's start-up run, the phase-noise estimate, the start-up plot and the reader of the bench crystal's values |
 | `rtl/` | `celxo_ready` and its `d_cosim` wrapper |
 | `model/` | real-number model of the oscillator |
-| `flow/` | the ready logic's OpenROAD flow: script, settings, constraints and per-corner report |
+| `flow/` | the ready logic's OpenROAD flow: script, settings, timing and pin constraints, and per-corner report |
 | `benches/` | ngspice decks, one for each bench, the crystal model, and the model bench (`model.py` with its decks and fit in `benches/model/`) |
 | `signoff/` | the configurations of the macro and of the drawn core and bias, the locked limits (a copy, never edited) and the pending list |
 | `tests/` | the logic's Icarus tests (unit, around the model, reset), the script tests and their cases, and the planted faults |
