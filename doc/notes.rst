@@ -1111,3 +1111,19 @@ On commit 289c224 ``wakeup`` gave 58.8 ns at ss_cold (89.5 ns at commit 36cf3d4)
 and 63.6 ns at ff_hot, and ``rearm`` gave 64.1 ns at ss_cold (95.7 ns at commit
 48d0963) and 45.9 ns at ss_hot (93.2 ns at commit 36cf3d4). A power-up wake on
 those enables would have moved the figures past a microsecond.
+
+Operating point lost at ss_cold with the clock bench's settling paths
+---------------------------------------------------------------------
+
+The first clean-clone run after the settling paths and the new enable extender
+were merged (commit 17a06ff) voided ``clock`` at ss_cold: the ``op`` before the
+ac analysis ended with every node at nan after gmin and source stepping, and
+ngspice reported an error. The same deck without the settling paths converged,
+but only after dynamic gmin stepping, so the paths' extra nodes only tipped a
+marginal operating point. A ``.nodeset`` of ``gn`` at 0.35 V, near its bias,
+gives Newton its start, and the operating point then converges at once at all
+five corners (scratch copies of the CI run's decks, op and ac only). The same run
+voided every ``duty`` sample, because that bench loads ``clk_raw`` with the
+logic's pins and its instance of the reduced logic load lacked the ``amp_held``
+port that the amplitude hold added. It now ties ``amp_held`` high, as it ties
+``run``.
