@@ -12,7 +12,8 @@ vdd vdd 0 {vdd}
 * model"): 76.4 nW at 1.35 V in the kit's slow 125 C Liberty, the hottest view it
 * has, over the 57 cells of the routed design. The kit has no fast-process view
 * at 125 C. The flow bench holds the logic to this figure. The kit cells that
-* stand in for its clock pins leak as well, so the count errs high.
+* stand in for its clock pins leak as well, but the logic leaks more at ff_hot
+* than in the slow view, so at ff_hot the count errs low.
 ilogic_leak vdd 0 57n
 
 .model ready_logic d_cosim simulation="$ROOT/build/cosim/celxo_ready_cosim.so"

@@ -359,8 +359,9 @@ extracted resistance of one net at a time at ss_cold, with every other net
 shorted, puts 0.6 ohm of the overtone's loss on ``vss`` and 0.4 ohm on ``vdd``,
 and 3.0 ohm of the fundamental's loss on ``vss``, about 2 ohm each on ``vdd``,
 ``gn``, ``xout`` and ``fb`` (between ``rs`` and ``co``) and 0.4 ohm on ``xin``.
-The macro's fundamental row is simulated without resistance, so about 12 ohm of its
-margin (+30.0 ohm at ss_hot) stands against this loss. About 7 ohm of the loss
+The macro's fundamental row is simulated without resistance and holds by 5.0 ohm
+at ss_hot (design notes, Netlist form of the drawn devices), less than this loss,
+so it is not shown to hold with the wiring's resistance. About 7 ohm of the loss
 at ss_cold disappears when every extracted resistor above 1 kohm is shorted (1963
 of them, on every net), and the overtone does not move (design notes, Thin signal
 returns).

@@ -121,14 +121,17 @@ Crystal requirements
      - above 70 ohm (see below)
      - 50 ohm, assumed
    * - board capacitance per pin
-     - about 1 pF
+     - 1 pF at most
      - 1 pF
 
 The macro presents, across the pins at 155.52 MHz with a C0 of 1.5 pF and 1 pF of
 pad on each pin, a real part of -96.4 to -112.5 ohm and a reactance of -236 to
 -368 ohm over the corners (``model`` bench, extracted core). The reactance is that
 of 4.3 to 2.8 pF in series with the motional arm, which pulls the oscillation above
-the crystal's series resonance by C3 / (2 C), about 100 ppm at tt. The gated clock
+the crystal's series resonance by C3 / (2 C), about 100 ppm at tt. With that
+load the least real part from 40 to 62 MHz is +5.0 ohm at ss_hot (Electrical
+characteristics), and more board capacitance takes the real part at 62 MHz below
+zero at the slow corners, so a board must keep each pin at 1 pF or less. The gated clock
 of the whole-circuit transient runs at 155.531 MHz at tt, with the
 reactance of the running core and the 15 ps integration step (about -18 ppm)
 included.
@@ -168,7 +171,12 @@ The table gives every row of the specification and of the project with its limit
 its worst figure over the five corners (and the mismatch samples where the row has
 them), the corner, the margin and the source. The figures come from the clean-clone
 CI run at the commit "Clock bench reads the supply over the frequency window and
-disables at 1.18 us, 0.1 us shorter" (4104460, 2026-12-21). "Extracted" means the
+disables at 1.18 us, 0.1 us shorter" (4104460, 2026-12-21), but for the least
+Re(Z) from 40 to 62 MHz at rest, which comes from ``signoff sim signoff/celxo.toml
+ac`` at 349eaac with the drawn core and bias netlisted with their fingers merged
+at ``pre_layout=1``, the form every macro bench takes since that commit; the CI
+run at 4104460 took them at ``pre_layout=0`` (design notes, Netlist form of the
+drawn devices). "Extracted" means the
 drawn core and bias as extracted from their layouts, capacitance only, with the
 other blocks as schematics with estimated wire loads, "schematic"
 a block simulated from its schematic alone, and "model" the real-number model
@@ -203,10 +211,11 @@ fitted at each corner on the extracted core and bias.
      - extracted
    * - least Re(Z) from 40 to 62 MHz, at rest
      - above 0
-     - +30.1 ohm
+     - +5.0 ohm
      - ss_hot
-     - 30.1 ohm
-     - extracted
+     - 5.0 ohm
+     - extracted, fingers merged at ``pre_layout=1``, ``signoff sim`` of ``ac``
+       at 349eaac
    * - least Re(Z) from 40 to 62 MHz, overtone running
      - above 0
      - +92.2 ohm
@@ -219,7 +228,7 @@ fitted at each corner on the extracted core and bias.
      - ff_cold
      - missed by 18.0 ohm (open)
      - extracted
-   * - enable to core current within 5%
+   * - enable to core current within 5%, ``en`` rising at full supply
      - at most 100 ns
      - 86.9 ns
      - ss_cold
@@ -281,9 +290,9 @@ fitted at each corner on the extracted core and bias.
      - extracted
    * - supply current when disabled, stretch
      - at most 2 uA
-     - 2.81 uA
+     - 2.81 uA, the logic at its slow-view leakage
      - ff_hot
-     - missed by 0.81 uA (stretch)
+     - missed by 0.81 uA (stretch), and more with the logic's leakage at ff_hot
      - extracted
    * - amp_ok threshold at xin
      - 100 to 250 mV
@@ -364,18 +373,32 @@ one device a finger (``signoff/core.toml``), and the bias settles within 5% in
 87.2 ns at ss_cold (``signoff/bias.toml``). One extraction of the core with the
 wiring's resistance, outside CI, loses 0.9 ohm at 155.52 MHz and about 12 ohm of
 the least Re(Z) from 40 to 62 MHz against the capacitance-only one (design notes,
-Thin signal returns).
+Thin signal returns). The 12 ohm is more than that row's margin of 5.0 ohm at
+ss_hot, so the row is not shown to hold with the wiring's resistance.
 
 Enable and ready timing
 -----------------------
 
 ``en`` starts the macro from power-down. ``run`` follows it at once, the bias
 block's one-shot shorts the core's bias resistors for some tens of nanoseconds, and the core
-current is within 5% of its final value after 86.9 ns at worst (ss_cold). The
+current is within 5% of its final value after 86.9 ns at worst (ss_cold). This
+holds for an ``en`` that rises once the supply has reached its final value. The
 crystal then grows from its thermal-noise amplitude. ``amp_ok`` rises once ``xin``
 swings the detector's threshold (145 to 197 mV over the corners), and ``ready``
 rises 130 edges of ``clk_raw`` later, two in the synchroniser and 128 in the
 counter (0.84 us). ``clk_out`` starts with the first whole pulse after ``ready``.
+
+With ``en`` tied high through a 1 us supply ramp, the supply detector releases
+``run`` before the ramp ends, and the wake pulse sets the core's bias point at the
+supply of that moment. As the supply rises further, ``co`` and ``ccn`` carry
+``xin`` and ``gn`` with it, and the core current is still outside the 5% band
+100 ns after the end of the ramp at tt, ss_hot, ff_cold and ff_hot. At ff_hot it
+is 42.3% high 150 ns after the ramp (``powerup`` bench at commit 48d0963,
+extracted core and bias), and it returns through the bias resistors over about a
+microsecond (enable extender notes, Power-up). Only ss_cold, where the supply
+rises least after the release, meets 100 ns, in 62.7 ns. A system that needs the
+core current within 100 ns should raise ``en`` once the supply has reached its
+final value.
 
 .. list-table::
    :header-rows: 1
@@ -384,10 +407,17 @@ counter (0.84 us). ``clk_out`` starts with the first whole pulse after ``ready``
      - Typical (tt)
      - Worst
      - Source
-   * - ``en`` to core current within 5%
+   * - ``en``, rising once the supply has reached its final value, to core
+       current within 5%
      - 64.6 ns
      - 86.9 ns (ss_cold), limit 100 ns
      - extracted core and bias, ``wakeup`` bench
+   * - end of a 1 us supply ramp with ``en`` tied high to core current within 5%
+     - missed
+     - missed at tt, ss_hot, ff_cold and ff_hot: 42.3% high 150 ns after the ramp
+       at ff_hot; met only at ss_cold (62.7 ns); limit 100 ns
+     - extracted core and bias, ``powerup`` bench at 48d0963, which runs
+       ss_cold and ff_hot
    * - ``en`` to ``ready``, crystal from its thermal noise
      - 3.96 tau (474 us)
      - 4.80 tau (575 us, ss_hot), limit 15 tau
@@ -450,14 +480,18 @@ Supply current
      - 109.1 uA (fast view)
      - routed logic, flow power report
    * - disabled, ff_hot (1.32 V, 125 C)
-     - 2.81 uA (stretch limit 2 uA, missed)
+     - 2.81 uA with the logic at its slow-view leakage, more with the logic's
+       leakage at ff_hot (stretch limit 2 uA, missed)
      - extracted core and bias, ``powerdown`` bench
 
 The supply current when enabled includes the core (about 2.1 mA running at tt),
 the bias, the squarer and ``clk_out``'s buffer driving 2 pF, the detector and the
 logic's allowance of 116 uA from the flow's power report. At ff_hot the macro
 draws 3.71 mA, where no limit applies. When disabled the core's cascoded NMOS
-stack leaks most of the current.
+stack leaks most of the 2.81 uA. The ``powerdown`` bench counts the ready
+logic as a 57 nA source, its leakage in the kit's slow 1.35 V, 125 C Liberty
+view, because the kit has no fast view at 125 C. At ff_hot the logic leaks more
+than that, so the macro's disabled current there is higher than 2.81 uA.
 
 Changes from the reference design
 ---------------------------------

@@ -46,23 +46,27 @@ merged into the drawn multi-finger devices, and the enable extender, squarer,
 peak detector and comparator as schematics with estimated wire loads. Limits are
 the specification's. The worst value is the one nearest its limit over the five
 corners, and over the mismatch samples where the row has them (both ends where a
-row has two limits). `doc/datasheet.rst` gives the same figures for a user of the
-macro.
+row has two limits). One row comes from another run: the least Re(Z) from 40 to
+62 MHz at rest is from `signoff sim signoff/celxo.toml ac` at 349eaac, which
+netlists the drawn core and bias with their fingers merged at `pre_layout=1`, the
+form every macro bench takes since that commit, where the run at 4104460 took
+them at `pre_layout=0` (design notes, Netlist form of the drawn devices).
+`doc/datasheet.rst` gives the same figures for a user of the macro.
 
 | Row (specification) | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
 | Re(Z) across the pins at 155.52 MHz | at most -75 ohm | -96.4 ohm | ss_hot | 21.4 ohm | capacitance-only extraction of the core and bias |
 | the same, stretch | at most -100 ohm | -96.4 ohm | ss_hot | missed by 3.6 ohm (stretch) | capacitance-only extraction of the core and bias |
-| least Re(Z) from 40 to 62 MHz, at rest | above 0 | +30.1 ohm | ss_hot | 30.1 ohm | capacitance-only extraction of the core and bias |
+| least Re(Z) from 40 to 62 MHz, at rest | above 0 | +5.0 ohm | ss_hot | 5.0 ohm | capacitance-only extraction of the core and bias, fingers merged at `pre_layout=1`, `signoff sim` of `ac` at 349eaac |
 | least Re(Z) from 40 to 62 MHz, overtone running | above 0 | +92.2 ohm | ss_hot | 92.2 ohm | capacitance-only extraction of the core and bias |
-| enable to core current within 5% | at most 100 ns | 86.9 ns | ss_cold | 13.1 ns | capacitance-only extraction of the core and bias |
+| enable to core current within 5%, `en` rising at full supply | at most 100 ns | 86.9 ns | ss_cold | 13.1 ns | capacitance-only extraction of the core and bias |
 | bias current after enable from zero | at least 1 uA | 66.2 uA | ss_cold | 65.2 uA | capacitance-only extraction of the core and bias |
 | bias loop gain peak | at most 0.9 | 0.518 | ss_cold | 0.382 | capacitance-only extraction of the core and bias |
 | squarer duty into 2 pF, 10 mismatch samples a corner | 45 to 55% | 45.53% | ss_hot sample 8 | 0.53% | schematic squarer |
 | gated clock frequency, typical | 155.47 to 155.63 MHz | 155.531 MHz | tt | 0.061 MHz | capacitance-only extraction of the core and bias |
 | gated clock frequency, every corner | 155.39 to 155.71 MHz | 155.527 to 155.533 MHz | ss_hot, ff_cold | 0.137 MHz | capacitance-only extraction of the core and bias |
 | supply current when enabled, steady amplitude | at most 3 mA | 2.67 mA | tt | 0.33 mA | capacitance-only extraction of the core and bias |
-| supply current when disabled, stretch | at most 2 uA | 2.81 uA | ff_hot | missed by 0.81 uA (stretch) | capacitance-only extraction of the core and bias |
+| supply current when disabled, stretch | at most 2 uA | 2.81 uA, the logic at its slow-view leakage | ff_hot | missed by 0.81 uA (stretch), and more with the logic's leakage at ff_hot | capacitance-only extraction of the core and bias |
 | start-up from the noise amplitude to ready | at most 15 tau | 4.80 tau | ss_hot | 10.20 tau | model fitted on the capacitance-only extraction |
 | model steady amplitude against the transistor core | at most 15% | 8.81% | ff_cold | 6.19% | model against the capacitance-only extraction |
 | logic testbench around the model | 0 failures | 0 | Icarus | met | RTL and model, Icarus |
@@ -109,9 +113,20 @@ transistor core's (`doc/model.rst`).
 The capacitance-only extraction leaves out the wiring's resistance. One RC
 extraction of the drawn core (outside CI) loses 0.9 ohm at 155.52 MHz but about
 12 ohm of the least Re(Z) from 40 to 62 MHz, about 7 ohm of it in resistors above
-1 kohm whose origin was not settled (design notes, Thin signal returns), so the
-fundamental's margin of 30.1 ohm at ss_hot stands at about 18 ohm with the wiring's
-resistance.
+1 kohm whose origin was not settled (design notes, Thin signal returns). That is
+more than the fundamental's margin of 5.0 ohm at ss_hot, so the row of the least
+Re(Z) from 40 to 62 MHz at rest is not shown to hold with the wiring's resistance.
+
+The `powerdown` bench counts the ready logic as a 57 nA source, its leakage in the
+kit's slow 1.35 V, 125 C Liberty view, because the kit has no fast view at 125 C.
+At ff_hot the logic leaks more than that, so the macro's disabled current there
+is higher than the 2.81 uA in the table.
+
+The enable row holds for an `en` that rises once the supply has reached its final
+value. With `en` tied high through a 1 us supply ramp, the core current is still
+outside the 5% band 100 ns after the end of the ramp at tt, ss_hot, ff_cold and
+ff_hot (`celxo:spec:powerup_settle` in `signoff/pending`, datasheet, Enable and
+ready timing).
 
 The run's `rshunt` of 1 Tohm from every node to ground adds about 2.1 ohm to the
 bench crystal's 25 ohm arm in the `clock` and `reenable` benches (design notes), so
