@@ -174,9 +174,12 @@ CI run at the commit "Clock bench reads the supply over the frequency window and
 disables at 1.18 us, 0.1 us shorter" (4104460, 2026-12-21), but for the least
 Re(Z) from 40 to 62 MHz at rest, which comes from ``signoff sim signoff/celxo.toml
 ac`` at 349eaac with the drawn core and bias netlisted with their fingers merged
-at ``pre_layout=1``, the form every macro bench takes since that commit; the CI
-run at 4104460 took them at ``pre_layout=0`` (design notes, Netlist form of the
-drawn devices). "Extracted" means the
+at ``pre_layout=1`` (design notes, Netlist form of the drawn devices). The
+circuits have changed since 4104460 and the table has not been remade: since
+349eaac every macro bench takes that netlist form, where the run at 4104460 took
+``pre_layout=0``, the ready logic clears on an amplitude hold (a375d45), and the
+enable extender gained a least low time for ``run`` and a supply detector
+(a211148, d7fb0d7, 36cf3d4). "Extracted" means the
 drawn core and bias as extracted from their layouts, capacitance only, with the
 other blocks as schematics with estimated wire loads, "schematic"
 a block simulated from its schematic alone, and "model" the real-number model
@@ -396,9 +399,7 @@ supply of that moment. As the supply rises further, ``co`` and ``ccn`` carry
 is 42.3% high 150 ns after the ramp (``powerup`` bench at commit 48d0963,
 extracted core and bias), and it returns through the bias resistors over about a
 microsecond (enable extender notes, Power-up). Only ss_cold, where the supply
-rises least after the release, meets 100 ns, in 62.7 ns. A system that needs the
-core current within 100 ns should raise ``en`` once the supply has reached its
-final value.
+rises least after the release, meets 100 ns, in 62.7 ns.
 
 .. list-table::
    :header-rows: 1

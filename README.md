@@ -48,10 +48,14 @@ the specification's. The worst value is the one nearest its limit over the five
 corners, and over the mismatch samples where the row has them (both ends where a
 row has two limits). One row comes from another run: the least Re(Z) from 40 to
 62 MHz at rest is from `signoff sim signoff/celxo.toml ac` at 349eaac, which
-netlists the drawn core and bias with their fingers merged at `pre_layout=1`, the
-form every macro bench takes since that commit, where the run at 4104460 took
-them at `pre_layout=0` (design notes, Netlist form of the drawn devices).
-`doc/datasheet.rst` gives the same figures for a user of the macro.
+netlists the drawn core and bias with their fingers merged at `pre_layout=1`
+(design notes, Netlist form of the drawn devices). The circuits have changed
+since 4104460 and the tables have not been remade: since 349eaac every macro
+bench takes that netlist form, where the run at 4104460 took `pre_layout=0`, the
+ready logic clears on a new amplitude hold (a375d45), and the enable extender
+gained a least low time for `run` and a supply detector (a211148, d7fb0d7,
+36cf3d4). The whole CI run recorded below checks the same rows on the current
+circuits. `doc/datasheet.rst` gives the same figures for a user of the macro.
 
 | Row (specification) | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
