@@ -136,45 +136,47 @@ The run's `rshunt` of 1 Tohm from every node to ground adds about 2.1 ohm to the
 bench crystal's 25 ohm arm in the `clock` and `reenable` benches (design notes), so
 those two benches run a crystal about 8% lossier than specified.
 
-The whole `.ci/run` took 29 minutes 8 s of wall time on 8 cores and 172
-CPU-minutes (10,247 s user and 78 s system time, from `/usr/bin/time` around
-`.ci/run` in a clean clone with an empty HOME, on an otherwise idle machine) at the
-commit "README, datasheet and open items: figures and CI time of the clean-clone
-run at 4104460" (d2aa01b), which changes only documents and the reasons in
-`signoff/pending` since 4104460 and gave the same figure for every row. The run at
-4104460 took 30 minutes 56 s and 181 CPU-minutes with the same decks, so the wall
-time of a whole run moves by about two minutes from run to run on this machine.
-The clean-clone run before them, with the bias block simulated one device a finger
-and the longer `clock` transient, took 201 CPU-minutes and 35 min 27 s (design
-notes, CI over its CPU budget with the bias block one device a finger). The table
-gives the time of each bench in the run at d2aa01b, summed over its runs, from the
-file times of each run's folder. Every ngspice run is single-threaded and signoff
-ran at most eight at once on eight cores, so these elapsed times stand above CPU
-time where eight runs shared the machine, and a fault's time includes its wait for
-a free core.
+The whole `.ci/run` took 16 minutes 48 s of wall time on 8 cores and 109
+CPU-minutes (6,510 s user and 48 s system time, from `/usr/bin/time -v` around
+`.ci/run` in a clean clone with an empty HOME, beside a copy of the shared lock
+folder, on an otherwise idle machine) at the commit "README and datasheet: the
+result tables predate the netlist form, the amplitude hold and the enable
+extender's supply detector; one statement of the power-up condition" (09603a3).
+The commit that records this paragraph changes only the README. The run at
+d2aa01b, on the circuits of that time, took 29 minutes 8 s and 172 CPU-minutes.
+The table gives the time of each bench in the run at 09603a3, summed over its
+runs, from the file times of each run's folder (first file written to last). Every
+ngspice run is single-threaded and signoff ran at most eight at once on eight
+cores, so these elapsed times stand above CPU time where eight runs shared the
+machine. A fault's time is the wall time of its folder, with its rebuild and its
+wait for free cores.
 
 | Configuration, bench | Runs | Minutes |
 |---|---|---|
-| `core`: DRC, LVS, extraction, `ac` at five corners, layout fault | 5 | 0.8 |
-| `bias`: DRC, LVS, extraction, `wakeup` alone at five corners | 5 | 0.9 |
-| `celxo`: `clock` (15 ps, 1.23 us) | 5 | 55.4 |
-| `celxo`: `duty`, ten samples a corner | 50 | 23.4 |
-| `celxo`: `model` (fit, detector and enable decks, Icarus, two sine-driven passes) | 5 | 19.9 |
-| `celxo`: `running` (started at the steady drive, one or two 0.55 us passes) | 5 | 13.4 |
-| `celxo`: `amp` | 5 | 12.3 |
-| `celxo`: `threshold`, ten samples at ss_cold and ff_hot | 20 | 11.6 |
-| `celxo`: `wakeup` | 5 | 6.8 |
-| `celxo`: `ac`, nominal and ten samples a corner | 55 | 2.5 |
-| `celxo`: `flow` (stock OpenROAD flow, two threads) | 1 | 2.4 |
-| `celxo`: `loop`, `powerdown`, `rtl`, `reset` | 8 | 0.4 |
-| `celxo` fault: dead core (`clock` at tt) | 1 | 8.3 |
-| `celxo` fault: no start-up kick (`wakeup`) | 5 | 8.6 |
-| `celxo` fault: shorted `rs` (`model`) | 5 | 8.0 |
+| `core`: DRC, LVS, extraction, `ac` at five corners, layout fault (wall time) | 5 | 0.4 |
+| `bias`: DRC, LVS, extraction, `wakeup` alone at five corners (wall time) | 5 | 0.6 |
+| `celxo`: `clock` (15 ps, 1.23 us) | 5 | 32.3 |
+| `celxo`: `duty`, ten samples a corner | 50 | 13.3 |
+| `celxo`: `model` (fit, detector and enable decks, Icarus, two sine-driven passes) | 5 | 11.6 |
+| `celxo`: `running` (started at the steady drive, one or two 0.55 us passes) | 5 | 10.8 |
+| `celxo`: `amp` | 5 | 10.4 |
+| `celxo`: `threshold`, ten samples at ss_cold and ff_hot | 20 | 9.8 |
+| `celxo`: `wakeup` | 5 | 3.8 |
+| `celxo`: `ac`, nominal and ten samples a corner | 55 | 1.9 |
+| `celxo`: `rearm` | 5 | 1.3 |
+| `celxo`: `trip`, ten samples at ss_cold and ff_hot | 20 | 1.1 |
+| `celxo`: `flow` (stock OpenROAD flow, two threads) | 1 | 1.0 |
+| `celxo`: `powerup` at ss_cold and ff_hot | 2 | 0.5 |
+| `celxo`: `loop`, `powerdown`, `rtl`, `reset` | 8 | 0.3 |
+| `celxo` fault: no start-up kick (`wakeup`) | 5 | 3.5 |
+| `celxo` fault: shorted `rs` (`model`) | 5 | 3.5 |
+| `celxo` fault: rest timer too short (`rearm`) | 5 | 1.2 |
+| `celxo` fault: `mn` gate grounded (`ac`) | 5 | 0.3 |
 | `celxo` fault: clock-gate latch open in the high phase (`rtl`) | 1 | under 0.1 |
 | `celxo` fault: counter and `ready` cleared on clock edges only (`reset`) | 1 | under 0.1 |
 
-The `celxo` configuration's spec check took 18.6 minutes of wall time and its
-faults 8.6 minutes. The rest of the CPU time went to the builds (netlists,
+The `celxo` configuration's spec check took 12.3 minutes of wall time and its
+faults 3.5 minutes. The rest of the CPU time went to the builds (netlists,
 Verilator, the two layouts and their extraction and merge) and the project's own
 tests.
 
